@@ -1,0 +1,48 @@
+# Ennix receive front end
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/ennix.toml
+CELLS := trsw_core trsw_bias band_cap lnta lnta_bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists typical test check clean
+
+all: typical
+
+netlists: $(NETLISTS)
+
+# Each run gets its own undo store, because xschem runs started together can
+# cut a netlist short otherwise.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@grep -qi '^\.subckt $* ' $@ && grep -qi '^\.ends' $@ || { echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
+
+# Typical-corner receive path
+typical: netlists
+	signoff sim $(CONFIG) sp --corner tt
+	signoff sim $(CONFIG) rx_ac --corner tt --at band=0,1
+	signoff sim $(CONFIG) rx_noise --corner tt --at band=0,1
+
+test:
+	tclsh tests/all.tcl
+
+check: netlists test
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; code=$$?; \
+	  cat build/signoff-$$(basename $$config .toml).log; \
+	  last=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+	  case "$$last" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$code -eq 0 ] || status=1 ;; \
+	    *) status=1 ;; \
+	  esac; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,56 @@
+frontend: whole circuit from Tx, RXEN rising at 200 ns, -30 dBm 2.0 GHz tone at the antenna
+.include $ROOT/spice/tank_ind.spice
+.include $ROOT/spice/rx_front.spice
+.include $ROOT/spice/ennix_rxfe.spice
+.include $ROOT/bench/env.spice
+.param band=0
+.csparam vdd33_sel={vdd33}
+
+* supplies and reference
+vdd18 VDD18 0 {vdd}
+vdd33 VDD33 0 {vdd33}
+xiref IREF VDD18 0 iref_source
+
+* mode pin rises at 200 ns with 1 ns edges, band 0
+vrxen RXEN_DRV 0 pulse(0 {vdd} 200n 1n 1n 10u 20u)
+rrxen RXEN_DRV RXEN 500
+vband BAND_DRV 0 0
+rband BAND_DRV BAND 500
+
+* antenna, -30 dBm available in two 50 ohm halves, off PA across it
+vsp SP 0 sin(0 0.014142 2e9)
+vsn SN 0 sin(0 -0.014142 2e9)
+rsp SP ANT_P 50
+rsn SN ANT_N 50
+xpa ANT_P ANT_N off_pa
+
+xdut ANT_P ANT_N OUT_P OUT_N RXEN BAND IREF VDD18 VDD33 0 ennix_rxfe band={band}
+xmix OUT_P OUT_N 0 mixer_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* check the transmit bias lines at 1 ns
+tran 10p 1n
+let last = length(time) - 1
+let vgser = v(xdut.xfront.vgser)[last]
+let vsd = v(xdut.xfront.vsd)[last]
+let vgsh = v(xdut.xfront.vgsh)[last]
+echo "bias_vgser_v = $&vgser"
+echo "bias_vsd_v = $&vsd"
+echo "bias_vgsh_v = $&vgsh"
+if vgser > 0.1 * vdd33_sel or vsd < 0.9 * vdd33_sel or vgsh < 0.9 * vdd33_sel
+  echo "ERROR: transmit bias lines wrong at 1 ns"
+  quit
+end
+
+* mode change
+tran 25p 2.2u 0 25p
+let vant = v(ant_p) - v(ant_n)
+let vout = v(out_p) - v(out_n)
+let i18 = -i(vdd18)
+let i33 = -i(vdd33)
+wrdata frontend.txt vant vout i18 i33
+.endc
+.end

@@ -1,0 +1,36 @@
+# frontend figures
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools rfmeas.tcl]
+source [file join $root tools runlog.tcl]
+set dir $env(SIGNOFF_DIR)
+runlog::check [file join $dir run.log]
+
+set table [rfmeas::read_wrdata [file join $dir frontend.txt]]
+set time [rfmeas::column $table time]
+set vant [rfmeas::column $table vant]
+set vout [rfmeas::column $table vout]
+set freq 2e9
+set t_event 200e-9
+set t_final 2.1e-6
+set t_end 2.2e-6
+
+# Final gain over the last 100 ns
+set gain_final [rfmeas::cabs [rfmeas::cdiv \
+    [rfmeas::fourier $time $vout $freq $t_final $t_end] \
+    [rfmeas::fourier $time $vant $freq $t_final $t_end]]]
+puts [format "rx_gain_db = %.3f" [rfmeas::db20 $gain_final]]
+
+# Gain envelope a period at a time, from before the mode change
+set gain_envelope {}
+foreach out [rfmeas::envelope $time $vout $freq 150e-9 $t_end] \
+        ant [rfmeas::envelope $time $vant $freq 150e-9 $t_end] {
+    lappend gain_envelope [list [lindex $out 0] [expr {[lindex $out 1] / [lindex $ant 1]}]]
+}
+set settle [rfmeas::settle_time $gain_envelope $gain_final 1.0 $t_event]
+puts [format "settle_ns = %.1f" [expr {$settle * 1e9}]]
+
+# Receive power from both supplies, the reference branch included
+set power [expr {$env(SIGNOFF_VDD) * [rfmeas::average $time [rfmeas::column $table i18] $t_final $t_end]
+    + $env(SIGNOFF_VDD33) * [rfmeas::average $time [rfmeas::column $table i33] $t_final $t_end]}]
+puts [format "rx_power_mw = %.4f" [expr {$power * 1e3}]]

@@ -1,0 +1,121 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {LNTA core} -560 -700 0 0 0.5 0.5 {}
+C {devices/iopin.sym} -560 -620 0 0 {name=p1 lab=LNA_P}
+C {devices/iopin.sym} -560 -590 0 0 {name=p2 lab=LNA_N}
+C {devices/iopin.sym} -560 -560 0 0 {name=p3 lab=OUT_P}
+C {devices/iopin.sym} -560 -530 0 0 {name=p4 lab=OUT_N}
+C {devices/iopin.sym} -560 -500 0 0 {name=p5 lab=VB_CG}
+C {devices/iopin.sym} -560 -470 0 0 {name=p6 lab=VB_CAS}
+C {devices/iopin.sym} -560 -440 0 0 {name=p7 lab=VDD18}
+C {devices/iopin.sym} -560 -410 0 0 {name=p8 lab=VSS}
+
+T {Loads} -200 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=R1 W=2 L=4.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 -430 0 1 {name=l1 lab=VDD18}
+C {devices/lab_pin.sym} 0 -370 0 1 {name=l2 lab=OUT_P}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l3 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 400 -400 0 0 {name=R2 W=2 L=4.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 -430 0 1 {name=l4 lab=VDD18}
+C {devices/lab_pin.sym} 400 -370 0 1 {name=l5 lab=OUT_N}
+C {devices/lab_pin.sym} 380 -400 0 0 {name=l6 lab=VSS}
+T {About 1 kohm a side. Raised from 800 ohm for gain at ss and 85 C,
+where the output still sits 0.5 V above the cascode VDSAT.} 60 -430 0 0 0.2 0.2 {}
+
+T {Cascodes} -200 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M3 L=0.15 W=4 nf=2 mult=13
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l7 lab=OUT_P}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l8 lab=VB_CAS}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l9 lab=drain_p}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l10 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M4 L=0.15 W=4 nf=2 mult=13
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -230 0 1 {name=l11 lab=OUT_N}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l12 lab=VB_CAS}
+C {devices/lab_pin.sym} 420 -170 0 1 {name=l13 lab=drain_n}
+C {devices/lab_pin.sym} 420 -200 0 1 {name=l14 lab=VSS}
+T {Same unit and count as the common-gate devices.} 80 -230 0 0 0.2 0.2 {}
+
+T {Common-gate pair} -200 -60 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=4 nf=2 mult=13
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l15 lab=drain_p}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l16 lab=gate_p}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l17 lab=LNA_P}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l18 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=4 nf=2 mult=13
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l19 lab=drain_n}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l20 lab=gate_n}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l21 lab=LNA_N}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l22 lab=VSS}
+T {13 units of the lnta_bias replica (W = 4, nf = 2), about 0.65 mA
+and 8 mS a side. The count is set by mult because the kit's models
+are binned on total W, so one wide device would not track the replica.} 80 30 0 0 0.2 0.2 {}
+
+T {Cross-coupling} -200 140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 170 0 1 {name=l23 lab=LNA_N}
+C {devices/lab_pin.sym} 0 230 0 1 {name=l24 lab=gate_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 170 0 1 {name=l25 lab=LNA_P}
+C {devices/lab_pin.sym} 400 230 0 1 {name=l26 lab=gate_n}
+T {About 1 pF, 25 times the gate's own capacitance, so the
+coupling ratio stays near 0.95. Bottom plate on the gate.} 80 170 0 0 0.2 0.2 {}
+
+T {Gate bias} -200 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 0 360 0 0 {name=R3 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 330 0 1 {name=l27 lab=VB_CG}
+C {devices/lab_pin.sym} 0 390 0 1 {name=l28 lab=gate_p}
+C {devices/lab_pin.sym} -20 360 0 0 {name=l29 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 400 360 0 0 {name=R4 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 330 0 1 {name=l30 lab=VB_CG}
+C {devices/lab_pin.sym} 400 390 0 1 {name=l31 lab=gate_n}
+C {devices/lab_pin.sym} 380 360 0 0 {name=l32 lab=VSS}
+T {About 21 kohm, far above the 80 ohm of the coupling
+capacitor at 2 GHz, so its noise reaches the gate weakly.} 80 330 0 0 0.2 0.2 {}
+
+T {Estimated wiring and bottom plates} 700 -500 0 0 0.3 0.3 {}
+C {devices/capa.sym} 800 -400 0 0 {name=C3 m=1 value=15f}
+C {devices/lab_pin.sym} 800 -430 0 1 {name=l33 lab=LNA_P}
+C {devices/lab_pin.sym} 800 -370 0 1 {name=l34 lab=VSS}
+C {devices/capa.sym} 900 -400 0 0 {name=C4 m=1 value=15f}
+C {devices/lab_pin.sym} 900 -430 0 1 {name=l35 lab=LNA_N}
+C {devices/lab_pin.sym} 900 -370 0 1 {name=l36 lab=VSS}
+C {devices/capa.sym} 800 -250 0 0 {name=C5 m=1 value=5f}
+C {devices/lab_pin.sym} 800 -280 0 1 {name=l37 lab=gate_p}
+C {devices/lab_pin.sym} 800 -220 0 1 {name=l38 lab=VSS}
+C {devices/capa.sym} 900 -250 0 0 {name=C6 m=1 value=5f}
+C {devices/lab_pin.sym} 900 -280 0 1 {name=l39 lab=gate_n}
+C {devices/lab_pin.sym} 900 -220 0 1 {name=l40 lab=VSS}
+C {devices/capa.sym} 800 -100 0 0 {name=C7 m=1 value=10f}
+C {devices/lab_pin.sym} 800 -130 0 1 {name=l41 lab=OUT_P}
+C {devices/lab_pin.sym} 800 -70 0 1 {name=l42 lab=VSS}
+C {devices/capa.sym} 900 -100 0 0 {name=C8 m=1 value=10f}
+C {devices/lab_pin.sym} 900 -130 0 1 {name=l43 lab=OUT_N}
+C {devices/lab_pin.sym} 900 -70 0 1 {name=l44 lab=VSS}
+C {devices/capa.sym} 800 50 0 0 {name=C9 m=1 value=12f}
+C {devices/lab_pin.sym} 800 20 0 1 {name=l45 lab=gate_p}
+C {devices/lab_pin.sym} 800 80 0 1 {name=l46 lab=VSS}
+C {devices/capa.sym} 900 50 0 0 {name=C10 m=1 value=12f}
+C {devices/lab_pin.sym} 900 20 0 1 {name=l47 lab=gate_n}
+C {devices/lab_pin.sym} 900 80 0 1 {name=l48 lab=VSS}
+C {devices/capa.sym} 1000 50 0 0 {name=C11 m=1 value=10f}
+C {devices/lab_pin.sym} 1000 20 0 1 {name=l49 lab=VB_CAS}
+C {devices/lab_pin.sym} 1000 80 0 1 {name=l50 lab=VSS}
+T {C3, C4 input routing 15 fF. C5, C6 gate routing 5 fF.
+C7, C8 output routing 10 fF. C9, C10 bottom plates of C1, C2
+(24 um square of met3 over field, 12 fF). C11 cascode gate line.} 700 120 0 0 0.2 0.2 {}
