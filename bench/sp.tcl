@@ -1,10 +1,7 @@
 # sp figures
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tools rfmeas.tcl]
-source [file join $root tools runlog.tcl]
-set dir $env(SIGNOFF_DIR)
-runlog::check [file join $dir run.log]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tools benchpost.tcl]
+set dir [benchpost_dir]
 
 # Read each mode at 2.0 GHz, 1 V differential EMF
 foreach mode {rx tx} {

@@ -1,10 +1,7 @@
 # tx_tone figures
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tools rfmeas.tcl]
-source [file join $root tools runlog.tcl]
-set dir $env(SIGNOFF_DIR)
-runlog::check [file join $dir run.log]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tools benchpost.tcl]
+set dir [benchpost_dir]
 
 set table [rfmeas::read_wrdata [file join $dir tx_tone.txt]]
 set time [rfmeas::column $table time]
