@@ -6,7 +6,7 @@ Each design failure met while the first cut was brought up is kept here with its
 S11 missed at ss_hot in band 0
 ------------------------------
 
-With the tank at 2.2 nH a half, rx_ac gave -7.82 dB worst S11 across band 0 at ss_hot, against the -8 dB limit, and -9.34 dB at tt. The LNTA presents 124 ohm differential at tt and 147 ohm at ss_hot, well above the 130 ohm of the plan, so the tank's loss conductance must complete more of the match. A smaller inductor at the same Q lowers the tank's parallel loss resistance. The tank was swept on rx_ac and sp:
+With the tank at 2.2 nH a half, rx_ac gave -7.82 dB worst S11 across band 0 at ss_hot, against the specification's -8 dB limit, and -9.34 dB at tt. In the LNTA's own test deck the LNTA presents 124 ohm differential at tt and 147 ohm at ss and 85 C, above the 130 ohm that the architecture sets ("Ennix receive front end: architecture", Blocks), so the tank's loss conductance must complete more of the match. A smaller inductor at the same Q lowers the tank's parallel loss resistance. The tank was swept on rx_ac and sp:
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the receive front end was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. The findings below were fixed in the plan before the first circuit was drawn. The last column names the test or run that now covers each finding, or says "not yet" with the part of the work that will add it.
+The architecture of the receive front end ("Ennix receive front end: architecture") was reviewed against the specification before design work, and its findings are recorded in "Design review of the architecture". Each finding below was fixed in the architecture before the first circuit was drawn. The last column names the test or run that now covers each finding, or says "not yet" with the part of the work that will add it.
 
 .. list-table::
    :header-rows: 1
