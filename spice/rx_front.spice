@@ -5,15 +5,15 @@ xbias RXEN VGSER VSD VGSH VDD18 VDD33 VSS trsw_bias
 xband LNA_P LNA_N BAND VDD18 VSS band_cap
 xtank LNA_P LNA_N VSS tank_ind band={band} lhalf=2.1n
 
-* P-well to deep n-well junctions at the estimated well areas
+* P-well to deep n-well junctions at the wells of the kit's device generator
 * Neither the MOS model nor the extraction carries them, so they stay here
 * around the schematic and the extracted core alike.
-xjw1p PW1_P DNW_P sky130_fd_pr__model__parasitic__diode_pw2dn area=2400 perim=370
-xjw2p PW2_P DNW_P sky130_fd_pr__model__parasitic__diode_pw2dn area=2400 perim=370
-xjw1n PW1_N DNW_N sky130_fd_pr__model__parasitic__diode_pw2dn area=2400 perim=370
-xjw2n PW2_N DNW_N sky130_fd_pr__model__parasitic__diode_pw2dn area=2400 perim=370
+xjw1p PW1_P DNW_P sky130_fd_pr__model__parasitic__diode_pw2dn area=1610 perim=272
+xjw2p PW2_P DNW_P sky130_fd_pr__model__parasitic__diode_pw2dn area=1610 perim=272
+xjw1n PW1_N DNW_N sky130_fd_pr__model__parasitic__diode_pw2dn area=1610 perim=272
+xjw2n PW2_N DNW_N sky130_fd_pr__model__parasitic__diode_pw2dn area=1610 perim=272
 
 * deep n-well to substrate, one well a leg
-xjdp VSS DNW_P sky130_fd_pr__model__parasitic__diode_ps2dn area=6500 perim=340
-xjdn VSS DNW_N sky130_fd_pr__model__parasitic__diode_ps2dn area=6500 perim=340
+xjdp VSS DNW_P sky130_fd_pr__model__parasitic__diode_ps2dn area=3900 perim=312
+xjdn VSS DNW_N sky130_fd_pr__model__parasitic__diode_ps2dn area=3900 perim=312
 .ends rx_front

@@ -21,19 +21,19 @@ Every figure below is from one whole `signoff run signoff/ennix.toml` on the sch
 
 | Figure | Bench | Limit | tt | Worst | Worst at | Source |
 |---|---|---|---|---|---|---|
-| Rx insertion loss at 2.0 GHz | sp | at most 2.0 dB | 1.649 dB | 1.821 dB | ss_hot | schematic |
-| Tx isolation at 2.0 GHz | sp | at least 20 dB | 35.19 dB | 32.23 dB | ss_hot | schematic |
-| S11 across the band, band 0 / band 1 | rx_ac | at most -8 dB | -10.19 / -10.75 dB | -8.51 dB | ss_hot, band 0 | schematic |
-| Gain, antenna node to mixer load, band 0 / band 1 | rx_ac | at least 12 dB | 16.40 / 15.93 dB | 15.00 dB | ss_hot, band 1 | schematic |
-| Noise figure, switch plus LNTA, band 0 / band 1 | rx_noise | at most 7 dB | 5.47 / 5.34 dB | 6.75 dB | ss_hot, band 0 | schematic |
-| Change of Tx isolation, 0 dBm to 23 dBm | tx_tone | at most 1 dB | 0.151 dB | 0.199 dB | ss_hot | schematic |
-| Device stress margin at 23 dBm | tx_tone | at least 0 V | 1.257 V | 0.905 V | ff_cold, M1_N body-drain | schematic |
-| Device stress margin, 8 mismatch samples | tx_tone | at least 0 V | | 0.900 V | ff_cold, sample 4 | schematic |
-| Rx settling after RXEN rises | frontend | at most 1000 ns | 372 ns | 509 ns | ss_hot | schematic |
+| Rx insertion loss at 2.0 GHz | sp | at most 2.0 dB | 1.730 dB | 1.890 dB | ss_hot | schematic |
+| Tx isolation at 2.0 GHz | sp | at least 20 dB | 35.13 dB | 32.16 dB | ss_hot | schematic |
+| S11 across the band, band 0 / band 1 | rx_ac | at most -8 dB | -10.80 / -11.53 dB | -9.15 dB | ss_hot, band 0 | schematic |
+| Gain, antenna node to mixer load, band 0 / band 1 | rx_ac | at least 12 dB | 16.41 / 15.94 dB | 15.02 dB | ss_hot, band 1 | schematic |
+| Noise figure, switch plus LNTA, band 0 / band 1 | rx_noise | at most 7 dB | 5.57 / 5.43 dB | 6.83 dB | ss_hot, band 0 | schematic |
+| Change of Tx isolation, 0 dBm to 23 dBm | tx_tone | at most 1 dB | 0.116 dB | 0.206 dB | ss_cold | schematic |
+| Device stress margin at 23 dBm | tx_tone | at least 0 V | 0.0003 V | 0.0003 V | tt, M1_P body-drain | schematic |
+| Device stress margin, 8 mismatch samples | tx_tone | at least 0 V | | 0.756 V | ff_cold, sample 6 | schematic |
+| Rx settling after RXEN rises | frontend | at most 1000 ns | 355 ns | 504 ns | ss_hot | schematic |
 | Receive power | frontend | at most 10 mW | 2.74 mW | | tt only | schematic |
-| Whole-circuit gain in transient | frontend | at least 12 dB | 16.25 dB | 15.37 dB | ss_hot | schematic |
+| Whole-circuit gain in transient | frontend | at least 12 dB | 16.20 dB | 15.45 dB | ss_hot | schematic |
 
-The same run prints figures that are not judged. The well MIM of M1 keeps 0.40 V of margin to its 5.0 V rating at ff_cold (tx_tone, `mim_margin_v`), and the P-well to deep n-well junction keeps 0.84 V (`well_junction_margin_v`). The IREF pin keeps at least 0.73 V of headroom to VDD18 (ss_cold), and the common-gate devices keep at least 0.12 V of VDS above VDSAT (ss_cold), both from rx_ac. The S11 stretch row of -10 dB is missed in both bands at ss_hot and in band 0 at ss_cold.
+The same run prints figures that are not judged. The well MIM of M1 exceeds its 5.0 V rating by 0.50 V at tt (tx_tone, `mim_margin_v` of -0.50 V), and the P-well to deep n-well junction keeps 0.19 V (`well_junction_margin_v`). The stress margin at tt is only met by 0.3 mV, because the P-wells pump about 1 V negative during the 23 dBm tone (see the design notes). The IREF pin keeps at least 0.73 V of headroom to VDD18 (ss_cold), and the common-gate devices keep at least 0.12 V of VDS above VDSAT (ss_cold), both from rx_ac. The S11 stretch row of -10 dB is missed in band 0 at ss_hot and ss_cold.
 
 What is not built yet, and every row that is not met, stands in `signoff/pending` with its reason. The Verilog-A model, the drawn switch core and the planted faults are among them.
 
