@@ -57,6 +57,6 @@ In a plain ngspice-45 test deck, a resistor's instance ``temp`` reads about 27 K
 P-wells pump negative under the 23 dBm tone
 -------------------------------------------
 
-When the well junction areas in rx_front were set to the wells that the kit's Magic device generator draws (1610 um^2 and 272 um a device, 3900 um^2 for each deep n-well), the stress margin of tx_tone at tt fell from 1.26 V to 0.3 mV, set by M1_P body-drain, and the M1 well MIM went 0.50 V over its 5.0 V rating. The whole signoff run gave ss_hot 1.69 V, ss_cold 1.63 V and ff_cold 0.80 V. The tt waveform shows the cause. Once the tone steps to 23 dBm, the P-well's mean level drifts from about 0.1 V to about -0.9 V over 100 ns, because the nonlinear junction capacitance of the well, fed only through the 20 kohm well resistor, shifts its DC level. The drain then swings 5.5 V against the well at the peak.
+When the well junction areas in rx_front were set to the wells that the kit's Magic device generator draws (1610 um^2 and 272 um a device, 3900 um^2 for each deep n-well), the stress margin of tx_tone at tt fell from 1.26 V to 0.3 mV, set by M1_P body-drain, and the M1 well MIM went 0.50 V over its 5.0 V rating. The whole signoff run gave ss_hot 1.69 V, ss_cold 1.63 V and ff_cold 0.80 V. The tt waveform shows that once the tone steps to 23 dBm, the P-well's mean level drifts from about 0.1 V to about -0.9 V over 100 ns, and the drain then swings 5.5 V against the well at the peak. The likely cause is the nonlinear junction capacitance of the well shifting its DC level, because the well is fed only through its 20 kohm resistor. No separate run has confirmed that mechanism.
 
 A 5 kohm well resistor (one signoff sim of tx_tone at tt and of sp at ss_hot, on a scratch netlist) restored 1.22 V of stress margin, but it raised the ss_hot insertion loss from 1.89 to 1.98 dB, so it was not kept. The well resistor stays at 20 kohm in the first cut, and the row stays met by 0.3 mV at tt. Larger well MIMs, or a well bias that follows the stack's mean, are the next attempts.

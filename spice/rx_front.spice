@@ -5,7 +5,7 @@ xbias RXEN VGSER VSD VGSH VDD18 VDD33 VSS trsw_bias
 xband LNA_P LNA_N BAND VDD18 VSS band_cap
 xtank LNA_P LNA_N VSS tank_ind band={band} lhalf=2.1n
 
-* P-well to deep n-well junctions at the wells of the kit's device generator
+* P-well to deep n-well junctions at well areas estimated from the kit's device generator
 * Neither the MOS model nor the extraction carries them, so they stay here
 * around the schematic and the extracted core alike.
 xjw1p PW1_P DNW_P sky130_fd_pr__model__parasitic__diode_pw2dn area=1610 perim=272
