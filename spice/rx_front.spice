@@ -7,13 +7,14 @@ xtank LNA_P LNA_N VSS tank_ind band={band} lhalf=2.1n
 
 * P-well to deep n-well junctions at well areas estimated from the kit's device generator
 * Neither the MOS model nor the extraction carries them, so they stay here
-* around the schematic and the extracted core alike.
-xjw1p PW1_P DNW_P sky130_fd_pr__model__parasitic__diode_pw2dn area=1610 perim=272
-xjw2p PW2_P DNW_P sky130_fd_pr__model__parasitic__diode_pw2dn area=1610 perim=272
-xjw1n PW1_N DNW_N sky130_fd_pr__model__parasitic__diode_pw2dn area=1610 perim=272
-xjw2n PW2_N DNW_N sky130_fd_pr__model__parasitic__diode_pw2dn area=1610 perim=272
+* around the schematic and the extracted core alike. well_junction.spice holds
+* the kit's junction parameters without its picoohm series resistance.
+xjw1p PW1_P DNW_P well_pw2dn area=1610 perim=272
+xjw2p PW2_P DNW_P well_pw2dn area=1610 perim=272
+xjw1n PW1_N DNW_N well_pw2dn area=1610 perim=272
+xjw2n PW2_N DNW_N well_pw2dn area=1610 perim=272
 
 * deep n-well to substrate, one well a leg
-xjdp VSS DNW_P sky130_fd_pr__model__parasitic__diode_ps2dn area=3900 perim=312
-xjdn VSS DNW_N sky130_fd_pr__model__parasitic__diode_ps2dn area=3900 perim=312
+xjdp VSS DNW_P well_ps2dn area=3900 perim=312
+xjdn VSS DNW_N well_ps2dn area=3900 perim=312
 .ends rx_front
