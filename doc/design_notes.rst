@@ -54,9 +54,9 @@ Resistor noise temperature in ngspice
 
 In a plain ngspice-45 test deck, a resistor's instance ``temp`` reads about 27 K hot in ``.noise`` (``temp=16.85`` gave 317 K). rx_noise does not depend on it, because its source halves are noiseless and the source's share is taken at 290 K in the post-processor.
 
-P-wells pump negative under the 23 dBm tone
--------------------------------------------
+Kit junction diodes with a picoohm series resistance
+----------------------------------------------------
 
-When the well junction areas in rx_front were set to the wells that the kit's Magic device generator draws (1610 um^2 and 272 um a device, 3900 um^2 for each deep n-well), the stress margin of tx_tone at tt fell from 1.26 V to 0.3 mV, set by M1_P body-drain, and the M1 well MIM went 0.50 V over its 5.0 V rating. The whole signoff run gave ss_hot 1.69 V, ss_cold 1.63 V and ff_cold 0.80 V. The tt waveform shows that once the tone steps to 23 dBm, the P-well's mean level drifts from about 0.1 V to about -0.9 V over 100 ns, and the drain then swings 5.5 V against the well at the peak. The likely cause is the nonlinear junction capacitance of the well shifting its DC level, because the well is fed only through its 20 kohm resistor. No separate run has confirmed that mechanism.
+The first cut placed the kit's pw2dn and ps2dn parasitic diodes on the well and deep n-well ports. Their models scale cj by 1e-12 for an area in um^2, but write rs as 900e-12 ohm, which is then divided by the area, so a 1610 um^2 well junction gets about 0.56 pohm of series resistance. A DC sweep of one pw2dn at 1610 um^2 (plain ngspice, ff section of the kit, -40 C, cathode at 3.6 V) gives an anode current that jumps between -0.24 mA and +3.6 pA in powers of two as the anode moves from 0 to 1 V, while the cathode current is 3.6 pA. In transient that current charged the floating P-wells: tx_tone at tt showed the P-well mean drifting to about -0.9 V under the 23 dBm tone, which the first cut took for junction pumping, and a stress margin of 0.3 mV. The same false junction state also added conductance in AC. A 50 ohm source into one 1610 um^2 junction at 2 GHz reads 0.971 V against 0.983 V with a sound junction, and sp at tt read 1.7295 dB against 1.6189 dB with the operating points equal within 0.1 uV.
 
-A 5 kohm well resistor (one signoff sim of tx_tone at tt and of sp at ss_hot, on a scratch netlist) restored 1.22 V of stress margin, but it raised the ss_hot insertion loss from 1.89 to 1.98 dB, so it was not kept. The well resistor stays at 20 kohm in the first cut, and the row stays met by 0.3 mV at tt. Larger well MIMs, or a well bias that follows the stack's mean, are the next attempts.
+The well and deep n-well junctions now use spice/well_junction.spice, which keeps the kit's capacitance, current and breakdown parameters by the kit's corner parameter names (sw_pw_dnw_cj, sw_func_pw_dnw_cj, sw_dnw_sub_cj, sw_func_dnw_sub_cj) and leaves rs at zero. Its capacitance equals the kit model's (0.333 pF at 1610 um^2 and 2 V reverse, 0.259 pF for a 3900 um^2 deep n-well), and its anode and cathode currents are both 3.6 pA. With it, tx_tone at tt (``signoff run signoff/ennix.toml``, schematic) holds both P-well means within 0.3 mV of 0 V over 550 to 600 ns and gives a 1.30 V stress margin, 0.80 V on the M1 well MIM and a 0.14 dB isolation shift. The whole spec group of that run took 39 s, against about 17 minutes before.
