@@ -57,7 +57,9 @@ C {devices/lab_pin.sym} 620 -70 0 1 {name=l18 lab=Y}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l19 lab=VDD33}
 
 T {Latch pull-downs, W/L = 20. At ss and -40 C they sink
-8.8 times the pull-up current with 1.62 V against 3.63 V.} 360 180 0 0 0.2 0.2 {}
+8.8 times the pull-up current with 1.62 V against 3.63 V.
+Both gates come from VDD18 logic, so without VDD18
+both are off and the weak Tx default holds the latch.} 360 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 100 0 0 {name=MNX L=0.5 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -71,7 +73,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l24 lab=Y}
-C {devices/lab_pin.sym} 580 100 0 0 {name=l25 lab=RXEN}
+C {devices/lab_pin.sym} 580 100 0 0 {name=l25 lab=RXENBUF}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l27 lab=VSS}
 
@@ -149,10 +151,32 @@ C {devices/lab_pin.sym} 1380 100 0 0 {name=l57 lab=X}
 C {devices/lab_pin.sym} 1420 130 0 1 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 1420 100 0 1 {name=l59 lab=VSS}
 
+T {Buffer inverter on VDD18, as the input inverter,
+since it drives MNY as that one drives MNX} 160 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -340 0 0 {name=MPB L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -370 0 1 {name=l72 lab=VDD18}
+C {devices/lab_pin.sym} 180 -340 0 0 {name=l73 lab=RXENB}
+C {devices/lab_pin.sym} 220 -310 0 1 {name=l74 lab=RXENBUF}
+C {devices/lab_pin.sym} 220 -340 0 1 {name=l75 lab=VDD18}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -340 0 0 {name=MNB L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -370 0 1 {name=l76 lab=RXENBUF}
+C {devices/lab_pin.sym} 340 -340 0 0 {name=l77 lab=RXENB}
+C {devices/lab_pin.sym} 380 -310 0 1 {name=l78 lab=VSS}
+C {devices/lab_pin.sym} 380 -340 0 1 {name=l79 lab=VSS}
+
 T {Estimated wiring. The bias lines run to the core.} 160 320 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 400 0 0 {name=CL_RXENB m=1 value=3f}
 C {devices/lab_pin.sym} 200 370 0 0 {name=l60 lab=RXENB}
 C {devices/lab_pin.sym} 200 430 0 0 {name=l61 lab=VSS}
+C {devices/capa.sym} 300 400 0 0 {name=CL_RXENBUF m=1 value=3f}
+C {devices/lab_pin.sym} 300 370 0 0 {name=l80 lab=RXENBUF}
+C {devices/lab_pin.sym} 300 430 0 0 {name=l81 lab=VSS}
 C {devices/capa.sym} 400 400 0 0 {name=CL_X m=1 value=5f}
 C {devices/lab_pin.sym} 400 370 0 0 {name=l62 lab=X}
 C {devices/lab_pin.sym} 400 430 0 0 {name=l63 lab=VSS}
