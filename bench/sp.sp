@@ -42,8 +42,12 @@ let v1 = v(ant_p) - v(ant_n)
 let v2 = v(lna_p) - v(lna_n)
 wrdata sp_rx.txt v1 v2
 
-* transmit mode
+* transmit mode, off-PA load out
+* In Tx the PA is the source, so its off-state load leaves the antenna.
 alter vrxen dc = 0
+alter @r.xpa.rpa[resistance] = 1e15
+alter @c.xpa.cpa[capacitance] = 1e-21
+echo "tx_pa_load_ohm = $&@r.xpa.rpa[resistance]"
 op
 echo "tx_vgser_v = $&v(xdut.vgser)"
 echo "tx_vsd_v = $&v(xdut.vsd)"

@@ -5,7 +5,9 @@ tx_tone: Tx isolation under a 0 dBm then a 23 dBm 2.0 GHz tone, and switch devic
 .include $ROOT/spice/ennix_rxfe.spice
 .include $ROOT/bench/env.spice
 .param band=0
+.param tstep=20p
 .csparam vdd33_sel={vdd33}
+.csparam tstep_sel={tstep}
 
 * supplies and reference
 vdd18 VDD18 0 {vdd}
@@ -18,12 +20,14 @@ rrxen RXEN_DRV RXEN 500
 vband BAND_DRV 0 0
 rband BAND_DRV BAND 500
 
-* PA, 100 ohm differential, 0 dBm then 23 dBm into the antenna from 300 ns
+* PA, 100 ohm differential, 0 dBm then 23 dBm at the antenna from 300 ns
+* The EMFs here are placeholders. The control block scales them by the loaded
+* antenna's transfer, because the switch loads the node below 100 ohm.
 * The second source starts on a whole period, so the two EMFs stay in phase.
-vpa0p PA0P 0 sin(0 0.4472 2e9)
+vpa0p PA0P 0 dc 0 ac 0.5 sin(0 0.4472 2e9)
 vpa1p PA1P PA0P sin(0 5.8774 2e9 300n)
 rpap PA1P ANT_P 50
-vpa0n PA0N 0 sin(0 -0.4472 2e9)
+vpa0n PA0N 0 dc 0 ac 0.5 180 sin(0 -0.4472 2e9)
 vpa1n PA1N PA0N sin(0 -5.8774 2e9 300n)
 rpan PA1N ANT_N 50
 
@@ -52,8 +56,23 @@ if vgser > 0.1 * vdd33_sel or vsd < 0.9 * vdd33_sel or vgsh < 0.9 * vdd33_sel
   quit
 end
 
+* scale the PA to the loaded antenna
+* Each level is aimed 0.02 dB high (0.448244 V and 6.339135 V peak), because
+* the stack's capacitance moves with the swing and the tone must not fall short.
+ac lin 1 2e9 2e9
+let transfer = mag(v(ant_p) - v(ant_n))
+let low_amplitude = 0.5 * 0.448244 / transfer
+let step_amplitude = 0.5 * (6.339135 - 0.448244) / transfer
+let low_negative = -low_amplitude
+let step_negative = -step_amplitude
+echo "pa_transfer = $&transfer"
+alter @vpa0p[sin] = [ 0 $&low_amplitude 2e9 ]
+alter @vpa0n[sin] = [ 0 $&low_negative 2e9 ]
+alter @vpa1p[sin] = [ 0 $&step_amplitude 2e9 300n ]
+alter @vpa1n[sin] = [ 0 $&step_negative 2e9 300n ]
+
 * both tone levels
-tran 20p 600n 0 20p
+tran $&tstep_sel 600n 0 $&tstep_sel
 let vant = v(ant_p) - v(ant_n)
 let vlna = v(xdut.lna_p) - v(xdut.lna_n)
 let ant_p = v(ant_p)

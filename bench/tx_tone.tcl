@@ -13,6 +13,17 @@ proc isolation {table time freq t0 t1} {
     set vlna [rfmeas::fourier $time [rfmeas::column $table vlna] $freq $t0 $t1]
     return [rfmeas::db20 [rfmeas::cdiv $vant $vlna]]
 }
+# Antenna level of each step, which must reach 0 dBm and 23 dBm
+set antenna [rfmeas::column $table vant]
+set level_low [rfmeas::peak_dbm [rfmeas::cabs [rfmeas::fourier $time $antenna $freq 250e-9 300e-9]] 100.0]
+set level_high [rfmeas::peak_dbm [rfmeas::cabs [rfmeas::fourier $time $antenna $freq 550e-9 600e-9]] 100.0]
+puts [format "antenna_low_dbm = %.3f" $level_low]
+puts [format "antenna_high_dbm = %.3f" $level_high]
+if {$level_low < 0.0 || $level_high < 23.0} {
+    puts "ERROR: antenna carries [format %.3f $level_low] dBm and [format %.3f $level_high] dBm, below 0 dBm and 23 dBm"
+    exit 1
+}
+
 set iso_low [isolation $table $time $freq 250e-9 300e-9]
 set iso_high [isolation $table $time $freq 550e-9 600e-9]
 puts [format "iso_0dbm_db = %.3f" $iso_low]

@@ -6,7 +6,7 @@ package provide rfmeas 1.0
 namespace eval rfmeas {
     namespace export read_wrdata column value_at read_print figure \
         complex cadd csub cmul cdiv cscale cabs cconj cphase_deg \
-        s_from_ports db20 db10 zin available_gain passive_nf noise_factor \
+        s_from_ports db20 db10 peak_dbm zin available_gain passive_nf noise_factor \
         friis fourier envelope settle_time stress_margin \
         worst_max worst_min largest_magnitude
 
@@ -353,6 +353,19 @@ proc rfmeas::db10 {x} {
         error "rfmeas: dB of a power ratio that is not positive: $x"
     }
     return [expr {10.0 * log10($x)}]
+}
+
+# Power in dBm of a sine of peak amplitude peak_v across r_ohm
+proc rfmeas::peak_dbm {peak_v r_ohm} {
+    set peak_v [number $peak_v "peak amplitude"]
+    set r_ohm [number $r_ohm "load resistance"]
+    if {$r_ohm <= 0.0} {
+        error "rfmeas: load resistance must be positive: $r_ohm"
+    }
+    if {$peak_v <= 0.0} {
+        error "rfmeas: peak amplitude must be positive: $peak_v"
+    }
+    return [expr {10.0 * log10($peak_v * $peak_v / (2.0 * $r_ohm) / 1e-3)}]
 }
 
 proc rfmeas::zin {s11 z0} {
