@@ -57,12 +57,12 @@ if vgser > 0.1 * vdd33_sel or vsd < 0.9 * vdd33_sel or vgsh < 0.9 * vdd33_sel
 end
 
 * scale the PA to the loaded antenna
-* Each level is aimed 0.02 dB high (0.448244 V and 6.339135 V peak), because
+* Each level is aimed 0.02 dB high (0.448245 V and 6.331622 V peak), because
 * the stack's capacitance moves with the swing and the tone must not fall short.
 ac lin 1 2e9 2e9
 let transfer = mag(v(ant_p) - v(ant_n))
-let low_amplitude = 0.5 * 0.448244 / transfer
-let step_amplitude = 0.5 * (6.339135 - 0.448244) / transfer
+let low_amplitude = 0.5 * 0.448245 / transfer
+let step_amplitude = 0.5 * (6.331622 - 0.448245) / transfer
 let low_negative = -low_amplitude
 let step_negative = -step_amplitude
 echo "pa_transfer = $&transfer"

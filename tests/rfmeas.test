@@ -459,6 +459,63 @@ test settle-never {an envelope that ends outside the band fails} -body {
     rfmeas::settle_time [lrange $rising 0 500] 1.0 1.0 200e-9
 } -returnCodes error -match glob -result {*never settles*}
 
+# Mode readiness
+
+# Rising and falling exponentials from 50 ns, sampled every 1 ns to 2 us
+set ready_time {}
+set ready_slow {}
+set ready_fast {}
+set ready_gate {}
+for {set k 0} {$k <= 2000} {incr k} {
+    set time [expr {$k * 1e-9}]
+    set age [expr {max($time - 50e-9, 0.0)}]
+    lappend ready_time $time
+    lappend ready_slow [expr {3.3 * (1.0 - exp(-$age / 300e-9))}]
+    lappend ready_fast [expr {3.3 * (1.0 - exp(-$age / 100e-9))}]
+    lappend ready_gate [expr {3.3 * exp(-$age / 20e-9)}]
+}
+
+test ready-slowest {the slower rise sets the time, in both orders} -body {
+    set expected [expr {300e-9 * log(10.0)}]
+    set fast [list fast $ready_fast 3.3 0.33]
+    set slow [list slow $ready_slow 3.3 0.33]
+    lassign [rfmeas::ready_time $ready_time [list $fast $slow] 50e-9] first first_label
+    lassign [rfmeas::ready_time $ready_time [list $slow $fast] 50e-9] second second_label
+    list [close_to $first $expected 0.1e-9] $first_label [close_to $second $expected 0.1e-9] $second_label
+} -result {ok slow ok slow}
+
+test ready-falling {a falling gate enters its band from above} -body {
+    lassign [rfmeas::ready_time $ready_time [list [list gate $ready_gate 0.0 0.33]] 50e-9] time label
+    list [close_to $time [expr {20e-9 * log(10.0)}] 0.1e-9] $label
+} -result {ok gate}
+
+test ready-never {a signal that ends outside its band fails} -body {
+    rfmeas::ready_time $ready_time [list [list slow $ready_slow 3.3 0.001]] 50e-9
+} -returnCodes error -match glob -result {*slow ends outside*}
+
+test ready-missing {no signals, or a short waveform, fails} -body {
+    list [catch {rfmeas::ready_time $ready_time {} 50e-9}] \
+         [catch {rfmeas::ready_time $ready_time [list [list slow [lrange $ready_slow 0 99] 3.3 0.33]] 50e-9}]
+} -result {1 1}
+
+test ready-garbled {a non-number sample or target fails} -body {
+    list [catch {rfmeas::ready_time $ready_time [list [list slow [lreplace $ready_slow 1500 1500 nan] 3.3 0.33]] 50e-9}] \
+         [catch {rfmeas::ready_time $ready_time [list [list slow $ready_slow vdd 0.33]] 50e-9}]
+} -result {1 1}
+
+# Antenna level
+
+test dbm-known {23 dBm and 0 dBm into 100 ohm, and 10 dBm into 50 ohm} -body {
+    list [close_to [rfmeas::peak_dbm 6.317060 100.0] 23.0 1e-4] \
+         [close_to [rfmeas::peak_dbm 0.447214 100.0] 0.0 1e-4] \
+         [close_to [rfmeas::peak_dbm 1.0 50.0] 10.0 1e-4]
+} -result {ok ok ok}
+
+test dbm-garbled {a zero, negative or garbled input fails} -body {
+    list [catch {rfmeas::peak_dbm 0.0 100.0}] [catch {rfmeas::peak_dbm 1.0 -100.0}] \
+         [catch {rfmeas::peak_dbm 6.3x 100.0}] [catch {rfmeas::peak_dbm {} 100.0}]
+} -result {1 1 1 1}
+
 # Terminal stress
 
 set stress [dict create scale time columns [dict create \

@@ -7,7 +7,7 @@ namespace eval rfmeas {
     namespace export read_wrdata column value_at read_print figure \
         complex cadd csub cmul cdiv cscale cabs cconj cphase_deg \
         s_from_ports db20 db10 peak_dbm zin available_gain passive_nf noise_factor \
-        friis fourier envelope settle_time stress_margin \
+        friis fourier envelope settle_time ready_time stress_margin \
         worst_max worst_min largest_magnitude
 
     variable reference_kelvin 290.0
@@ -584,6 +584,59 @@ proc rfmeas::settle_time {envelope final tol_db t_event} {
     }
     set settled [lindex $envelope [expr {$last_outside + 1}] 0]
     return [expr {max($settled - $t_event, 0.0)}]
+}
+
+# Time from t_event until every signal stays within its tolerance of its
+# target to the end of the data, with the crossing of the last one to enter
+# interpolated. Each signal is {label values target tolerance}. Returns the
+# time and the label of the signal that sets it.
+proc rfmeas::ready_time {t signals t_event} {
+    set t_event [number $t_event "event time"]
+    if {![llength $signals]} {
+        error "rfmeas: no signals to wait for"
+    }
+    set count [llength $t]
+    set latest {}
+    foreach signal $signals {
+        if {[llength $signal] != 4} {
+            error "rfmeas: signal \"[string range $signal 0 40]\" is not {label values target tolerance}"
+        }
+        lassign $signal label values target tolerance
+        check_waveform $t $values
+        set target [number $target "target of $label"]
+        set tolerance [number $tolerance "tolerance of $label"]
+        if {$tolerance <= 0.0} {
+            error "rfmeas: tolerance of $label must be positive"
+        }
+
+        # Find the last sample outside the band
+        set last_outside -1
+        for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
+            set value [number [lindex $values $index] "sample of $label"]
+            if {abs($value - $target) > $tolerance} {
+                set last_outside $index
+                break
+            }
+        }
+        if {$last_outside == $count - 1} {
+            error "rfmeas: $label ends outside $tolerance of $target"
+        }
+        if {$last_outside < 0} {
+            set entry [lindex $t 0]
+        } else {
+            set t0 [lindex $t $last_outside]
+            set t1 [lindex $t $last_outside+1]
+            set v0 [lindex $values $last_outside]
+            set v1 [lindex $values $last_outside+1]
+            set edge [expr {$v0 > $target ? $target + $tolerance : $target - $tolerance}]
+            set entry [expr {$v1 == $v0 ? $t1 : $t0 + ($t1 - $t0) * ($edge - $v0) / ($v1 - $v0)}]
+        }
+        if {![llength $latest] || $entry > [lindex $latest 0]} {
+            set latest [list $entry $label]
+        }
+    }
+    lassign $latest entry label
+    return [list [expr {max($entry - $t_event, 0.0)}] $label]
 }
 
 proc rfmeas::stress_margin {table items} {
