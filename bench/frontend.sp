@@ -5,7 +5,9 @@ frontend: whole circuit from Tx, RXEN rising at 200 ns, -30 dBm 2.0 GHz tone at 
 .include $ROOT/spice/ennix_rxfe.spice
 .include $ROOT/bench/env.spice
 .param band=0
+.param tstep=25p
 .csparam vdd33_sel={vdd33}
+.csparam tstep_sel={tstep}
 
 * supplies and reference
 vdd18 VDD18 0 {vdd}
@@ -47,7 +49,8 @@ if vgser > 0.1 * vdd33_sel or vsd < 0.9 * vdd33_sel or vgsh < 0.9 * vdd33_sel
 end
 
 * mode change
-tran 25p 2.2u 0 25p
+echo "max_step_s = $&tstep_sel"
+tran $&tstep_sel 2.2u 0 $&tstep_sel
 let vant = v(ant_p) - v(ant_n)
 let vout = v(out_p) - v(out_n)
 let i18 = -i(vdd18)

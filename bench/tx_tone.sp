@@ -72,6 +72,7 @@ alter @vpa1p[sin] = [ 0 $&step_amplitude 2e9 300n ]
 alter @vpa1n[sin] = [ 0 $&step_negative 2e9 300n ]
 
 * both tone levels
+echo "max_step_s = $&tstep_sel"
 tran $&tstep_sel 600n 0 $&tstep_sel
 let vant = v(ant_p) - v(ant_n)
 let vlna = v(xdut.lna_p) - v(xdut.lna_n)
