@@ -7,7 +7,7 @@ CELLS := trsw_core trsw_bias band_cap lnta lnta_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists typical test check clean
+.PHONY: all netlists typical test check crossings power_up clean
 
 all: typical
 
@@ -42,6 +42,26 @@ check: netlists test
 	  esac; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+# Crossings of the specified ranges and the power-up orders, outside CI
+crossings: netlists
+	@mkdir -p build
+	@status=0; \
+	signoff sim crossings/ennix_crossings.toml sp rx_ac rx_noise tx_ready tx_tone frontend \
+	  -j 2 --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
+	cat build/crossings.log; \
+	if grep -q "missed\|not measured\|exited with" build/crossings.log; then status=1; fi; \
+	exit $$status
+
+power_up: netlists
+	@mkdir -p build
+	@status=0; \
+	signoff sim crossings/ennix_power_up.toml power_up --corner ff_cold,ss_hot \
+	  --at order=0,1 --at rxen_drive=0,1 -j 2 --out build/power_up > build/power_up.log 2>&1 || status=$$?; \
+	cat build/power_up.log; \
+	for log in build/power_up/spec/power_up/*/post.log; do echo "== $$log"; grep -v "^first_\|^final_" $$log; done; \
+	if grep -q "exited with" build/power_up.log; then status=1; fi; \
 	exit $$status
 
 clean:

@@ -5,7 +5,7 @@ frontend: whole circuit from Tx, RXEN rising at 200 ns, -30 dBm 2.0 GHz tone at 
 .include $ROOT/spice/ennix_rxfe.spice
 .include $ROOT/bench/env.spice
 .param band=0
-.param tstep=25p
+.param tstep=20p
 .csparam vdd33_sel={vdd33}
 .csparam tstep_sel={tstep}
 
