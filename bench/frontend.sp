@@ -1,4 +1,4 @@
-frontend: whole circuit from Tx, RXEN rising at 200 ns, -30 dBm 2.0 GHz tone at the antenna
+frontend: whole circuit from Tx, RXEN rising at 200 ns with a -30 dBm 2.0 GHz tone, then back to Tx
 .include $ROOT/spice/tank_ind.spice
 .include $ROOT/spice/well_junction.spice
 .include $ROOT/spice/rx_front.spice
@@ -6,8 +6,11 @@ frontend: whole circuit from Tx, RXEN rising at 200 ns, -30 dBm 2.0 GHz tone at 
 .include $ROOT/bench/env.spice
 .param band=0
 .param tstep=20p
+.param ready_step=1n
 .csparam vdd33_sel={vdd33}
 .csparam tstep_sel={tstep}
+.csparam ready_step_sel={ready_step}
+.csparam vdd_sel={vdd}
 
 * supplies and reference
 vdd18 VDD18 0 {vdd}
@@ -56,5 +59,24 @@ let vout = v(out_p) - v(out_n)
 let i18 = -i(vdd18)
 let i33 = -i(vdd33)
 wrdata frontend.txt vant vout i18 i33
+
+* return to Tx from Rx, RXEN falling at 50 ns with the tone off
+* No tone is needed for the bias lines, so the run can take 1 ns steps.
+alter @vsp[sin] = [ 0 0 2e9 ]
+alter @vsn[sin] = [ 0 0 2e9 ]
+alter @vrxen[pulse] = [ $&vdd_sel 0 50n 1n 1n 10u 20u ]
+echo "ready_max_step_s = $&ready_step_sel"
+tran $&ready_step_sel 3u 0 $&ready_step_sel
+let rxen = v(rxen)
+let vgser = v(xdut.xfront.vgser)
+let vsd = v(xdut.xfront.vsd)
+let vgsh = v(xdut.xfront.vgsh)
+let a_p = v(xdut.xfront.xcore.a_p)
+let a_n = v(xdut.xfront.xcore.a_n)
+let mid_p = v(xdut.xfront.xcore.mid_p)
+let mid_n = v(xdut.xfront.xcore.mid_n)
+let b_p = v(xdut.xfront.xcore.b_p)
+let b_n = v(xdut.xfront.xcore.b_n)
+wrdata tx_ready.txt rxen vgser vsd vgsh a_p a_n mid_p mid_n b_p b_n
 .endc
 .end
