@@ -19,6 +19,13 @@ set level_low [rfmeas::peak_dbm [rfmeas::cabs [rfmeas::fourier $time $antenna $f
 set level_high [rfmeas::peak_dbm [rfmeas::cabs [rfmeas::fourier $time $antenna $freq 550e-9 600e-9]] 100.0]
 puts [format "antenna_low_dbm = %.3f" $level_low]
 puts [format "antenna_high_dbm = %.3f" $level_high]
+set peak 0.0
+foreach t $time value $antenna {
+    if {$t >= 550e-9} {
+        set peak [expr {max($peak, abs($value))}]
+    }
+}
+puts [format "antenna_high_peak_v = %.3f" $peak]
 if {$level_low < 0.0 || $level_high < 23.0} {
     puts "ERROR: antenna carries [format %.3f $level_low] dBm and [format %.3f $level_high] dBm, below 0 dBm and 23 dBm"
     exit 1

@@ -1,0 +1,260 @@
+Crossings and power-up
+======================
+
+The locked corners pair slow transistors with low supplies and high passives, and fast transistors with high supplies and low passives. The specification's ranges also allow the crossings of those pairs, and the supplies can come up in either order. CI runs neither case, so you run them with two make targets. The figures below are from the last run on the schematic netlists with estimated wire loads.
+
+Crossing corners
+----------------
+
+``make crossings`` runs sp, rx_ac and rx_noise (both bands), tx_tone and frontend through ``signoff sim crossings/ennix_crossings.toml sp rx_ac rx_noise tx_tone frontend -j 2 --out build/crossings``. The configuration sits outside signoff/ so that CI, which runs every configuration in signoff/, leaves it out. Its rows carry the specification's limits unchanged. The target fails when a row is missed or a run gives no value, and build/crossings.log keeps the output.
+
+.. list-table:: Crossing corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD18
+     - VDD33
+     - Temperature
+     - Resistors and capacitors
+   * - ss_cold_split
+     - ss
+     - 1.62 V
+     - 3.63 V
+     - -40 C
+     - high
+   * - ff_hot_low
+     - ff
+     - 1.62 V
+     - 2.97 V
+     - 85 C
+     - low
+   * - ss_hot_rc_low
+     - ss
+     - 1.62 V
+     - 2.97 V
+     - 85 C
+     - low
+   * - ff_cold_rc_high
+     - ff
+     - 1.98 V
+     - 3.63 V
+     - -40 C
+     - high
+
+ss_cold_split is the hardest case for the level shifter, whose pull-downs must flip the latch from 1.62 V against pull-ups on 3.63 V. It is also where the Tx stress is highest on slow devices. ff_hot_low is where the LNTA has the least gain and the most noise. The last two set slow transistors against low passives and fast transistors against high passives.
+
+Every row was met. The table gives the worst value of each row and where it falls.
+
+.. list-table:: Rows at the crossing corners (schematic, make crossings)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - At
+   * - Rx insertion loss
+     - 2.0 dB or less
+     - 1.804 dB
+     - ss_hot_rc_low
+   * - Tx isolation
+     - 20 dB or more
+     - 31.29 dB
+     - ss_hot_rc_low
+   * - S11 across the band
+     - -8 dB or lower
+     - -9.66 dB
+     - ss_cold_split, band 0
+   * - Gain at the band centre
+     - 12 dB or more
+     - 14.30 dB
+     - ss_hot_rc_low, band 1
+   * - Noise figure
+     - 7 dB or less
+     - 6.74 dB
+     - ss_hot_rc_low, band 0
+   * - Tx isolation shift at 23 dBm
+     - 1 dB or less
+     - 0.170 dB
+     - ss_hot_rc_low
+   * - Tx device stress margin
+     - 0 V or more
+     - 0.926 V (M1_P body-drain)
+     - ss_cold_split
+   * - Rx settling
+     - 1000 ns or less
+     - 384.3 ns
+     - ss_cold_split
+   * - Whole-circuit gain in transient
+     - 12 dB or more
+     - 14.80 dB
+     - ss_hot_rc_low
+
+.. list-table:: Figures at each crossing corner (schematic, make crossings)
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_split
+     - ff_hot_low
+     - ss_hot_rc_low
+     - ff_cold_rc_high
+   * - Insertion loss (sp)
+     - 1.539 dB
+     - 1.745 dB
+     - 1.804 dB
+     - 1.477 dB
+   * - Tx isolation (sp)
+     - 34.02 dB
+     - 31.88 dB
+     - 31.29 dB
+     - 34.40 dB
+   * - S11, band 0 / band 1
+     - -9.66 / -11.19 dB
+     - -11.86 / -11.56 dB
+     - -10.93 / -10.28 dB
+     - -10.38 / -12.46 dB
+   * - Gain, band 0 / band 1 (rx_ac)
+     - 17.29 / 16.82 dB
+     - 15.31 / 14.83 dB
+     - 14.83 / 14.30 dB
+     - 18.06 / 17.65 dB
+   * - Noise figure, band 0 / band 1
+     - 4.41 / 4.22 dB
+     - 6.35 / 6.20 dB
+     - 6.74 / 6.66 dB
+     - 4.02 / 3.83 dB
+   * - Antenna level at the 23 dBm step
+     - 23.015 dBm
+     - 23.016 dBm
+     - 23.016 dBm
+     - 23.016 dBm
+   * - Isolation shift (tx_tone)
+     - 0.141 dB
+     - 0.156 dB
+     - 0.170 dB
+     - 0.128 dB
+   * - Stress margin (tx_tone)
+     - 0.926 V
+     - 1.597 V
+     - 1.527 V
+     - 0.984 V
+   * - MIM margin to 5.0 V (not judged)
+     - 0.426 V
+     - 1.097 V
+     - 1.027 V
+     - 0.484 V
+   * - Rx settling (frontend)
+     - 384.3 ns
+     - 325.3 ns
+     - 334.2 ns
+     - 380.8 ns
+   * - Gain in transient (frontend)
+     - 17.25 dB
+     - 15.28 dB
+     - 14.80 dB
+     - 18.03 dB
+   * - tx_ready_ns (frontend)
+     - 1102.6 ns
+     - 789.4 ns
+     - 750.7 ns
+     - 1169.9 ns
+   * - Receive power (frontend)
+     - 2.40 mW
+     - 2.44 mW
+     - 2.40 mW
+     - 3.12 mW
+
+The least LNTA headroom is at ss_cold_split, where the common-gate device keeps 0.125 V of VDS above VDSAT (rx_ac, band 0). The noise figure comes within 0.26 dB of its limit at ss_hot_rc_low, where low poly resistors lower the LNTA's load and gain. The slowest return to Tx (tx_ready_ns) is 1170 ns at ff_cold_rc_high, set by the high resistors of the VSD network. No run took more than 39 s.
+
+Power-up
+--------
+
+``make power_up`` runs the power_up bench of ``crossings/ennix_power_up.toml`` at ff_cold and ss_hot, through ``signoff sim crossings/ennix_power_up.toml power_up --corner ff_cold,ss_hot --at order=0,1 --at rxen_drive=0,1 -j 2 --out build/power_up``. Each supply ramps from 0 V in 1 us, the first from 100 ns and the second from 5 us, and the run ends at 8 us. The IREF mirror's current ramps with VDD18. RXEN is either open (1 Tohm, so only the IP's own pull-down holds it) or driven to VDD18's nominal level through 500 ohm from 50 ns, from a driver whose supply is already up. The antenna sees an idle 100 ohm PA and the 100 ohm antenna.
+
+The post-processor reads the bias lines just before the second supply ramps (4.9 us) and at the end. With VDD33 up alone the switch must be in Tx, which means VGSER below 10 percent of VDD33 and VSD and VGSH above 90 percent. With both supplies up the mode must follow RXEN. It prints tx_settle_ns, the time from the start of the VDD33 ramp until the gates and every stack node (A, MID and B of both legs) stay within 10 percent of their Tx levels, and it exits with an error when a check fails.
+
+Every case passed.
+
+.. list-table:: Power-up at 4.9 us and at 8 us (schematic, make power_up)
+   :header-rows: 1
+
+   * - Corner
+     - First supply
+     - RXEN
+     - VGSER, VSD, VGSH at 4.9 us
+     - Peak VGSER before 4.9 us
+     - tx_settle_ns
+     - VGSER, VSD, VGSH at 8 us
+     - Mode at 8 us
+   * - ff_cold
+     - VDD33
+     - open
+     - 0.000, 3.630, 3.630 V
+     - 0.021 V
+     - 1360.2
+     - 0.000, 3.630, 3.630 V
+     - Tx
+   * - ff_cold
+     - VDD33
+     - high
+     - 0.000, 3.630, 3.630 V
+     - 0.021 V
+     - 1360.2
+     - 3.630, 0.000, 0.000 V
+     - Rx
+   * - ff_cold
+     - VDD18
+     - open
+     - 0.001, 0.001, 0.001 V
+     - 0.001 V
+     - 1343.3
+     - 0.000, 3.630, 3.630 V
+     - Tx
+   * - ff_cold
+     - VDD18
+     - high
+     - 0.001, 0.001, 0.001 V
+     - 0.001 V
+     -
+     - 3.630, 0.000, 0.000 V
+     - Rx
+   * - ss_hot
+     - VDD33
+     - open
+     - 0.000, 2.970, 2.970 V
+     - 0.029 V
+     - 1855.6
+     - 0.000, 2.970, 2.970 V
+     - Tx
+   * - ss_hot
+     - VDD33
+     - high
+     - 0.000, 2.970, 2.970 V
+     - 0.029 V
+     - 1855.4
+     - 2.969, 0.001, 0.000 V
+     - Rx
+   * - ss_hot
+     - VDD18
+     - open
+     - 0.001, 0.001, 0.001 V
+     - 0.001 V
+     - 1794.4
+     - 0.000, 2.968, 2.970 V
+     - Tx
+   * - ss_hot
+     - VDD18
+     - high
+     - 0.001, 0.001, 0.001 V
+     - 0.001 V
+     -
+     - 2.970, 0.000, 0.000 V
+     - Rx
+
+With VDD33 first, VGSER never rises above 0.03 V, so the series stack stays off from the start of the ramp, and the stack nodes follow VSD up with their 10 kohm and 30 pF time constant. The last node to settle is a MID node, 1.36 us after the ramp starts at ff_cold and 1.86 us at ss_hot, and both are well before VDD18 arrives. VB_CG stays at 0 V until VDD18 comes up and then settles at 0.821 V (ff_cold) and 0.823 V (ss_hot). With VDD18 first, the switch has no supply and every bias line and stack node stays within 1 mV of 0 V, so the switch is in neither mode and the PA must not transmit until VDD33 is up. Once VDD33 ramps, the switch goes to the mode that RXEN selects.
+
+Note that the power-up runs start from 0 V on every node, so the latch is not preset toward Rx. Without VDD18 both latch pull-downs are off whatever RXEN does, and the weak keepers set the latch to Tx.
+
+The same bench caught the level shifter's earlier fault. When the latch pull-down on the Tx side took its gate from the RXEN pin, VDD33 first with RXEN driven high gave VGSER at VDD33 and VSD and VGSH at 0 V at 4.9 us (Rx) at both corners, and the target failed.
+
+The power_up bench runs at a 1 ns maximum step. Rerun at 0.5 ns (``--at tstep=0.5n``, VDD33 first with RXEN open at both corners), tx_settle_ns did not move at 0.1 ns resolution.
