@@ -42,7 +42,7 @@ Crossing corners
      - -40 C
      - high
 
-ss_cold_split is the hardest case for the level shifter, whose pull-downs must flip the latch from 1.62 V against pull-ups on 3.63 V. It is also where the Tx stress is highest on slow devices. ff_hot_low is where the LNTA has the least gain and the most noise. The last two set slow transistors against low passives and fast transistors against high passives.
+ss_cold_split is the hardest case for the level shifter, whose pull-downs must flip the latch from 1.62 V against pull-ups on 3.63 V. It is also where the Tx stress is highest on slow devices. ff_hot_low runs fast, leaky devices hot on both low supplies. The last two set slow transistors against low passives and fast transistors against high passives.
 
 Every row was met. The table gives the worst value of each row and where it falls.
 
