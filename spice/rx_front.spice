@@ -3,7 +3,7 @@
 xcore ANT_P ANT_N LNA_P LNA_N VGSER VSD VGSH VDD33 VSS PW1_P PW2_P PW1_N PW2_N DNW_P DNW_N trsw_core
 xbias RXEN VGSER VSD VGSH VDD18 VDD33 VSS trsw_bias
 xband LNA_P LNA_N BAND VDD18 VSS band_cap
-xtank LNA_P LNA_N VSS tank_ind band={band} lhalf=2.1n
+xtank LNA_P LNA_N VSS tank_ind band={band} lhalf=2.03n
 
 * P-well to deep n-well junctions at well areas estimated from the kit's device generator
 * Neither the MOS model nor the extraction carries them, so they stay here

@@ -6,21 +6,21 @@ V {}
 S {}
 E {}
 T {band_cap} -440 -360 0 0 0.5 0.5 {}
-T {MIMs 22.5 x 22.5 um, 1.03 pF each: with the switch on the pair adds 0.44 pF differential over the off state} -60 -300 0 0 0.2 0.2 {}
+T {MIMs 20.8 x 20.8 um, 0.88 pF each: with the switch on the pair adds 0.36 pF differential over the off state at tt. Set on rx_ac so that band 0 and band 1 reach the same worst S11 at ss 85 C} -60 -300 0 0 0.2 0.2 {}
 T {bottom plates (c1) face the switch, where the on state is a differential virtual ground} -60 -280 0 0 0.2 0.2 {}
-T {switch 240 um in 48 fingers at minimum L: 3.5 ohm on at tt, 4.6 ohm at ss 85 C. No wider, because its off capacitance loads band 1} 140 -240 0 0 0.2 0.2 {}
-T {about 46 kohm a side: hold the switch at 0 V DC, far above the node's few hundred ohms of reactance at 2 GHz} -60 260 0 0 0.2 0.2 {}
-T {inverter: BAND = 0 drives the gate to VDD18. The gate load is static, so the driver is small} 560 -240 0 0 0.2 0.2 {}
-T {estimated wiring, and MIM bottom plates (met3 to substrate, 12.4 aF/um2 area and 41 aF/um edge, about 10 fF)} -60 420 0 0 0.2 0.2 {}
+T {switch 400 um in 80 fingers at minimum L: about 2.1 ohm on at tt, 2.8 ohm at ss 85 C. Widened from 240 um for 0.04 dB of band 0 loss. No wider, because its off capacitance loads band 1} 140 -240 0 0 0.2 0.2 {}
+T {about 46 kohm a side to BIAS, far above the node's few hundred ohms of reactance at 2 GHz. They hold the switch's source and drain at 0 V when it is on, and at VDD18 when it is off, where the reverse-biased junctions cut the off capacitance that loads band 1} -60 260 0 0 0.2 0.2 {}
+T {inverters: BAND = 0 drives the gate to VDD18 and BIAS to 0 V. Both loads are static, so the drivers are small} 560 -240 0 0 0.2 0.2 {}
+T {estimated wiring, and MIM bottom plates (met3 to substrate, 12.4 aF/um2 area and 41 aF/um edge, about 9 fF)} -60 420 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=LNA_P}
 C {devices/iopin.sym} -400 -160 0 0 {name=p2 lab=LNA_N}
 C {devices/iopin.sym} -400 -120 0 0 {name=p3 lab=BAND}
 C {devices/iopin.sym} -400 -80 0 0 {name=p4 lab=VDD18}
 C {devices/iopin.sym} -400 -40 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=20.8 L=20.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=LNA_P}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=SW_D}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 L=0.15 W=240 nf=48 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 L=0.15 W=400 nf=80 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -28,16 +28,16 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l3 lab=SW_D}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l4 lab=GATE}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l5 lab=SW_S}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l6 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C2 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C2 model=cap_mim_m3_1 W=20.8 L=20.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 1 {name=l7 lab=LNA_N}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l8 lab=SW_S}
 C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 170 0 1 {name=l9 lab=SW_D}
-C {devices/lab_pin.sym} 0 230 0 1 {name=l10 lab=VSS}
+C {devices/lab_pin.sym} 0 230 0 1 {name=l10 lab=BIAS}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l11 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=R2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 170 0 1 {name=l12 lab=SW_S}
-C {devices/lab_pin.sym} 200 230 0 1 {name=l13 lab=VSS}
+C {devices/lab_pin.sym} 200 230 0 1 {name=l13 lab=BIAS}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l14 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M2 L=0.15 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -61,21 +61,40 @@ C {devices/lab_pin.sym} 0 390 0 1 {name=l24 lab=VSS}
 C {devices/capa.sym} 100 360 0 0 {name=CW2 m=1 value=8f footprint=1206 device="estimated wiring"}
 C {devices/lab_pin.sym} 100 330 0 1 {name=l25 lab=LNA_N}
 C {devices/lab_pin.sym} 100 390 0 1 {name=l26 lab=VSS}
-C {devices/capa.sym} 200 360 0 0 {name=CW3 m=1 value=4f footprint=1206 device="estimated wiring"}
+C {devices/capa.sym} 200 360 0 0 {name=CW3 m=1 value=6f footprint=1206 device="estimated wiring"}
 C {devices/lab_pin.sym} 200 330 0 1 {name=l27 lab=SW_D}
 C {devices/lab_pin.sym} 200 390 0 1 {name=l28 lab=VSS}
-C {devices/capa.sym} 300 360 0 0 {name=CW4 m=1 value=4f footprint=1206 device="estimated wiring"}
+C {devices/capa.sym} 300 360 0 0 {name=CW4 m=1 value=6f footprint=1206 device="estimated wiring"}
 C {devices/lab_pin.sym} 300 330 0 1 {name=l29 lab=SW_S}
 C {devices/lab_pin.sym} 300 390 0 1 {name=l30 lab=VSS}
 C {devices/capa.sym} 400 360 0 0 {name=CW5 m=1 value=5f footprint=1206 device="estimated wiring"}
 C {devices/lab_pin.sym} 400 330 0 1 {name=l31 lab=GATE}
 C {devices/lab_pin.sym} 400 390 0 1 {name=l32 lab=VSS}
-C {devices/capa.sym} 500 360 0 0 {name=CB1 m=1 value=10f footprint=1206 device="C1 bottom plate"}
+C {devices/capa.sym} 500 360 0 0 {name=CB1 m=1 value=9f footprint=1206 device="C1 bottom plate"}
 C {devices/lab_pin.sym} 500 330 0 1 {name=l33 lab=SW_D}
 C {devices/lab_pin.sym} 500 390 0 1 {name=l34 lab=VSS}
-C {devices/capa.sym} 600 360 0 0 {name=CB2 m=1 value=10f footprint=1206 device="C2 bottom plate"}
+C {devices/capa.sym} 600 360 0 0 {name=CB2 m=1 value=9f footprint=1206 device="C2 bottom plate"}
 C {devices/lab_pin.sym} 600 330 0 1 {name=l35 lab=SW_S}
 C {devices/lab_pin.sym} 600 390 0 1 {name=l36 lab=VSS}
 C {devices/capa.sym} 700 360 0 0 {name=CW6 m=1 value=3f footprint=1206 device="estimated wiring"}
 C {devices/lab_pin.sym} 700 330 0 1 {name=l37 lab=LNA_P}
 C {devices/lab_pin.sym} 700 390 0 1 {name=l38 lab=LNA_N}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M4 L=0.15 W=4 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l43 lab=VDD18}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l44 lab=GATE}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l45 lab=BIAS}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l46 lab=VDD18}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 170 0 1 {name=l47 lab=BIAS}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l48 lab=GATE}
+C {devices/lab_pin.sym} 820 230 0 1 {name=l49 lab=VSS}
+C {devices/lab_pin.sym} 820 200 0 1 {name=l50 lab=VSS}
+C {devices/capa.sym} 800 360 0 0 {name=CW7 m=1 value=3f footprint=1206 device="estimated wiring"}
+C {devices/lab_pin.sym} 800 330 0 1 {name=l51 lab=BIAS}
+C {devices/lab_pin.sym} 800 390 0 1 {name=l52 lab=VSS}

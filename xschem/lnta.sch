@@ -15,19 +15,20 @@ C {devices/iopin.sym} -560 -440 0 0 {name=p7 lab=VDD18}
 C {devices/iopin.sym} -560 -410 0 0 {name=p8 lab=VSS}
 
 T {Loads} -200 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=R1 W=2 L=4.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=R1 W=2 L=6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -430 0 1 {name=l1 lab=VDD18}
 C {devices/lab_pin.sym} 0 -370 0 1 {name=l2 lab=OUT_P}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l3 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 -400 0 0 {name=R2 W=2 L=4.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -400 0 0 {name=R2 W=2 L=6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -430 0 1 {name=l4 lab=VDD18}
 C {devices/lab_pin.sym} 400 -370 0 1 {name=l5 lab=OUT_N}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l6 lab=VSS}
-T {About 1 kohm a side. Raised from 800 ohm for gain at ss and 85 C,
-where the output still sits 0.5 V above the cascode VDSAT.} 60 -430 0 0 0.2 0.2 {}
+T {About 1.2 kohm a side (1.4 kohm at ss and 85 C). Raised from 1 kohm
+because load noise is a fifth of the LNTA's noise. The output still sits
+0.29 V above the cascode VDSAT at ss and 85 C.} 60 -430 0 0 0.2 0.2 {}
 
 T {Cascodes} -200 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M3 L=0.15 W=4 nf=2 mult=13
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M3 L=0.15 W=4 nf=2 mult=14
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -35,7 +36,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l7 lab=OUT_P}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l8 lab=VB_CAS}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l9 lab=drain_p}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l10 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M4 L=0.15 W=4 nf=2 mult=13
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M4 L=0.15 W=4 nf=2 mult=14
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -46,7 +47,7 @@ C {devices/lab_pin.sym} 420 -200 0 1 {name=l14 lab=VSS}
 T {Same unit and count as the common-gate devices.} 80 -230 0 0 0.2 0.2 {}
 
 T {Common-gate pair} -200 -60 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=4 nf=2 mult=13
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=4 nf=2 mult=14
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -54,7 +55,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l15 lab=drain_p}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l16 lab=gate_p}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l17 lab=LNA_P}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l18 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=4 nf=2 mult=13
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=4 nf=2 mult=14
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -62,19 +63,23 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l19 lab=drain_n}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l20 lab=gate_n}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l21 lab=LNA_N}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l22 lab=VSS}
-T {13 units of the lnta_bias replica (W = 4, nf = 2), about 0.65 mA
-and 8 mS a side. The count is set by mult because the kit's models
-are binned on total W, so one wide device would not track the replica.} 80 30 0 0 0.2 0.2 {}
+T {14 units of the lnta_bias replica (W = 4, nf = 2), about 0.7 mA
+and 8.5 mS a side. 14 rather than 13 for noise figure at ss and 85 C.
+Each unit adds about 10 fF at the input, which detunes the bands'
+upper edges, so the count stops there. The count is set by mult because
+the kit's models are binned on total W, so one wide device would not
+track the replica.} 80 30 0 0 0.2 0.2 {}
 
 T {Cross-coupling} -200 140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C1 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 170 0 1 {name=l23 lab=LNA_N}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l24 lab=gate_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=C2 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 170 0 1 {name=l25 lab=LNA_P}
 C {devices/lab_pin.sym} 400 230 0 1 {name=l26 lab=gate_n}
-T {About 1 pF, 25 times the gate's own capacitance, so the
-coupling ratio stays near 0.95. Bottom plate on the gate.} 80 170 0 0 0.2 0.2 {}
+T {About 1.6 pF, so the gate follows the opposite input by 0.91
+at 2 GHz. Raised from 1 pF for 0.1 dB of noise figure at ss and
+85 C. Bottom plate on the gate.} 80 170 0 0 0.2 0.2 {}
 
 T {Gate bias} -200 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 360 0 0 {name=R3 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
@@ -107,10 +112,10 @@ C {devices/lab_pin.sym} 800 -70 0 1 {name=l42 lab=VSS}
 C {devices/capa.sym} 900 -100 0 0 {name=C8 m=1 value=10f}
 C {devices/lab_pin.sym} 900 -130 0 1 {name=l43 lab=OUT_N}
 C {devices/lab_pin.sym} 900 -70 0 1 {name=l44 lab=VSS}
-C {devices/capa.sym} 800 50 0 0 {name=C9 m=1 value=12f}
+C {devices/capa.sym} 800 50 0 0 {name=C9 m=1 value=16f}
 C {devices/lab_pin.sym} 800 20 0 1 {name=l45 lab=gate_p}
 C {devices/lab_pin.sym} 800 80 0 1 {name=l46 lab=VSS}
-C {devices/capa.sym} 900 50 0 0 {name=C10 m=1 value=12f}
+C {devices/capa.sym} 900 50 0 0 {name=C10 m=1 value=16f}
 C {devices/lab_pin.sym} 900 20 0 1 {name=l47 lab=gate_n}
 C {devices/lab_pin.sym} 900 80 0 1 {name=l48 lab=VSS}
 C {devices/capa.sym} 1000 50 0 0 {name=C11 m=1 value=10f}
@@ -118,4 +123,4 @@ C {devices/lab_pin.sym} 1000 20 0 1 {name=l49 lab=VB_CAS}
 C {devices/lab_pin.sym} 1000 80 0 1 {name=l50 lab=VSS}
 T {C3, C4 input routing 15 fF. C5, C6 gate routing 5 fF.
 C7, C8 output routing 10 fF. C9, C10 bottom plates of C1, C2
-(24 um square of met3 over field, 12 fF). C11 cascode gate line.} 700 120 0 0 0.2 0.2 {}
+(30 um square of met3 over field, 16 fF). C11 cascode gate line.} 700 120 0 0 0.2 0.2 {}

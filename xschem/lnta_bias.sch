@@ -31,8 +31,8 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 lab=reference_tail}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=IREF}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l8 lab=VSS}
-T {One common-gate unit, 1/13 of each lnta side,
-so 50 uA sets 0.65 mA a side.} 80 -10 0 0 0.2 0.2 {}
+T {One common-gate unit, 1/14 of each lnta side,
+so 50 uA sets 0.7 mA a side.} 80 -10 0 0 0.2 0.2 {}
 
 T {Cascode bias branch} 400 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3 L=0.15 W=4 nf=2 mult=1
