@@ -8,7 +8,7 @@ E {}
 T {band_cap} -440 -360 0 0 0.5 0.5 {}
 T {MIMs 20.8 x 20.8 um, 0.88 pF each: with the switch on the pair adds 0.36 pF differential over the off state at tt. Set on rx_ac so that band 0 and band 1 reach the same worst S11 at ss 85 C} -60 -300 0 0 0.2 0.2 {}
 T {bottom plates (c1) face the switch, where the on state is a differential virtual ground} -60 -280 0 0 0.2 0.2 {}
-T {switch 400 um in 80 fingers at minimum L: about 2.1 ohm on at tt, 2.8 ohm at ss 85 C. Widened from 240 um for 0.04 dB of band 0 loss. No wider, because its off capacitance loads band 1} 140 -240 0 0 0.2 0.2 {}
+T {switch 400 um in 80 fingers at minimum L: 2.2 ohm on at tt, 3.0 ohm at ss 85 C. Widened from 240 um for 0.04 dB of band 0 loss. No wider, because its off capacitance loads band 1} 140 -240 0 0 0.2 0.2 {}
 T {about 46 kohm a side to BIAS, far above the node's few hundred ohms of reactance at 2 GHz. They hold the switch's source and drain at 0 V when it is on, and at VDD18 when it is off, where the reverse-biased junctions cut the off capacitance that loads band 1} -60 260 0 0 0.2 0.2 {}
 T {inverters: BAND = 0 drives the gate to VDD18 and BIAS to 0 V. Both loads are static, so the drivers are small} 560 -240 0 0 0.2 0.2 {}
 T {estimated wiring, and MIM bottom plates (met3 to substrate, 12.4 aF/um2 area and 41 aF/um edge, about 9 fF)} -60 420 0 0 0.2 0.2 {}
