@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 420 30 0 1 {name=l21 lab=LNA_N}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l22 lab=VSS}
 T {14 units of the lnta_bias replica (W = 4, nf = 2), about 0.7 mA
 and 8.5 mS a side. 14 rather than 13 for noise figure at ss and 85 C.
-Each unit adds about 10 fF at the input, which detunes the bands'
+Each unit adds 10 fF differential at the input, which detunes the bands'
 upper edges, so the count stops there. The count is set by mult because
 the kit's models are binned on total W, so one wide device would not
 track the replica.} 80 30 0 0 0.2 0.2 {}
