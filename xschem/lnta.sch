@@ -24,8 +24,8 @@ C {devices/lab_pin.sym} 400 -430 0 1 {name=l4 lab=VDD18}
 C {devices/lab_pin.sym} 400 -370 0 1 {name=l5 lab=OUT_N}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l6 lab=VSS}
 T {About 1.2 kohm a side (1.4 kohm at ss and 85 C). Raised from 1 kohm
-because load noise is a fifth of the LNTA's noise. The output still sits
-0.29 V above the cascode VDSAT at ss and 85 C.} 60 -430 0 0 0.2 0.2 {}
+for noise figure. They give 14 percent of the LNTA's output noise at ss
+and 85 C, and the output still sits 0.29 V above the cascode VDSAT there.} 60 -430 0 0 0.2 0.2 {}
 
 T {Cascodes} -200 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M3 L=0.15 W=4 nf=2 mult=14
