@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met while the first cut was brought up is kept here with its cause and its fix. Figures are from the schematic netlists with estimated wire loads, run through ``signoff sim signoff/ennix.toml BENCH`` unless a note says otherwise.
+Each design failure met while the receive front end was brought up is kept here with its cause and its fix. Figures are from the schematic netlists with estimated wire loads, run through ``signoff sim signoff/ennix.toml BENCH`` or ``signoff run signoff/ennix.toml``, unless a note says otherwise.
 
 S11 missed at ss_hot in band 0
 ------------------------------
@@ -32,7 +32,7 @@ With the tank at 2.2 nH a half, rx_ac gave -7.82 dB worst S11 across band 0 at s
      - -8.06 dB
      - 1.803 dB
 
-The tank is now 2.1 nH a half, which costs 0.02 dB of insertion loss at ss_hot. The lasting fix is an LNTA input nearer 130 ohm at ss_hot, because the insertion-loss margin is the one the extracted core will use up.
+The tank was set to 2.1 nH a half for the first cut. The section below on the retuned match replaces that choice.
 
 LNTA current moved with its drain voltage
 -----------------------------------------
@@ -42,12 +42,7 @@ In the LNTA's own test deck at tt (plain ngspice on the schematic netlist), with
 Mirror ratio lost to model binning
 ----------------------------------
 
-In the same test deck, a W = 52 um, nf = 26 common-gate device against a W = 4 um, nf = 2 replica gave 0.90 mA rather than 0.65 mA, because the kit's nfet_01v8 models are binned on finger width and the two devices fell in different bins. The common-gate and cascode devices are now 13 copies of the replica unit (mult = 13 on the kit device), which gives an exact 13:1 ratio. A W = 6 um unit was tried for more transconductance, and its model bin stops ngspice at ff and -40 C with a negative Pclm, so it is not used.
-
-Band capacitor step short at ss_hot
------------------------------------
-
-In the band capacitor's own test deck (plain ngspice, kit ss section with nominal resistors and capacitors at 85 C), the band capacitor adds 0.435 pF differential at tt and 0.425 pF at ss and 85 C, 3 percent short of the 0.44 pF that steps the tank by 1.44. The shortfall is left in the first cut because band 0 already meets S11 and gain at every corner, and the tank is retuned with the LNTA input.
+In the same test deck, a W = 52 um, nf = 26 common-gate device against a W = 4 um, nf = 2 replica gave 0.90 mA rather than 0.65 mA, because the kit's nfet_01v8 models are binned on finger width and the two devices fell in different bins. The common-gate and cascode devices are copies of the replica unit (mult on the kit device), which gives an exact ratio, now 14:1. A W = 6 um unit was tried for more transconductance, and its model bin stops ngspice at ff and -40 C with a negative Pclm, so it is not used.
 
 Resistor noise temperature in ngspice
 -------------------------------------
@@ -60,3 +55,120 @@ Kit junction diodes with a picoohm series resistance
 The first cut placed the kit's pw2dn and ps2dn parasitic diodes on the well and deep n-well ports. Their models scale cj by 1e-12 for an area in um^2, but write rs as 900e-12 ohm, which is then divided by the area, so a 1610 um^2 well junction gets about 0.56 pohm of series resistance. A DC sweep of one pw2dn at 1610 um^2 (plain ngspice, ff section of the kit, -40 C, cathode at 3.6 V) gives an anode current that jumps between -0.24 mA and +3.6 pA in powers of two as the anode moves from 0 to 1 V, while the cathode current is 3.6 pA. In transient that current charged the floating P-wells: tx_tone at tt showed the P-well mean drifting to about -0.9 V under the 23 dBm tone, which the first cut took for junction pumping, and a stress margin of 0.3 mV. The same false junction state also added conductance in AC. A 50 ohm source into one 1610 um^2 junction at 2 GHz reads 0.971 V against 0.983 V with a sound junction, and sp at tt read 1.7295 dB against 1.6189 dB with the operating points equal within 0.1 uV.
 
 The well and deep n-well junctions now use spice/well_junction.spice, which keeps the kit's capacitance, current and breakdown parameters by the kit's corner parameter names (sw_pw_dnw_cj, sw_func_pw_dnw_cj, sw_dnw_sub_cj, sw_func_dnw_sub_cj) and leaves rs at zero. Its capacitance equals the kit model's (0.333 pF at 1610 um^2 and 2 V reverse, 0.259 pF for a 3900 um^2 deep n-well), and its anode and cathode currents are both 3.6 pA. With it, tx_tone at tt (``signoff run signoff/ennix.toml``, schematic) holds both P-well means within 0.3 mV of 0 V over 550 to 600 ns and gives a 1.30 V stress margin, 0.80 V on the M1 well MIM and a 0.14 dB isolation shift. The whole spec group of that run took 39 s, against about 17 minutes before.
+
+Receive match and noise figure retuned
+--------------------------------------
+
+With 13 LNTA units and a 2.1 nH tank, rx_ac gave -9.04 dB worst S11 across band 0 at ss_hot and -9.54 dB at ss_cold, and rx_noise gave 6.66 dB at ss_hot in band 0. At ss_hot the antenna sees 87 - j1 ohm at 1.8 GHz and 67 - j52 ohm at 2.2 GHz, and band 1 has the same shape. The resistance is close to what gives the widest match, so the miss is tuning: the resonance sits below both bands. More LNTA current alone makes it worse, because 16 units gave 6.20 dB noise figure but -8.94 dB S11 (band 0, ss_hot).
+
+The cause is the LNTA's input capacitance. The sp bench terminates the LNA node in 100 ohm without the LNTA, so the tank with the least insertion loss is tuned low once the LNTA is connected. An admittance test deck at the LNA node (plain ngspice with the kit's ngspice settings, schematic netlists, 2.0 GHz) gives these differential values:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss_hot
+   * - Switch, DC blocks and off PA, antenna in 100 ohm
+     - 0.91 pF
+     - 0.92 pF
+   * - LNTA input, 13 units / 14 units
+     - 0.132 / 0.147 pF
+     - 0.134 / 0.149 pF
+   * - Band capacitor on / off, first cut
+     - 0.520 / 0.085 pF
+     - 0.583 / 0.094 pF
+   * - Band capacitor on / off, now
+     - 0.446 / 0.089 pF
+     - 0.501 / 0.096 pF
+
+The gates are cross-coupled, so each common-gate unit's gate-source capacitance sees about twice the input swing, and each unit adds 10 fF differential. The design now trades a little of the tank's loss for a centred match, and gets loss back in the band capacitor:
+
+* The tank is 2.03 nH a half.
+* The LNTA has 14 units (0.7 mA a side), loads of about 1.2 kohm and coupling capacitors of about 1.6 pF, all for noise figure. It presents 116 ohm differential at tt, 130 ohm at ss_hot, 108 ohm at ss_cold and 101 ohm at ff_cold.
+* The band switch is 400 um wide for less band 0 loss. When it is off, its source and drain are held at VDD18 through the bias resistors, and the reverse-biased junctions cut its off capacitance by a quarter. With the resistors to VSS, the same design gives -9.95 dB S11 in band 1 at ss_hot.
+* The band MIMs are 20.8 um square, which sets band 0 and band 1 to nearly the same worst S11 at ss_hot. The step is 0.36 pF at tt, less than a 1.44 capacitance ratio asks for, because band 0 is the wider band relative to its centre and needs its resonance nearer the middle.
+
+With 14 units and the reverse-biased switch, the tank and MIM trade loss against match as follows (``signoff sim`` of sp and rx_ac at every corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tank a half
+     - Band MIM
+     - Insertion loss, ss_hot
+     - Worst S11 over corners and bands
+   * - 2.00 nH
+     - 21.2 um
+     - 1.786 dB
+     - -10.87 dB (ss_hot, band 0)
+   * - 2.03 nH
+     - 20.8 um
+     - 1.769 dB
+     - -10.63 dB (ss_hot, band 1)
+   * - 2.06 nH
+     - 20.4 um
+     - 1.752 dB
+     - -10.37 dB (ss_hot, band 1)
+
+2.03 nH was kept. A denser unit (W = 2 um, nf = 1, 20 units at 1.0 mA) cut the input capacitance but gave -9.21 dB S11 and 6.35 dB noise figure at ss_hot, and only 0.036 V of common-gate VDS margin at ss_cold, so it is not used. The figures on the schematic after the change are insertion loss 1.769 dB at ss_hot, worst S11 -10.63 dB (ss_hot, band 1), noise figure 6.238 dB (ss_hot, band 0), gain 15.90 dB (ss_hot, band 1) and receive power 2.90 mW at tt.
+
+Tx tone short of 23 dBm at the antenna
+--------------------------------------
+
+tx_tone set the PA's EMF for a bare 100 ohm load, but the switch in Tx loads the antenna node too. The antenna's differential peak at the 23 dBm step was 6.00 to 6.08 V over the corners, about 22.6 dBm. The deck now measures the loaded antenna's transfer at 2.0 GHz in an AC run in Tx (0.4746 at ss_hot to 0.4806 at ff_cold) and scales the PA sources before the transient. Each level is aimed 0.02 dB high, because the stack's capacitance moves with the swing and an exact aim read -0.004 dBm on the 0 dBm step at tt. Note that 23 dBm into 100 ohm is 6.317 V peak differential. The post-processor prints the antenna level of both steps and fails when either is short. In ``signoff run signoff/ennix.toml`` the 23 dBm step measures 23.015 to 23.017 dBm (6.32 to 6.33 V peak) over the four corners, the stress margin is 1.257 V at tt and 0.950 V at ff_cold (M1_P body-drain), and the eight mismatch samples at ff_cold give 0.9502 to 0.9504 V.
+
+Level shifter selected Rx without VDD18
+---------------------------------------
+
+The latch pull-down on the Tx side took its gate from the RXEN pin, while its partner was driven from the inverter on VDD18. With VDD33 up, VDD18 absent and RXEN driven to 1.62 V, that pull-down won against the weak Tx keeper. trsw_bias alone at ss, -40 C and 3.63 V gave VGSER 3.63 V, VSD 0 V and VGSH 0 V after 3 us. A second inverter on VDD18 now buffers RXEN for that pull-down, so without VDD18 both pull-downs are off and the keepers hold Tx. The same test deck now gives VGSER 0 V, VSD 3.63 V and VGSH 3.63 V. With VDD18 at 1.62 V the latch still flips against 3.63 V in 4.3 ns toward Rx and 1.8 ns toward Tx. In ``make power_up`` (ff_cold and ss_hot), VDD33 first with RXEN driven high now stays in Tx, and VGSER never rises above 0.03 V. The same bench with the old trsw_bias showed Rx at 4.9 us at both corners.
+
+Tx isolation read with the off-PA load in place
+-----------------------------------------------
+
+In Tx the PA is the source, but sp kept the off-PA load across the antenna. Taking it out of the Tx run lowered iso_db at tt from 35.09 dB to 32.82 dB (``signoff sim signoff/ennix.toml sp --corner tt``). That is 2.3 dB, more than the 0.4 dB estimated by hand. The worst corner is ss_hot at 29.84 dB, against the specification's 20 dB.
+
+Transient steps and convergence
+-------------------------------
+
+Each transient deck takes its maximum step as the parameter ``tstep`` and echoes it, and ``signoff sim ... --at tstep=10p`` halves it. frontend was moved from 25 ps to 20 ps, because at 25 ps halving moved the gain by 0.032 dB, close to the 0.05 dB bound. Each figure below moves by less than the bound that the architecture states (50 mV for stress margins, 0.05 dB for gains and shifts, 10 ns for settling):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figure
+     - At the step
+     - At half the step
+   * - tx_tone, tt (20 ps)
+     - stress_margin_v, iso_shift_db
+     - 1.2569 V, 0.1484 dB
+     - 1.2576 V, 0.1502 dB
+   * - tx_tone, ff_cold (20 ps)
+     - stress_margin_v, iso_shift_db
+     - 0.9502 V, 0.1030 dB
+     - 0.9506 V, 0.1052 dB
+   * - frontend, tt (20 ps)
+     - rx_gain_db, settle_ns
+     - 16.382 dB, 357.8 ns
+     - 16.402 dB, 358.2 ns
+   * - frontend, ff_cold (20 ps)
+     - rx_gain_db, settle_ns
+     - 17.305 dB, 247.3 ns
+     - 17.325 dB, 247.7 ns
+   * - frontend, tt and ff_cold (1 ns return to Tx)
+     - tx_ready_ns
+     - 945.4 ns, 722.3 ns
+     - 945.3 ns, 722.2 ns
+
+These runs used the schematic before the receive match was retuned. Each bench now takes under 40 s at any corner (tx_tone 12 to 20 s, frontend 25 to 36 s, the AC benches about 1 s).
+
+Return to Tx
+------------
+
+frontend ends with the tone off and RXEN falling, and prints tx_ready_ns, the time from the RXEN edge until VGSER is within 10 percent of 0 V, VGSH within 10 percent of VDD33, and VSD and every stack node within 10 percent of VSD's final value. A MID node is always the last to settle, because the stack nodes charge through their 10 kohm VSD resistors into the 30 pF DC blocks. The PA must wait that long after RXEN falls. tx_ready_ns is printed, not judged.
+
+Plain ngspice copies of a sign-off run
+--------------------------------------
+
+A run.sp copied out of build/signoff and run with plain ngspice misses the kit's settings (``set ngbehavior=hsa``, ``set ng_nomodcheck``) unless its folder holds a .spiceinit with them. Without them the 1.8 V devices read wrong and nothing reports an error. At ss_hot the whole-path gain read 15.3 dB instead of 16.5 dB. Copy build/signoff/NAME/spice/.spiceinit beside such a deck.

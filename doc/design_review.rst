@@ -31,7 +31,7 @@ The architecture of the receive front end ("Ennix receive front end: architectur
      - With VDD18 absent or RXEN open, the latch may settle in Rx while the PA transmits.
      - moderate
      - Weak pull-down on RXEN and a weak Tx default on the latch.
-     - Not yet. The power-up run (each supply first, RXEN open) is a later make target.
+     - ``make power_up`` at ff_cold and ss_hot, each supply first, with RXEN open and driven high (doc/crossings.rst). The runs start from 0 V rather than from a latch preset toward Rx.
    * - DR-5
      - The noise bench reads wrong on the extracted core and at 85 C, passes a negative contribution, and counts the mixer resistor.
      - moderate
@@ -72,3 +72,75 @@ The architecture of the receive front end ("Ennix receive front end: architectur
      - moderate
      - The tank resistance gives Q = 10 at the selected band's centre.
      - rx_ac prints ``tank_r_ohm`` in both bands.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed from its netlists, its decks and the waveforms of a whole sign-off run on a fresh clone ("Design review of the architecture", Review of the first cut). Each finding was fixed in the design or its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR-13
+     - The kit's pw2dn and ps2dn models write rs for an area in m^2 while cj is scaled for um^2, so the well junctions get about 0.56 pohm of series resistance. Their anode current is solver noise of up to 0.24 mA, which charged the floating P-wells to a false -0.9 V under the Tx tone (0.3 mV stress margin at tt), added a false AC conductance (0.11 dB of insertion loss at tt), and made frontend crawl.
+     - serious
+     - The well and deep n-well junctions use spice/well_junction.spice, the kit's capacitance, current and breakdown parameters by its corner parameter names without rs. Every transient figure is shown converged by halving the step (design notes).
+     - tx_tone and frontend at every corner of ``signoff run signoff/ennix.toml``, and the convergence table in the design notes (tt and ff_cold, step and half step).
+   * - DR-14
+     - On a fresh clone frontend at ff_cold did not finish in 20 minutes, so the sign-off run ended FAIL.
+     - serious
+     - DR-13's fix. Every bench now finishes in under 40 s at every corner, and tx_tone and frontend have an 8 minute limit in signoff/ennix.toml.
+     - .ci/run on a fresh clone, whose time is stated in the README.
+   * - DR-15
+     - tx_tone applied about 22.6 dBm at the antenna, because its EMF was set for a bare 100 ohm load.
+     - serious
+     - The deck measures the loaded antenna's transfer in an AC run and scales the PA before the transient, and tx_tone.tcl fails when either step measures below its level.
+     - tx_tone at every corner (23.015 to 23.017 dBm at the antenna).
+   * - DR-16
+     - With VDD18 absent and RXEN driven high, one latch pull-down took the raw RXEN pin and put the switch in Rx.
+     - serious
+     - A second inverter on VDD18 buffers RXEN for that pull-down, so without VDD18 both pull-downs are off and the Tx keepers win.
+     - ``make power_up`` at ff_cold and ss_hot, each supply order with RXEN open and driven high (results in doc/crossings.rst).
+   * - DR-17
+     - sp measured Tx isolation with the off-PA load still across the antenna.
+     - minor
+     - The off-PA load is taken out of sp's Tx run (2.3 dB less isolation at tt).
+     - sp at every corner.
+
+Review of the retuned receive path
+----------------------------------
+
+The retuned band capacitor (source and drain held at VDD18 through a second inverter when off, 0.36 pF step at tt), the 2.03 nH tank, the 14-unit LNTA with 1.2 kohm loads, tx_ready_ns in frontend and the buffered level-shifter input were reviewed against the specification and the plan, by hand and with short ngspice decks on the kit, before they were merged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR-18
+     - With the larger loads, halving the lnta load resistors costs only about 1.2 dB of gain (15.90 to 14.70 dB at ss_hot, band 1), so the planted half-load fault no longer fails the 12 dB gain row.
+     - serious
+     - The load is not reduced to restore the catch. The half-load fault stays in as a listed miss in signoff/pending, and a second LNTA fault (each cross-coupling capacitor wired to its own side) fails the gain row.
+     - The faults check of ``signoff run signoff/ennix.toml`` (straight coupling: 0.01 dB gain at tt, band 1).
+   * - DR-19
+     - The plan's 2.2 us frontend run has no room to measure the return to Tx after the Rx settling window.
+     - moderate
+     - frontend measures the return to Tx in a second transient after the Rx run, with the tone off and a 1 ns step, which adds about 2 s a corner.
+     - frontend at every corner (tx_ready_ns).
+   * - DR-20
+     - The wait for the PA depends on the threshold of "in Tx", which was not stated.
+     - minor
+     - tx_ready_ns is measured to VGSER within 10 percent of 0 V, VGSH within 10 percent of VDD33, and VSD and every stack node within 10 percent of VSD's final value. The worst corner is ss_hot.
+     - frontend at every corner, and the datasheet's mode timing.
+
+Checked and found sound in that review: the band switch's on resistance, off capacitance and gate rating, the loading of its bias resistors, the level shifter at ss and -40 C with 1.62 V against 3.63 V, the LNTA output headroom at ss_hot and ss_cold, and the receive power.
