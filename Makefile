@@ -7,11 +7,20 @@ CELLS := trsw_core trsw_bias band_cap lnta lnta_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists typical test check clean
+.PHONY: all netlists layout typical test check clean
 
 all: typical
 
 netlists: $(NETLISTS)
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/trsw_core.gds
+
+build/layout/trsw_core.gds: layout/trsw_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/trsw_core.log 2>&1 || { tail -20 build/layout/trsw_core.log; exit 1; }
+	@test -s $@ || { echo "no GDS written for trsw_core"; exit 1; }
 
 # Each run gets its own undo store, because xschem runs started together can
 # cut a netlist short otherwise.

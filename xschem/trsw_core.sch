@@ -136,29 +136,6 @@ C {devices/lab_pin.sym} 1200 370 0 0 {name=l55 lab=VDD33}
 C {devices/lab_pin.sym} 1200 430 0 0 {name=l56 lab=DNW_P}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l57 lab=VSS}
 
-T {Estimated wiring and bottom plates. ANT and LNA: 0.21 pF block bottom plate and 30 to 40 fF route.
-A, MID, B: 10 fF a well MIM, 6 fF a gate MIM, 2 fF for CDS1, and 20 fF route. Gates: 5 fF route.} -60 520 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 600 0 0 {name=CL_ANT_P m=1 value=240f}
-C {devices/lab_pin.sym} 0 570 0 0 {name=l58 lab=ANT_P}
-C {devices/lab_pin.sym} 0 630 0 0 {name=l59 lab=VSS}
-C {devices/capa.sym} 150 600 0 0 {name=CL_A_P m=1 value=40f}
-C {devices/lab_pin.sym} 150 570 0 0 {name=l60 lab=A_P}
-C {devices/lab_pin.sym} 150 630 0 0 {name=l61 lab=VSS}
-C {devices/capa.sym} 300 600 0 0 {name=CL_MID_P m=1 value=50f}
-C {devices/lab_pin.sym} 300 570 0 0 {name=l62 lab=MID_P}
-C {devices/lab_pin.sym} 300 630 0 0 {name=l63 lab=VSS}
-C {devices/capa.sym} 450 600 0 0 {name=CL_B_P m=1 value=35f}
-C {devices/lab_pin.sym} 450 570 0 0 {name=l64 lab=B_P}
-C {devices/lab_pin.sym} 450 630 0 0 {name=l65 lab=VSS}
-C {devices/capa.sym} 600 600 0 0 {name=CL_LNA_P m=1 value=250f}
-C {devices/lab_pin.sym} 600 570 0 0 {name=l66 lab=LNA_P}
-C {devices/lab_pin.sym} 600 630 0 0 {name=l67 lab=VSS}
-C {devices/capa.sym} 750 600 0 0 {name=CL_G1_P m=1 value=5f}
-C {devices/lab_pin.sym} 750 570 0 0 {name=l68 lab=G1_P}
-C {devices/lab_pin.sym} 750 630 0 0 {name=l69 lab=VSS}
-C {devices/capa.sym} 900 600 0 0 {name=CL_G2_P m=1 value=5f}
-C {devices/lab_pin.sym} 900 570 0 0 {name=l70 lab=G2_P}
-C {devices/lab_pin.sym} 900 630 0 0 {name=l71 lab=VSS}
 
 T {Leg N, a mirror of leg P with the same sizes} -100 880 0 0 0.4 0.4 {}
 
@@ -258,27 +235,6 @@ C {devices/lab_pin.sym} 1200 1370 0 0 {name=l155 lab=VDD33}
 C {devices/lab_pin.sym} 1200 1430 0 0 {name=l156 lab=DNW_N}
 C {devices/lab_pin.sym} 1180 1400 0 0 {name=l157 lab=VSS}
 
-C {devices/capa.sym} 0 1600 0 0 {name=CL_ANT_N m=1 value=240f}
-C {devices/lab_pin.sym} 0 1570 0 0 {name=l158 lab=ANT_N}
-C {devices/lab_pin.sym} 0 1630 0 0 {name=l159 lab=VSS}
-C {devices/capa.sym} 150 1600 0 0 {name=CL_A_N m=1 value=40f}
-C {devices/lab_pin.sym} 150 1570 0 0 {name=l160 lab=A_N}
-C {devices/lab_pin.sym} 150 1630 0 0 {name=l161 lab=VSS}
-C {devices/capa.sym} 300 1600 0 0 {name=CL_MID_N m=1 value=50f}
-C {devices/lab_pin.sym} 300 1570 0 0 {name=l162 lab=MID_N}
-C {devices/lab_pin.sym} 300 1630 0 0 {name=l163 lab=VSS}
-C {devices/capa.sym} 450 1600 0 0 {name=CL_B_N m=1 value=35f}
-C {devices/lab_pin.sym} 450 1570 0 0 {name=l164 lab=B_N}
-C {devices/lab_pin.sym} 450 1630 0 0 {name=l165 lab=VSS}
-C {devices/capa.sym} 600 1600 0 0 {name=CL_LNA_N m=1 value=250f}
-C {devices/lab_pin.sym} 600 1570 0 0 {name=l166 lab=LNA_N}
-C {devices/lab_pin.sym} 600 1630 0 0 {name=l167 lab=VSS}
-C {devices/capa.sym} 750 1600 0 0 {name=CL_G1_N m=1 value=5f}
-C {devices/lab_pin.sym} 750 1570 0 0 {name=l168 lab=G1_N}
-C {devices/lab_pin.sym} 750 1630 0 0 {name=l169 lab=VSS}
-C {devices/capa.sym} 900 1600 0 0 {name=CL_G2_N m=1 value=5f}
-C {devices/lab_pin.sym} 900 1570 0 0 {name=l170 lab=G2_N}
-C {devices/lab_pin.sym} 900 1630 0 0 {name=l171 lab=VSS}
 
 T {Shunt} -100 1880 0 0 0.4 0.4 {}
 
@@ -299,7 +255,3 @@ C {devices/lab_pin.sym} 500 1970 0 0 {name=l205 lab=VGSH}
 C {devices/lab_pin.sym} 500 2030 0 0 {name=l206 lab=GSH}
 C {devices/lab_pin.sym} 480 2000 0 0 {name=l207 lab=VSS}
 
-T {Estimated gate route} 660 1920 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 2000 0 0 {name=CL_GSH m=1 value=5f}
-C {devices/lab_pin.sym} 700 1970 0 0 {name=l208 lab=GSH}
-C {devices/lab_pin.sym} 700 2030 0 0 {name=l209 lab=VSS}
