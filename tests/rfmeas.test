@@ -63,7 +63,7 @@ set scratch_files [scratch_folder files]
 
 # Run the decks, leaving a failed one to fail the tests that read it
 foreach {name deck} {scratch_ac attenuator_ac.sp scratch_noise attenuator_noise.sp
-                     scratch_rc rc_reflection.sp} {
+                     scratch_rc rc_reflection.sp scratch_pi pi_mag.sp} {
     if {[catch {run_deck $deck} $name]} {
         puts "    $deck failed: [set $name]"
         set $name [file join $cases failed-$deck]
@@ -108,6 +108,76 @@ test atten-columns {complex vectors pair their columns, the scale is a column} -
         [llength [lindex [rfmeas::column $table v(f2)] 0]] \
         [llength [rfmeas::column $table frequency]]
 } -result {frequency {frequency v(src1) v(f1) v(f2) v(src2) v(r1) v(r2)} 2 41}
+
+# Maximum available gain
+
+# Image attenuation of a symmetric resistive pad from its ABCD matrix,
+# 1 / (sqrt(AD) + sqrt(BC))^2, which is its MAG by hand
+proc pad_mag {a b c} {
+    set A [expr {1.0 + $a / $b}]
+    set B [expr {$a + $c + $a * $c / $b}]
+    set C [expr {1.0 / $b}]
+    set D [expr {1.0 + $c / $b}]
+    return [expr {1.0 / (sqrt($A * $D) + sqrt($B * $C)) ** 2}]
+}
+
+proc deck_s_matrix {table f} {
+    rfmeas::s_matrix [rfmeas::value_at $table v(f1) $f] [rfmeas::value_at $table v(f2) $f] \
+        [rfmeas::value_at $table v(r1) $f] [rfmeas::value_at $table v(r2) $f] \
+        [rfmeas::value_at $table v(src1) $f]
+}
+
+test mag-matched-pad {a matched 6.02 dB pad has MAG 1/4, a positive loss} -body {
+    set mag [rfmeas::max_available_gain {0 0} {0.5 0} {0.5 0} {0 0}]
+    list [close_to $mag 0.25 1e-12] [close_to [expr {-[rfmeas::db10 $mag]}] 6.0206 1e-4]
+} -result {ok ok}
+
+test mag-pad-deck {the 26/35/26 ohm pad reads its image attenuation of 10.023 dB} -body {
+    set table [rfmeas::read_wrdata [file join $scratch_ac attenuator_ac.txt]]
+    set mag [rfmeas::max_available_gain {*}[deck_s_matrix $table 2e9]]
+    list [close_to $mag [pad_mag 26.0 35.0 26.0] 1e-6] \
+        [close_to [expr {-[rfmeas::db10 $mag]}] 10.0226 1e-3]
+} -result {ok ok}
+
+# Shunt G, series jX, shunt G: K = 1 + 2 (GX)^2 from the Y matrix, so
+# 100 ohm and j50 ohm give K = 1.5 and MAG = 1.5 - sqrt(1.25) = 0.381966.
+test mag-pi-deck {a mismatched pi of reactance and resistors reads K 1.5 and 4.180 dB} -body {
+    set table [rfmeas::read_wrdata [file join $scratch_pi pi_mag.txt]]
+    set s [deck_s_matrix $table 2e9]
+    lassign [rfmeas::stability {*}$s] k delta
+    set mag [rfmeas::max_available_gain {*}$s]
+    list [close_to $k 1.5 1e-4] [close_to $mag 0.381966 1e-5] \
+        [close_to [expr {-[rfmeas::db10 $mag]}] 4.1797 1e-3]
+} -result {ok ok ok}
+
+test mag-pi-not-plain {the pi's MAG differs from its plain |s21|^2 by more than 1 dB} -body {
+    set table [rfmeas::read_wrdata [file join $scratch_pi pi_mag.txt]]
+    lassign [deck_s_matrix $table 2e9] s11 s12 s21 s22
+    set plain [expr {-[rfmeas::db20 $s21]}]
+    set mag [expr {-[rfmeas::db10 [rfmeas::max_available_gain $s11 $s12 $s21 $s22]]}]
+    expr {$plain - $mag > 1.0}
+} -result 1
+
+test mag-direction {a reverse run read as forward leaves s12 and s21 apart} -body {
+    lassign [rfmeas::s_matrix {0.5 0} {0.25 0} {0.125 0} {0.5 0} 1.0] s11 s12 s21 s22
+    list $s11 $s12 $s21 $s22
+} -result {{0.0 0.0} {0.25 0.0} {0.5 0.0} {0.0 0.0}}
+
+test mag-unstable {a two-port with K below 1 fails} -body {
+    rfmeas::max_available_gain {0.5 0} {0.5 0} {2.0 0} {0.5 0}
+} -returnCodes error -match glob -result {*not unconditionally stable (K = 0.53125,*}
+
+test mag-reflecting {an input reflecting more than it receives fails} -body {
+    rfmeas::max_available_gain {1.2 0} {0.3 0} {0.3 0} {0 0}
+} -returnCodes error -match glob -result {*not unconditionally stable*}
+
+test mag-unilateral {a zero s12 fails} -body {
+    rfmeas::max_available_gain {0 0} {0 0} {0.5 0} {0 0}
+} -returnCodes error -match glob -result {*s12 s21 is zero*}
+
+test mag-garbled {a garbled parameter fails} -body {
+    rfmeas::max_available_gain {0 0} {0.5 0} {0.5x 0} {0 0}
+} -returnCodes error -match glob -result {*not a finite number*}
 
 # Attenuator noise at 85 C
 
@@ -486,7 +556,7 @@ test stress-unknown {an unknown node fails} -body {
 } -returnCodes error -match glob -result {*no vector "d3"*}
 
 # Remove scratch folders
-foreach scratch [list $scratch_ac $scratch_noise $scratch_rc $scratch_files] {
+foreach scratch [list $scratch_ac $scratch_noise $scratch_rc $scratch_pi $scratch_files] {
     file delete -force $scratch
 }
 

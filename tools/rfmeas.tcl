@@ -6,7 +6,7 @@ package provide rfmeas 1.0
 namespace eval rfmeas {
     namespace export read_wrdata column value_at read_print figure \
         complex cadd csub cmul cdiv cscale cabs cconj cphase_deg \
-        s_from_ports db20 db10 zin available_gain passive_nf noise_factor \
+        s_from_ports s_matrix stability max_available_gain db20 db10 zin available_gain passive_nf noise_factor \
         friis fourier envelope settle_time stress_margin \
         worst_max worst_min largest_magnitude
 
@@ -374,6 +374,37 @@ proc rfmeas::available_gain {s21 s22} {
     }
     set forward [cabs $s21]
     return [expr {$forward * $forward / (1.0 - $reflected * $reflected)}]
+}
+
+# S-parameters of a two-port from a forward run (EMF at port 1) and a reverse
+# run (EMF at port 2), both ports at the same reference impedance
+proc rfmeas::s_matrix {v1_forward v2_forward v1_reverse v2_reverse emf} {
+    lassign [s_from_ports $v1_forward $v2_forward $emf] s11 s21
+    lassign [s_from_ports $v2_reverse $v1_reverse $emf] s22 s12
+    return [list $s11 $s12 $s21 $s22]
+}
+
+# Rollett factor K and |delta|
+proc rfmeas::stability {s11 s12 s21 s22} {
+    set delta [csub [cmul $s11 $s22] [cmul $s12 $s21]]
+    set loop [cabs [cmul $s12 $s21]]
+    if {$loop == 0.0} {
+        error "rfmeas: s12 s21 is zero, K is undefined"
+    }
+    set k [expr {(1.0 - [cabs $s11] ** 2 - [cabs $s22] ** 2 + [cabs $delta] ** 2) / (2.0 * $loop)}]
+    return [list $k [cabs $delta]]
+}
+
+# Maximum available gain, |s21/s12| (K - sqrt(K^2 - 1)), of an unconditionally
+# stable two-port. A lossless reciprocal two-port has K = 1 exactly, so K is
+# allowed to fall below 1 by rounding only.
+proc rfmeas::max_available_gain {s11 s12 s21 s22} {
+    lassign [stability $s11 $s12 $s21 $s22] k delta
+    if {$k < 1.0 - 1e-9 || $delta >= 1.0} {
+        error [format "rfmeas: two-port is not unconditionally stable (K = %.6g, |delta| = %.6g)" $k $delta]
+    }
+    set k [expr {max($k, 1.0)}]
+    return [expr {[cabs $s21] / [cabs $s12] * ($k - sqrt($k * $k - 1.0))}]
 }
 
 # Noise
