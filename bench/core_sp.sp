@@ -1,6 +1,9 @@
 core_sp: trsw_core alone in Rx with its bias and well junctions, two-port between 100 ohm differential ports
 .include $ROOT/spice/well_junction.spice
 
+* The bias network is not part of the drawn core and comes from its own schematic.
+.include $ROOT/build/xschem/trsw_bias.spice
+
 * supplies
 vdd18 VDD18 0 {vdd}
 vdd33 VDD33 0 {vdd33}
