@@ -133,10 +133,12 @@ set nf 75
 
 set dnw_x1 112.0
 set dnw_y1 8.0
-set pw_half_x 33.355
-set pw_half_y 14.405
-set ring 2.5
-set divider 3.0
+set tap_gap 0.6
+set well_gap 0.6
+set pw_half_x [expr {29.955 + $tap_gap + 0.9 + $well_gap}]
+set pw_half_y [expr {11.005 + $tap_gap + 0.9 + $well_gap}]
+set ring 1.9
+set divider 2.0
 set dnw_x2 [expr {$dnw_x1 + 2*$ring + 4*$pw_half_x + $divider}]
 set dnw_y2 [expr {$dnw_y1 + 2*$ring + 2*$pw_half_y}]
 set cy [expr {$dnw_y1 + $ring + $pw_half_y}]
@@ -148,6 +150,9 @@ set cx2 [expr {$div_x2 + $pw_half_x}]
 set a_bar {108.5 113.5}
 set mid_bar [list [expr {$div_x1 - 1.0}] [expr {$div_x2 + 1.0}]]
 set b_bar [list [expr {$dnw_x2 - 1.42}] [expr {$dnw_x2 + 3.58}]]
+set clna_x [expr {[lindex $b_bar 1] + 3.0}]
+set rgsh_x [expr {$clna_x + 108.0}]
+set guard_x2 [expr {$rgsh_x + 12.0}]
 
 set ch1 {43.5 45.0}
 set row1 55.55
@@ -162,9 +167,7 @@ set bus_vss {164.0 165.2}
 set bus_vdd33 {166.0 167.2}
 set guard_y 169.0
 set guard_x1 -32.0
-set guard_x2 380.0
 set cant_x 0.0
-set clna_x 260.0
 set cap_y1 8.0
 set rdnw_x 104.0
 
@@ -212,12 +215,13 @@ proc series_device {name cx cy left_end right_end} {
                          [expr {$cy - 10.935}] [expr {$cy - 10.705}]] {
         rect metal1 [expr {$cx - $gx}] $y1 [expr {$cx + $gx}] $y2
     }
-    rect metal1 [expr {$cx - $gx}] [expr {$cy - 10.935}] [expr {$cx - $gx + 0.45}] [expr {$cy + 11.6}]
+    rect metal1 [expr {$cx - $gx}] [expr {$cy - 10.935}] [expr {$cx - $gx + 0.45}] [expr {$cy + 11.5}]
     rect metal1 [expr {$cx + $gx - 0.45}] [expr {$cy - 10.935}] [expr {$cx + $gx}] [expr {$cy + 10.935}]
 
     # P-well tap ring
-    set tx [expr {$half + 0.285 + 1.0 + 0.9}]
-    set ty [expr {11.005 + 1.0 + 0.9}]
+    global tap_gap
+    set tx [expr {$half + 0.285 + $tap_gap + 0.9}]
+    set ty [expr {11.005 + $tap_gap + 0.9}]
     tap_ring mvpsubdiff mvpsubdiffcont [expr {$cx - $tx}] [expr {$cy - $ty}] [expr {$cx + $tx}] [expr {$cy + $ty}]
     return [list [expr {$cx - $gx}] [expr {$cy + $ty}]]
 }
@@ -280,7 +284,7 @@ proc leg {suffix} {
     set w2x [expr {$cx2 - 27.0}]
     set riser_top [expr {$res_bottom + 1.2}]
     foreach x [list $g1x $g2x] {
-        stack [expr {$x - 0.2}] [expr {$cy + 10.95}] [expr {$x + 0.2}] [expr {$cy + 11.5}] 1 2
+        stack [expr {$x - 0.2}] [expr {$cy + 10.95}] [expr {$x + 0.2}] [expr {$cy + 11.4}] 1 2
         rect metal2 [expr {$x - 0.4}] [expr {$cy + 10.95}] [expr {$x + 0.4}] $riser_top
     }
     foreach {x top} [list $w1x $pw1_top $w2x $pw2_top] {
@@ -474,7 +478,6 @@ foreach {y1 y2} {5.16 5.39 -5.39 -5.16} {
     rect metal1 [expr {$shx - $sgx}] $y1 [expr {$shx + $sgx}] $y2
 }
 rect metal1 [expr {$shx + $sgx - 0.45}] -5.39 [expr {$shx + $sgx}] 5.39
-set rgsh_x 368.0
 stack [expr {$shx + $sgx - 0.4}] -0.25 [expr {$shx + $sgx - 0.05}] 0.25 1 2
 rect metal2 [expr {$shx + $sgx - 0.5}] -0.4 [expr {$rgsh_x + 0.4}] 0.4
 lassign [resistor RGSH $rgsh_x -11.78 19] gsh_lo gsh_hi
