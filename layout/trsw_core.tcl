@@ -1,6 +1,6 @@
 # trsw_core layout
 
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout/trsw_core.gds"}]
+set out build/layout/trsw_core.gds
 
 load trsw_core -force
 snap internal
