@@ -38,7 +38,7 @@ typical: netlists
 test:
 	tclsh tests/all.tcl
 
-check: netlists test
+check: netlists layout test
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
