@@ -181,7 +181,7 @@ proc mim_top {cx cy w l} {
 # Series device with its strips, gate straps and P-well tap ring
 # Even stripes go to the left bar and odd stripes to the right bar.
 proc series_device {name cx cy left_end right_end} {
-    global finger nf
+    global finger nf tap_gap
     device sky130_fd_pr__nfet_g5v0d10v5 $name $cx $cy w 10 l 0.5 nf $nf m 2 guard 0
 
     # source and drain strips on metal2 and metal3
@@ -219,7 +219,6 @@ proc series_device {name cx cy left_end right_end} {
     rect metal1 [expr {$cx + $gx - 0.45}] [expr {$cy - 10.935}] [expr {$cx + $gx}] [expr {$cy + 10.935}]
 
     # P-well tap ring
-    global tap_gap
     set tx [expr {$half + 0.285 + $tap_gap + 0.9}]
     set ty [expr {11.005 + $tap_gap + 0.9}]
     tap_ring mvpsubdiff mvpsubdiffcont [expr {$cx - $tx}] [expr {$cy - $ty}] [expr {$cx + $tx}] [expr {$cy + $ty}]
@@ -243,6 +242,7 @@ proc to_bus {x pad bus} {
     stack [expr {$x - 0.2}] [expr {[lindex $bus 0] + 0.1}] [expr {$x + 0.2}] [expr {[lindex $bus 1] - 0.1}] 1 2
 }
 
+# The generator limits a MIM side to 30 um unless its limits are raised.
 proc mim {name cx cy w l} {
     device sky130_fd_pr__cap_mim_m3_1 $name $cx $cy w $w l $l wmax 200 lmax 200
 }
