@@ -7,7 +7,7 @@ CELLS := trsw_core trsw_bias band_cap lnta lnta_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout typical test check crossings power_up clean
+.PHONY: all netlists layout extract typical test check crossings power_up clean
 
 all: typical
 
@@ -21,6 +21,13 @@ build/layout/trsw_core.gds: layout/trsw_core.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/trsw_core.log 2>&1 || { tail -20 build/layout/trsw_core.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for trsw_core"; exit 1; }
+
+# Merged extraction that the receive-path benches simulate
+extract: build/layout/trsw_core_merged.spice
+
+build/layout/trsw_core_merged.spice: build/layout/trsw_core.gds layout/extract.tcl
+	cd build/layout && rm -f *.ext && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
+	@grep -qi '^\.subckt trsw_core ' $@ || { echo "extraction of trsw_core is incomplete"; exit 1; }
 
 # Each run gets its own undo store, because xschem runs started together can
 # cut a netlist short otherwise.
@@ -38,7 +45,7 @@ typical: netlists
 test:
 	tclsh tests/all.tcl
 
-check: netlists layout test
+check: netlists layout extract test
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -54,7 +61,7 @@ check: netlists layout test
 	exit $$status
 
 # Crossings of the specified ranges and the power-up orders, outside CI
-crossings: netlists
+crossings: netlists extract
 	@mkdir -p build
 	@status=0; \
 	signoff sim crossings/ennix_crossings.toml sp rx_ac rx_noise tx_tone frontend \
@@ -63,7 +70,7 @@ crossings: netlists
 	if grep -q "missed\|not measured\|exited with" build/crossings.log; then status=1; fi; \
 	exit $$status
 
-power_up: netlists
+power_up: netlists extract
 	@mkdir -p build
 	@status=0; \
 	signoff sim crossings/ennix_power_up.toml power_up --corner ff_cold,ss_hot \

@@ -1,5 +1,4 @@
-core_sp: trsw_core alone in Rx with its bias and well junctions, two-port between 100 ohm differential ports
-.include $ROOT/spice/well_junction.spice
+core_sp: trsw_core alone in Rx with its bias, two-port between 100 ohm differential ports
 
 * The bias network is not part of the drawn core and comes from its own schematic.
 .include $ROOT/build/xschem/trsw_bias.spice
@@ -26,14 +25,6 @@ rs2n S2N LNA_N 50
 
 xcore ANT_P ANT_N LNA_P LNA_N VGSER VSD VGSH VDD33 0 PW1_P PW2_P PW1_N PW2_N DNW_P DNW_N trsw_core
 xbias RXEN VGSER VSD VGSH VDD18 VDD33 0 trsw_bias
-
-* P-well to deep n-well and deep n-well to substrate junctions at the drawn areas
-xjw1p PW1_P DNW_P well_pw2dn area=1680.3 perim=180.64
-xjw2p PW2_P DNW_P well_pw2dn area=1680.3 perim=180.64
-xjw1n PW1_N DNW_N well_pw2dn area=1680.3 perim=180.64
-xjw2n PW2_N DNW_N well_pw2dn area=1680.3 perim=180.64
-xjdp 0 DNW_P well_ps2dn area=4021.9 perim=328.06
-xjdn 0 DNW_N well_ps2dn area=4021.9 perim=328.06
 
 .control
 set wr_singlescale

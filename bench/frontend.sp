@@ -1,6 +1,5 @@
 frontend: whole circuit from Tx, RXEN rising at 200 ns with a -30 dBm 2.0 GHz tone, then back to Tx
 .include $ROOT/spice/tank_ind.spice
-.include $ROOT/spice/well_junction.spice
 .include $ROOT/spice/rx_front.spice
 .include $ROOT/spice/ennix_rxfe.spice
 .include $ROOT/bench/env.spice

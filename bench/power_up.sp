@@ -1,6 +1,5 @@
 power_up: whole circuit with the supplies ramped one after the other, RXEN open or high
 .include $ROOT/spice/tank_ind.spice
-.include $ROOT/spice/well_junction.spice
 .include $ROOT/spice/rx_front.spice
 .include $ROOT/spice/ennix_rxfe.spice
 .include $ROOT/bench/env.spice

@@ -1,6 +1,5 @@
 rx_ac: whole receive path in Rx, antenna match and gain across the selected band
 .include $ROOT/spice/tank_ind.spice
-.include $ROOT/spice/well_junction.spice
 .include $ROOT/spice/rx_front.spice
 .include $ROOT/spice/ennix_rxfe.spice
 .include $ROOT/bench/env.spice

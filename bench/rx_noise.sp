@@ -1,6 +1,5 @@
 rx_noise: switch plus LNTA noise figure at the band centre, by Nyquist and Friis
 .include $ROOT/spice/tank_ind.spice
-.include $ROOT/spice/well_junction.spice
 .include $ROOT/spice/rx_front.spice
 .include $ROOT/bench/env.spice
 .param band=0

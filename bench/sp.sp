@@ -1,6 +1,5 @@
 sp: rx_front two-port between 100 ohm differential ports, Rx then Tx, band 0
 .include $ROOT/spice/tank_ind.spice
-.include $ROOT/spice/well_junction.spice
 .include $ROOT/spice/rx_front.spice
 .include $ROOT/bench/env.spice
 .param band=0

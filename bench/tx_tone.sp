@@ -1,6 +1,5 @@
 tx_tone: Tx isolation under a 0 dBm then a 23 dBm 2.0 GHz tone, and switch device stress
 .include $ROOT/spice/tank_ind.spice
-.include $ROOT/spice/well_junction.spice
 .include $ROOT/spice/rx_front.spice
 .include $ROOT/spice/ennix_rxfe.spice
 .include $ROOT/bench/env.spice

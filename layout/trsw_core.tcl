@@ -287,6 +287,8 @@ proc leg {suffix} {
         stack [expr {$x - 0.2}] [expr {$cy + 10.95}] [expr {$x + 0.2}] [expr {$cy + 11.4}] 1 2
         rect metal2 [expr {$x - 0.4}] [expr {$cy + 10.95}] [expr {$x + 0.4}] $riser_top
     }
+    label_on G1_$suffix metal2 [expr {$g1x - 0.3}] [expr {$cy + 20}] [expr {$g1x + 0.3}] [expr {$cy + 21}]
+    label_on G2_$suffix metal2 [expr {$g2x - 0.3}] [expr {$cy + 20}] [expr {$g2x + 0.3}] [expr {$cy + 21}]
     foreach {x top} [list $w1x $pw1_top $w2x $pw2_top] {
         stack [expr {$x - 0.3}] [expr {$top - 0.7}] [expr {$x + 0.3}] [expr {$top - 0.2}] 1 2
         rect metal2 [expr {$x - 0.4}] [expr {$top - 0.8}] [expr {$x + 0.4}] $riser_top
@@ -300,6 +302,10 @@ proc leg {suffix} {
         rect metal2 $x1 $bar_y1 $x2 $bar_y2
         rect metal3 $x1 $bar_y1 $x2 $bar_y2
         cut via2 [expr {$x1 + 0.15}] [expr {$bar_y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$bar_y2 - 0.15}]
+    }
+    foreach {net bar} [list A $a_bar MID $mid_bar B $b_bar] {
+        lassign $bar x1 x2
+        label_on ${net}_$suffix metal2 [expr {$x1 + 1}] [expr {$cy - 1}] [expr {$x2 - 1}] [expr {$cy + 1}]
     }
     rect metal3 [lindex $a_bar 0] $bar_y2 [lindex $a_bar 1] [expr {$res_bottom + 2.6}]
     rect metal3 [lindex $mid_bar 0] $bar_y2 [lindex $mid_bar 1] [lindex $top_route 1]
@@ -480,6 +486,7 @@ foreach {y1 y2} {5.16 5.39 -5.39 -5.16} {
 rect metal1 [expr {$shx + $sgx - 0.45}] -5.39 [expr {$shx + $sgx}] 5.39
 stack [expr {$shx + $sgx - 0.4}] -0.25 [expr {$shx + $sgx - 0.05}] 0.25 1 2
 rect metal2 [expr {$shx + $sgx - 0.5}] -0.4 [expr {$rgsh_x + 0.4}] 0.4
+label_on GSH metal2 [expr {$shx + $sgx + 2}] -0.3 [expr {$shx + $sgx + 3}] 0.3
 lassign [resistor RGSH $rgsh_x -11.78 19] gsh_lo gsh_hi
 rect metal2 [expr {$rgsh_x - 0.4}] [lindex $gsh_lo 0] [expr {$rgsh_x + 0.4}] 0.4
 stack [expr {$rgsh_x - 0.2}] [expr {[lindex $gsh_lo 0] + 0.1}] [expr {$rgsh_x + 0.2}] [expr {[lindex $gsh_lo 1] - 0.1}] 1 2

@@ -2,7 +2,7 @@
 
 * Series loss is set for Q = 10 at the selected band's centre (2.0 or 2.4 GHz).
 * The centre tap is VSS and carries the LNTA's DC current.
-.subckt tank_ind LNA_P LNA_N VSS band=0 lhalf=2.03n
+.subckt tank_ind LNA_P LNA_N VSS band=0 lhalf=1.92n
 .param fcentre = {band > 0.5 ? 2.4e9 : 2.0e9}
 .param rloss = {6.283185307179586*fcentre*lhalf/10}
 

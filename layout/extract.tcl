@@ -1,0 +1,90 @@
+# trsw_core extraction for the receive path
+
+# The sign-off extraction keeps every finger as its own device (650 in all),
+# which takes the whole-path transients past their time limit. This is
+# Magic's extraction of the same GDS, flattened, with the fingers of each
+# device merged into one instance whose M is the finger count. Magic's own
+# merge keeps the first finger's junction areas, which doubles them where
+# that finger is an edge finger, so the merge is done here and spreads the
+# summed areas and perimeters evenly over the fingers and both terminals.
+set gds trsw_core.gds
+set out trsw_core_merged.spice
+
+gds readonly true
+gds read $gds
+load trsw_core
+flatten trsw_core_flat
+load trsw_core_flat
+select top cell
+
+# Extract capacitance only, to substrate and between nets
+extract do local
+extract do capacitance
+extract do coupling
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice merge none
+ext2spice -o flat.spice
+
+# Join continuation lines
+set in [open flat.spice]
+set lines {}
+foreach line [split [read $in] \n] {
+    if {[string match "+*" $line] && [llength $lines] > 0} {
+        lset lines end "[lindex $lines end] [string range $line 1 end]"
+    } else {
+        lappend lines $line
+    }
+}
+close $in
+
+# Group transistors by terminals, model and size
+set kept {}
+set groups {}
+foreach line $lines {
+    if {![regexp -nocase {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$} $line -> d g s b model rest]} {
+        lappend kept $line
+        continue
+    }
+    set p [dict create]
+    foreach pair $rest {
+        lassign [split $pair =] name value
+        dict set p [string tolower $name] $value
+    }
+    set ends [lsort [list $d $s]]
+    set key [list {*}$ends $g $b $model [dict get $p w] [dict get $p l]]
+    dict update groups $key group {
+        if {![info exists group]} {
+            set group {count 0 area 0.0 perim 0.0}
+        }
+        dict incr group count
+        dict set group area [expr {[dict get $group area] + [dict get $p ad] + [dict get $p as]}]
+        dict set group perim [expr {[dict get $group perim] + [dict get $p pd] + [dict get $p ps]}]
+    }
+}
+
+# Write one instance a device before the .ends line
+set devices {}
+set index 0
+dict for {key group} $groups {
+    lassign $key d s g b model w l
+    set n [dict get $group count]
+    set area [expr {[dict get $group area] / (2.0 * $n)}]
+    set perim [expr {[dict get $group perim] / (2.0 * $n)}]
+    lappend devices [format "XM%d %s %s %s %s %s ad=%.4g pd=%.4g as=%.4g ps=%.4g w=%s l=%s M=%d" \
+        $index $d $g $s $b $model $area $perim $area $perim $w $l $n]
+    incr index
+}
+set file [open $out w]
+foreach line $kept {
+    if {[string match -nocase ".ends*" $line]} {
+        puts $file [join $devices \n]
+    }
+    regsub {trsw_core_flat} $line trsw_core line
+    puts $file $line
+}
+close $file
+file delete flat.spice
+puts "wrote $out: [llength $devices] transistors from [dict size $groups] groups"
+quit -noprompt
