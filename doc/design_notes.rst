@@ -131,37 +131,33 @@ In Tx the PA is the source, but sp kept the off-PA load across the antenna. Taki
 Transient steps and convergence
 -------------------------------
 
-Each transient deck takes its maximum step as the parameter ``tstep`` and echoes it, and ``signoff sim ... --at tstep=10p`` halves it. frontend was moved from 25 ps to 20 ps, because at 25 ps halving moved the gain by 0.032 dB, close to the 0.05 dB bound. Each figure below moves by less than the bound that the architecture states (50 mV for stress margins, 0.05 dB for gains and shifts, 10 ns for settling):
+Each transient deck takes its maximum step as the parameter ``tstep`` and echoes it, and ``signoff sim ... --at tstep=10p`` halves it. frontend was moved from 25 ps to 20 ps, because at 25 ps halving moved the gain by 0.032 dB, close to the 0.05 dB bound. Each figure below moves by less than the bound that the architecture states (50 mV for stress margins, 0.05 dB for gains and shifts, 10 ns for settling). The runs are ``signoff sim signoff/ennix.toml BENCH --corner C --samples 0 --at tstep=20p`` and ``--at tstep=10p`` on the extracted core with the 1.92 nH tank:
 
 .. list-table::
    :header-rows: 1
 
    * - Bench and corner
      - Figure
-     - At the step
-     - At half the step
-   * - tx_tone, tt (20 ps)
+     - At 20 ps
+     - At 10 ps
+   * - tx_tone, tt
      - stress_margin_v, iso_shift_db
-     - 1.2569 V, 0.1484 dB
-     - 1.2576 V, 0.1502 dB
-   * - tx_tone, ff_cold (20 ps)
+     - 1.2977 V, 0.2085 dB
+     - 1.2949 V, 0.2100 dB
+   * - tx_tone, ff_cold
      - stress_margin_v, iso_shift_db
-     - 0.9502 V, 0.1030 dB
-     - 0.9506 V, 0.1052 dB
-   * - frontend, tt (20 ps)
+     - 0.9508 V, 0.1491 dB
+     - 0.9492 V, 0.1510 dB
+   * - frontend, tt
      - rx_gain_db, settle_ns
-     - 16.382 dB, 357.8 ns
-     - 16.402 dB, 358.2 ns
-   * - frontend, ff_cold (20 ps)
+     - 17.598 dB, 385.7 ns
+     - 17.620 dB, 386.8 ns
+   * - frontend, ff_cold
      - rx_gain_db, settle_ns
-     - 17.305 dB, 247.3 ns
-     - 17.325 dB, 247.7 ns
-   * - frontend, tt and ff_cold (1 ns return to Tx)
-     - tx_ready_ns
-     - 945.4 ns, 722.3 ns
-     - 945.3 ns, 722.2 ns
+     - 18.635 dB, 267.8 ns
+     - 18.657 dB, 268.3 ns
 
-These runs used the schematic before the receive match was retuned. Each bench now takes under 40 s at any corner (tx_tone 12 to 20 s, frontend 25 to 36 s, the AC benches about 1 s).
+tx_ready_ns comes from a separate transient with a 1 ns step. Halving that step (``--at ready_step=0.5n``) moved it by 0.1 ns at tt and ff_cold on the schematic before the retune. On the extracted core each bench takes under a minute at a corner (tx_tone about 24 s, frontend about 46 s, the AC benches about 1 s).
 
 Return to Tx
 ------------
@@ -172,3 +168,64 @@ Plain ngspice copies of a sign-off run
 --------------------------------------
 
 A run.sp copied out of build/signoff and run with plain ngspice misses the kit's settings (``set ngbehavior=hsa``, ``set ng_nomodcheck``) unless its folder holds a .spiceinit with them. Without them the 1.8 V devices read wrong and nothing reports an error. At ss_hot the whole-path gain read 15.3 dB instead of 16.5 dB. Copy build/signoff/NAME/spice/.spiceinit beside such a deck.
+
+Well junctions counted twice on the drawn core
+----------------------------------------------
+
+Magic's extraction of the drawn core carries each P-well's junction to its deep n-well (216 fF) and each deep n-well's junction to the substrate (517 fF) as fixed capacitors at 120 aF/um^2. rx_front also placed junction diodes on the same ports, so on the extracted core the junctions were counted twice. With the 2.03 nH tank, rx_ac at ss_hot in band 0 gave these worst S11 values on the extracted core (``signoff sim``, and for the third line a plain ngspice copy of the same run with the extracted well capacitors deleted and the kit's settings in its .spiceinit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Junctions
+     - Worst S11, ss_hot, band 0
+   * - Extracted capacitors and junction diodes
+     - -7.93 dB
+   * - Extracted capacitors only
+     - -9.67 dB
+   * - Junction diodes only
+     - -9.55 dB
+
+The two single counts agree within 0.12 dB. As the architecture provides for this case ("Ennix receive front end: architecture", Layout), the diodes went, and the extracted core alone carries the junctions. The junctions are then linear capacitors, so tx_tone no longer sees their bias dependence. The P-well junction is the smaller of the two in Magic's figures and the larger in the kit's diode model at 3.3 V of reverse bias, and the two effects nearly cancel in the series path from a P-well through its deep n-well to the substrate.
+
+Receive match retuned on the extracted core
+-------------------------------------------
+
+The extracted core adds about 80 fF between LNA_P and LNA_N, most of it from the shunt device's full-height finger stripes (0.93 fF for each adjacent pair in an extraction of the 50-finger device alone), and about 240 fF across each series device from the source and drain strips. With the diodes gone, the 2.03 nH tank left the worst S11 at -9.24 dB (ss_hot, band 1). The tank was swept on the extracted core (``signoff sim`` of rx_ac at every corner in both bands, and of sp at ss_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tank a half
+     - Worst S11 over corners and bands
+     - Insertion loss, ss_hot
+   * - 2.03 nH
+     - -9.24 dB (ss_hot, band 1)
+     - 1.706 dB
+   * - 1.97 nH
+     - -9.73 dB (ss_hot, band 1)
+     - 1.741 dB
+   * - 1.93 nH
+     - -10.10 dB (ss_hot, band 1)
+     - 1.769 dB
+   * - 1.92 nH
+     - -10.20 dB (ss_hot, band 1)
+     - 1.776 dB
+   * - 1.91 nH
+     - -10.30 dB (ss_hot, band 1)
+     - 1.784 dB
+
+The tank is now 1.92 nH a half. The extraction is capacitance only. A hand estimate of the metal2 and metal3 strips gives about 0.15 ohm a series device against about 1.35 ohm for the device, roughly 0.03 dB of insertion loss that no figure here contains.
+
+Finger-by-finger extraction too slow for the transients
+--------------------------------------------------------
+
+The sign-off extraction keeps each of the 650 fingers as its own device. With it, tx_tone took about 215 s a corner against 13 s on the schematic, and frontend did not finish within its 8 minute limit at any corner, so the whole run ended FAIL. The receive-path configuration now simulates build/layout/trsw_core_merged.spice, made by ``make extract`` (layout/extract.tcl) from the same GDS with Magic's flattened extraction, in which the fingers of each device are one instance with M set to the finger count. Magic's own merge keeps the first finger's junction areas, and where that finger is an edge finger it doubled the source area of M2_N alone (2.9 against 1.45 um^2 a finger), so the script merges the fingers itself and spreads the summed areas and perimeters evenly. The two netlists give the same figures: sp at ss_hot reads 1.7763 dB against 1.7764 dB, and rx_ac's S11 and gain at ss_hot agree to the last printed digit. frontend then takes 46 s and tx_tone 24 s at a corner. The drawn core's own configuration (signoff/trsw_core.toml) still checks DRC, LVS and core_sp on the sign-off extraction.
+
+Layout hazards
+--------------
+
+* Overlapping via1 and via2 areas come out of Magic as merged 0.31 by 0.2 um via2 cuts. Magic's DRC passes them, but the KLayout deck fails them (via2.1a_b and via2.2, about 23,000 errors). The script places successive vias of a stack in alternate halves of each area.
+* A MIM must be 1.34 um from any metal3 that is not its own bottom plate (capm.11), which set the position of the LNA-side DC block.
+* The P-well and n-well margins are at the rule minimum (tap gap 0.6 um, n-well gap 0.6 um, ring 1.9 um, divider 2.0 um), which cut the extracted well capacitors by 11 and 15 percent. Closer values fail diff/tap.19 and diff/tap.20.
+* The kit's MIM generator limits a side to 30 um unless its limits are raised, which the 100 by 150 um DC blocks need.

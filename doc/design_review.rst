@@ -21,12 +21,12 @@ The architecture of the receive front end ("Ennix receive front end: architectur
      - With 10 pF DC blocks the off-PA capacitance outside the blocks cannot be tuned out, and the loss reaches 1.96 to 2.04 dB at ss_hot extracted.
      - serious
      - DC blocks of about 30 pF and the off-PA load booked at the antenna node.
-     - sp with 30 pF blocks and the off-PA load at every corner, ss_hot included. The extracted core is not yet drawn (layout work).
+     - sp with 30 pF blocks and the off-PA load at every corner on the extracted core, ss_hot included.
    * - DR-3
      - P-well capacitance to the deep n-well breaks the even division, and the M1 drain-to-well junction reaches 5.0 to 5.6 V at ff_cold.
      - serious
      - MIMs from each P-well to its source and drain, pw2dn junctions on the well ports, M1 MIM sized with them.
-     - tx_tone at every corner with the junction diodes and well MIMs, printing the device and pair that set ``stress_margin_v`` and the MIM and well margins, and the eight mismatch samples at ff_cold. The extracted core is not yet drawn (layout work).
+     - tx_tone at every corner with the junction diodes and well MIMs, printing the device and pair that set ``stress_margin_v`` and the MIM and well margins, and the eight mismatch samples at ff_cold, on the extracted core.
    * - DR-4
      - With VDD18 absent or RXEN open, the latch may settle in Rx while the PA transmits.
      - moderate
@@ -36,7 +36,7 @@ The architecture of the receive front end ("Ennix receive front end: architectur
      - The noise bench reads wrong on the extracted core and at 85 C, passes a negative contribution, and counts the mixer resistor.
      - moderate
      - Node-voltage Nyquist and Friis method only, NaN or negative terms fail, source resistor at 290 K, mixer load noiseless.
-     - rx_noise at every corner, and the tcltest cases ``passive-gain``, ``noise-negative-other``, ``friis-negative`` and ``atten-noise-85c``. The extracted core is not yet drawn.
+     - rx_noise at every corner, and the tcltest cases ``passive-gain``, ``noise-negative-other``, ``friis-negative`` and ``atten-noise-85c``. rx_noise runs on the extracted core without probes.
    * - DR-6
      - A floating differential source and load give a singular or transient operating point and leave the latch undefined.
      - moderate
@@ -51,7 +51,7 @@ The architecture of the receive front end ("Ennix receive front end: architectur
      - Halving the lnta load moves the fitted model and the transistors together.
      - moderate
      - The model bench prints its own band-centre gain, held by a project row.
-     - Not yet. The model bench and the planted faults are later work.
+     - Not yet. The model bench is later work. The half-load fault is now a listed miss of the faults check (DR-18).
    * - DR-9
      - Fed only through the drain-source resistors, the DC blocks settle in up to 0.85 us at ss_cold.
      - moderate
@@ -66,7 +66,7 @@ The architecture of the receive front end ("Ennix receive front end: architectur
      - A deep n-well shared by both legs is an AC ground for the differential signal, and its well junctions cost loss and match.
      - serious
      - One deep n-well a leg fed through about 100 kohm, and the pw2dn diodes placed by rx_front on the well ports.
-     - sp and rx_ac at ss_hot with the pw2dn diodes and the deep n-well junctions to the substrate in, on the schematic. The extracted core is not yet drawn.
+     - sp and rx_ac at ss_hot on the extracted core, whose extraction carries each leg's P-well and deep n-well junctions as capacitors (design notes, Well junctions counted twice on the drawn core).
    * - DR-12
      - A tank resistance fixed for Q = 10 at 2.0 GHz gives Q of 12 to 13 in band 1.
      - moderate
@@ -90,12 +90,12 @@ The first cut was reviewed from its netlists, its decks and the waveforms of a w
    * - DR-13
      - The kit's pw2dn and ps2dn models write rs for an area in m^2 while cj is scaled for um^2, so the well junctions get about 0.56 pohm of series resistance. Their anode current is solver noise of up to 0.24 mA, which charged the floating P-wells to a false -0.9 V under the Tx tone (0.3 mV stress margin at tt), added a false AC conductance (0.11 dB of insertion loss at tt), and made frontend crawl.
      - serious
-     - The well and deep n-well junctions use spice/well_junction.spice, the kit's capacitance, current and breakdown parameters by its corner parameter names without rs. Every transient figure is shown converged by halving the step (design notes).
+     - The junctions first used a model with the kit's capacitance, current and breakdown parameters without rs. Once the core was drawn its extraction carried them as capacitors and the diodes went. Every transient figure is shown converged by halving the step (design notes).
      - tx_tone and frontend at every corner of ``signoff run signoff/ennix.toml``, and the convergence table in the design notes (tt and ff_cold, step and half step).
    * - DR-14
      - On a fresh clone frontend at ff_cold did not finish in 20 minutes, so the sign-off run ended FAIL.
      - serious
-     - DR-13's fix. Every bench now finishes in under 40 s at every corner, and tx_tone and frontend have an 8 minute limit in signoff/ennix.toml.
+     - DR-13's fix, and a finger-merged extraction of the drawn core for the receive-path benches (design notes). Every bench now finishes in under a minute at every corner, and tx_tone and frontend have an 8 minute limit in signoff/ennix.toml.
      - .ci/run on a fresh clone, whose time is stated in the README.
    * - DR-15
      - tx_tone applied about 22.6 dBm at the antenna, because its EMF was set for a bare 100 ohm load.
