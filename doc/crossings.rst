@@ -1,7 +1,7 @@
 Crossings and power-up
 ======================
 
-The locked corners pair slow transistors with low supplies and high passives, and fast transistors with high supplies and low passives. The specification's ranges also allow the crossings of those pairs, and the supplies can come up in either order. CI runs neither case, so you run them with two make targets. The figures below are from the last run on the schematic netlists with estimated wire loads.
+The locked corners pair slow transistors with low supplies and high passives, and fast transistors with high supplies and low passives. The specification's ranges also allow the crossings of those pairs, and the supplies can come up in either order. CI runs neither case, so you run them with two make targets. The figures below are from the last run of each target, with the drawn core's extraction and the other blocks' schematics with estimated wire loads.
 
 Crossing corners
 ----------------
@@ -44,9 +44,9 @@ Crossing corners
 
 ss_cold_split is the hardest case for the level shifter, whose pull-downs must flip the latch from 1.62 V against pull-ups on 3.63 V. It is also where the Tx stress is highest on slow devices. ff_hot_low runs fast, leaky devices hot on both low supplies. The last two set slow transistors against low passives and fast transistors against high passives.
 
-Every row was met. The table gives the worst value of each row and where it falls.
+Every row was met on the drawn core's extraction with the 1.92 nH tank. The first table gives the worst value of each row and where it falls.
 
-.. list-table:: Rows at the crossing corners (schematic, make crossings)
+.. list-table:: Rows at the crossing corners (extracted core, make crossings)
    :header-rows: 1
 
    * - Row
@@ -55,42 +55,42 @@ Every row was met. The table gives the worst value of each row and where it fall
      - At
    * - Rx insertion loss
      - 2.0 dB or less
-     - 1.804 dB
+     - 1.863 dB
      - ss_hot_rc_low
    * - Tx isolation
      - 20 dB or more
-     - 31.29 dB
+     - 29.80 dB
      - ss_hot_rc_low
    * - S11 across the band
      - -8 dB or lower
-     - -9.66 dB
-     - ss_cold_split, band 0
+     - -10.26 dB
+     - ss_hot_rc_low, band 1
    * - Gain at the band centre
      - 12 dB or more
-     - 14.30 dB
+     - 15.41 dB
      - ss_hot_rc_low, band 1
    * - Noise figure
      - 7 dB or less
-     - 6.74 dB
+     - 6.41 dB
      - ss_hot_rc_low, band 0
    * - Tx isolation shift at 23 dBm
      - 1 dB or less
-     - 0.170 dB
+     - 0.248 dB
      - ss_hot_rc_low
    * - Tx device stress margin
      - 0 V or more
-     - 0.926 V (M1_P body-drain)
-     - ss_cold_split
+     - 0.981 V (M1_P body-drain)
+     - ff_cold_rc_high
    * - Rx settling
      - 1000 ns or less
-     - 384.3 ns
+     - 411.2 ns
      - ss_cold_split
    * - Whole-circuit gain in transient
      - 12 dB or more
-     - 14.80 dB
+     - 16.10 dB
      - ss_hot_rc_low
 
-.. list-table:: Figures at each crossing corner (schematic, make crossings)
+.. list-table:: Figures at each crossing corner (extracted core, make crossings)
    :header-rows: 1
 
    * - Figure
@@ -99,72 +99,72 @@ Every row was met. The table gives the worst value of each row and where it fall
      - ss_hot_rc_low
      - ff_cold_rc_high
    * - Insertion loss (sp)
-     - 1.539 dB
-     - 1.745 dB
-     - 1.804 dB
-     - 1.477 dB
+     - 1.547 dB
+     - 1.807 dB
+     - 1.863 dB
+     - 1.513 dB
    * - Tx isolation (sp)
-     - 34.02 dB
-     - 31.88 dB
-     - 31.29 dB
-     - 34.40 dB
+     - 33.17 dB
+     - 30.58 dB
+     - 29.80 dB
+     - 33.72 dB
    * - S11, band 0 / band 1
-     - -9.66 / -11.19 dB
-     - -11.86 / -11.56 dB
-     - -10.93 / -10.28 dB
-     - -10.38 / -12.46 dB
+     - -11.10 / -10.68 dB
+     - -12.93 / -10.53 dB
+     - -12.85 / -10.26 dB
+     - -11.14 / -10.96 dB
    * - Gain, band 0 / band 1 (rx_ac)
-     - 17.29 / 16.82 dB
-     - 15.31 / 14.83 dB
-     - 14.83 / 14.30 dB
-     - 18.06 / 17.65 dB
+     - 18.42 / 17.75 dB
+     - 16.59 / 15.90 dB
+     - 16.13 / 15.41 dB
+     - 19.20 / 18.59 dB
    * - Noise figure, band 0 / band 1
-     - 4.41 / 4.22 dB
-     - 6.35 / 6.20 dB
-     - 6.74 / 6.66 dB
-     - 4.02 / 3.83 dB
+     - 4.10 / 4.02 dB
+     - 6.05 / 5.94 dB
+     - 6.41 / 6.34 dB
+     - 3.78 / 3.66 dB
    * - Antenna level at the 23 dBm step
+     - 23.014 dBm
      - 23.015 dBm
-     - 23.016 dBm
-     - 23.016 dBm
-     - 23.016 dBm
+     - 23.015 dBm
+     - 23.014 dBm
    * - Isolation shift (tx_tone)
-     - 0.141 dB
-     - 0.156 dB
-     - 0.170 dB
-     - 0.128 dB
+     - 0.200 dB
+     - 0.224 dB
+     - 0.248 dB
+     - 0.177 dB
    * - Stress margin (tx_tone)
-     - 0.926 V
-     - 1.597 V
-     - 1.527 V
-     - 0.984 V
+     - 0.983 V
+     - 1.611 V
+     - 1.614 V
+     - 0.981 V
    * - MIM margin to 5.0 V (not judged)
-     - 0.426 V
-     - 1.097 V
-     - 1.027 V
-     - 0.484 V
+     - 0.483 V
+     - 1.111 V
+     - 1.114 V
+     - 0.481 V
    * - Rx settling (frontend)
-     - 384.3 ns
-     - 325.3 ns
-     - 334.2 ns
-     - 380.8 ns
+     - 411.2 ns
+     - 352.8 ns
+     - 363.2 ns
+     - 407.2 ns
    * - Gain in transient (frontend)
-     - 17.25 dB
-     - 15.28 dB
-     - 14.80 dB
-     - 18.03 dB
+     - 18.37 dB
+     - 16.56 dB
+     - 16.10 dB
+     - 19.16 dB
    * - tx_ready_ns (frontend)
-     - 1102.6 ns
-     - 789.4 ns
-     - 750.7 ns
-     - 1169.9 ns
+     - 1154.7 ns
+     - 835.6 ns
+     - 794.6 ns
+     - 1225.2 ns
    * - Receive power (frontend)
-     - 2.40 mW
-     - 2.44 mW
-     - 2.40 mW
-     - 3.12 mW
+     - 2.54 mW
+     - 2.59 mW
+     - 2.55 mW
+     - 3.29 mW
 
-The least LNTA headroom is at ss_cold_split, where the common-gate device keeps 0.125 V of VDS above VDSAT (rx_ac, band 0). The noise figure comes within 0.26 dB of its limit at ss_hot_rc_low, where low poly resistors lower the LNTA's load and gain. The slowest return to Tx (tx_ready_ns) is 1170 ns at ff_cold_rc_high, set by the high resistors of the VSD network. No run took more than 39 s.
+The least LNTA headroom is at ss_cold_split, where the common-gate device keeps 0.117 V of VDS above VDSAT (rx_ac, band 0). The insertion loss comes within 0.14 dB of its limit and the noise figure within 0.59 dB, both at ss_hot_rc_low. The slowest return to Tx (tx_ready_ns) is 1225 ns at ff_cold_rc_high, set by the high resistors of the VSD network. The first-cut schematic (13 LNTA units and a 2.1 nH tank, before the layout was drawn) met every row at these corners too, with 1.804 dB of insertion loss and -9.66 dB of S11 at worst.
 
 Power-up
 --------
@@ -175,7 +175,7 @@ The post-processor reads the bias lines just before the second supply ramps (4.9
 
 Every case passed.
 
-.. list-table:: Power-up at 4.9 us and at 8 us (schematic, make power_up)
+.. list-table:: Power-up at 4.9 us and at 8 us (extracted core, make power_up)
    :header-rows: 1
 
    * - Corner
@@ -191,7 +191,7 @@ Every case passed.
      - open
      - 0.000, 3.630, 3.630 V
      - 0.021 V
-     - 1360.2
+     - 1396.7
      - 0.000, 3.630, 3.630 V
      - Tx
    * - ff_cold
@@ -199,7 +199,7 @@ Every case passed.
      - high
      - 0.000, 3.630, 3.630 V
      - 0.021 V
-     - 1360.2
+     - 1396.7
      - 3.630, 0.000, 0.000 V
      - Rx
    * - ff_cold
@@ -207,7 +207,7 @@ Every case passed.
      - open
      - 0.001, 0.001, 0.001 V
      - 0.001 V
-     - 1343.3
+     - 1378.8
      - 0.000, 3.630, 3.630 V
      - Tx
    * - ff_cold
@@ -222,16 +222,16 @@ Every case passed.
      - VDD33
      - open
      - 0.000, 2.970, 2.970 V
-     - 0.029 V
-     - 1855.6
+     - 0.025 V
+     - 1907.6
      - 0.000, 2.970, 2.970 V
      - Tx
    * - ss_hot
      - VDD33
      - high
      - 0.000, 2.970, 2.970 V
-     - 0.029 V
-     - 1855.4
+     - 0.025 V
+     - 1907.4
      - 2.969, 0.001, 0.000 V
      - Rx
    * - ss_hot
@@ -239,7 +239,7 @@ Every case passed.
      - open
      - 0.001, 0.001, 0.001 V
      - 0.001 V
-     - 1794.4
+     - 1845.2
      - 0.000, 2.968, 2.970 V
      - Tx
    * - ss_hot
@@ -251,7 +251,7 @@ Every case passed.
      - 2.970, 0.000, 0.000 V
      - Rx
 
-With VDD33 first, VGSER never rises above 0.03 V, so the series stack stays off from the start of the ramp, and the stack nodes follow VSD up with their 10 kohm and 30 pF time constant. The last node to settle is a MID node, 1.36 us after the ramp starts at ff_cold and 1.86 us at ss_hot, and both are well before VDD18 arrives. VB_CG stays at 0 V until VDD18 comes up and then settles at 0.821 V (ff_cold) and 0.823 V (ss_hot). With VDD18 first, the switch has no supply and every bias line and stack node stays within 1 mV of 0 V, so the switch is in neither mode and the PA must not transmit until VDD33 is up. Once VDD33 ramps, the switch goes to the mode that RXEN selects.
+With VDD33 first, VGSER never rises above 0.03 V (0.022 V at ff_cold, 0.025 V at ss_hot), so the series stack stays off from the start of the ramp, and the stack nodes follow VSD up with their 10 kohm and 30 pF time constant. The last node to settle is a MID node, 1.40 us after the ramp starts at ff_cold and 1.91 us at ss_hot, and both are well before VDD18 arrives. VB_CG stays at 0 V until VDD18 comes up and then settles at 0.821 V (ff_cold) and 0.823 V (ss_hot). With VDD18 first, the switch has no supply and every bias line and stack node stays within 1 mV of 0 V, so the switch is in neither mode and the PA must not transmit until VDD33 is up. Once VDD33 ramps, the switch goes to the mode that RXEN selects.
 
 Note that the power-up runs start from 0 V on every node, so the latch is not preset toward Rx. Without VDD18 both latch pull-downs are off whatever RXEN does, and the weak keepers set the latch to Tx.
 

@@ -17,37 +17,49 @@ BAND --> band_cap (1.8 V inverter and switch)
 
 ## Results
 
-Every figure below is from one whole `signoff run signoff/ennix.toml` on the schematic netlists with estimated wire loads and the well junction diodes, over the locked corners tt, ss_hot, ss_cold and ff_cold. The switch core is not drawn yet, so no figure is extracted.
+Every figure below is from one whole `signoff run signoff/ennix.toml` over the locked corners tt, ss_hot, ss_cold and ff_cold. The switch core trsw_core is drawn, and every bench simulates its extraction (capacitance only, fingers merged by `make extract`). The other blocks are simulated from their schematics with estimated wire loads, so each figure is tagged extracted core.
 
 | Figure | Bench | Limit | tt | Worst | Worst at | Source |
 |---|---|---|---|---|---|---|
-| Rx insertion loss at 2.0 GHz | sp | at most 2.0 dB | 1.730 dB | 1.890 dB | ss_hot | schematic |
-| Tx isolation at 2.0 GHz | sp | at least 20 dB | 35.13 dB | 32.16 dB | ss_hot | schematic |
-| S11 across the band, band 0 / band 1 | rx_ac | at most -8 dB | -10.80 / -11.53 dB | -9.15 dB | ss_hot, band 0 | schematic |
-| Gain, antenna node to mixer load, band 0 / band 1 | rx_ac | at least 12 dB | 16.41 / 15.94 dB | 15.02 dB | ss_hot, band 1 | schematic |
-| Noise figure, switch plus LNTA, band 0 / band 1 | rx_noise | at most 7 dB | 5.57 / 5.43 dB | 6.83 dB | ss_hot, band 0 | schematic |
-| Change of Tx isolation, 0 dBm to 23 dBm | tx_tone | at most 1 dB | 0.116 dB | 0.206 dB | ss_cold | schematic |
-| Device stress margin at 23 dBm | tx_tone | at least 0 V | 0.0003 V | 0.0003 V | tt, M1_P body-drain | schematic |
-| Device stress margin, 8 mismatch samples | tx_tone | at least 0 V | | 0.756 V | ff_cold, sample 6 | schematic |
-| Rx settling after RXEN rises | frontend | at most 1000 ns | 355 ns | 504 ns | ss_hot | schematic |
-| Receive power | frontend | at most 10 mW | 2.74 mW | | tt only | schematic |
-| Whole-circuit gain in transient | frontend | at least 12 dB | 16.20 dB | 15.45 dB | ss_hot | schematic |
+| Rx insertion loss at 2.0 GHz | sp | at most 2.0 dB | 1.665 dB | 1.776 dB | ss_hot | extracted core |
+| Tx isolation at 2.0 GHz | sp | at least 20 dB | 31.72 dB | 28.71 dB | ss_hot | extracted core |
+| S11 across the band, band 0 / band 1 | rx_ac | at most -8 dB | -12.12 / -10.79 dB | -10.20 dB | ss_hot, band 1 | extracted core |
+| Gain, antenna node to mixer load, band 0 / band 1 | rx_ac | at least 12 dB | 17.64 / 16.97 dB | 15.90 dB | ss_hot, band 1 | extracted core |
+| Noise figure, switch plus LNTA, band 0 / band 1 | rx_noise | at most 7 dB | 5.13 / 5.03 dB | 6.27 dB | ss_hot, band 0 | extracted core |
+| Change of Tx isolation, 0 dBm to 23 dBm | tx_tone | at most 1 dB | 0.209 dB | 0.337 dB | ss_hot | extracted core |
+| Device stress margin at 23 dBm | tx_tone | at least 0 V | 1.298 V | 0.951 V | ff_cold, M1_P body-drain | extracted core |
+| Device stress margin, 8 mismatch samples | tx_tone | at least 0 V | | 0.951 V | ff_cold | extracted core |
+| Rx settling after RXEN rises | frontend | at most 1000 ns | 386 ns | 543 ns | ss_hot | extracted core |
+| Receive power | frontend | at most 10 mW | 2.90 mW | | tt only | extracted core |
+| Whole-circuit gain in transient | frontend | at least 12 dB | 17.60 dB | 16.54 dB | ss_hot | extracted core |
+| S11 stretch row, both bands | rx_ac | at most -10 dB | -10.79 dB | -10.20 dB | ss_hot, band 1 | extracted core |
 
-The same run prints figures that are not judged. The well MIM of M1 exceeds its 5.0 V rating by 0.50 V at tt (tx_tone, `mim_margin_v` of -0.50 V), and the P-well to deep n-well junction keeps 0.19 V (`well_junction_margin_v`). The stress margin at tt is only met by 0.3 mV, because the P-wells pump about 1 V negative during the 23 dBm tone (see the design notes). The IREF pin keeps at least 0.73 V of headroom to VDD18 (ss_cold), and the common-gate devices keep at least 0.12 V of VDS above VDSAT (ss_cold), both from rx_ac. The S11 stretch row of -10 dB is missed in band 0 at ss_hot and ss_cold.
+The same run prints figures that are not judged. The antenna carries 23.01 to 23.02 dBm during the Tx tone at every corner. The least MIM margin against 5.0 V is 0.45 V and the least well junction margin 0.40 V, both at ff_cold. The PA must wait tx_ready_ns after RXEN falls before it transmits: 995 ns at tt, 765 ns at ff_cold, 1166 ns at ss_cold and 1258 ns at ss_hot. The drawn core's own run, `signoff run signoff/trsw_core.toml`, is DRC and LVS clean and gives a dissipative core loss (`core_sp.loss_db`, by maximum available gain) of 0.292 dB at tt and 0.320 dB at ss_hot against its 0.7 dB row, on the sign-off extraction.
 
-What is not built yet, and every row that is not met, stands in `signoff/pending` with its reason. The Verilog-A model, the drawn switch core and the planted faults are among them.
+The crossings of the specified ranges and both power-up orders are recorded in doc/crossings.rst, and the design failures met on the way, with their causes and fixes, in doc/design_notes.rst.
+
+What is not built yet, and every row or fault that is not met, stands in `signoff/pending` with its reason. The Verilog-A model, the LNTA stability sweep and the datasheet are among them, and the planted half-load fault is a listed miss.
 
 ## Using it
 
-You need the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, ngspice 45, Tcl 8.6 and GNU make. The project also needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, Magic, ngspice 45, Tcl 8.6 and GNU make. The project also needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 To netlist the leaf cells and run the receive path at the typical corner, printing its main figures:
 
     make
 
+To draw the switch core into build/layout/trsw_core.gds and extract it for the receive-path benches:
+
+    make layout extract
+
 To run the tcltest suite, then `signoff run` on every configuration in `signoff/`, and print the pending list:
 
     make check
+
+The crossing corners and the power-up orders run outside CI, and print their results:
+
+    make crossings
+    make power_up
 
 One bench at one corner can be run while designing with `signoff sim signoff/ennix.toml BENCH --corner tt`.
 
@@ -56,15 +68,21 @@ One bench at one corner can be run while designing with `signoff sim signoff/enn
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf schematics: trsw_core, trsw_bias, band_cap, lnta, lnta_bias |
+| `layout/` | trsw_core.tcl (Magic script that draws the switch core) and extract.tcl (its finger-merged extraction) |
 | `spice/` | Hand-written levels above them: rx_front, ennix_rxfe, and the tank inductor model tank_ind |
-| `bench/` | ngspice decks sp, rx_ac, rx_noise, tx_tone and frontend, each with its Tcl post-processor, and the bench environment |
+| `bench/` | ngspice decks sp, rx_ac, rx_noise, tx_tone, frontend, core_sp and power_up, each with its Tcl post-processor, and the bench environment |
 | `tools/` | rfmeas.tcl (S-parameters, noise figure, Fourier component, envelope settling, stress margin) runlog.tcl (operating-point screen of ngspice logs) and benchpost.tcl (the common start of every post-processor) |
-| `tests/` | tcltest suite, run by `tclsh tests/all.tcl`, with its inputs in `tests/cases/` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `tests/` | tcltest suite, run by `tclsh tests/all.tcl`, with its inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | The sign-off configurations (ennix, kind models, and trsw_core, kind analog), the locked limits and the pending list |
+| `crossings/` | Configurations of the crossing corners and the power-up run, kept outside `signoff/` so that CI leaves them out |
 | `doc/` | Design review table and design notes |
 
 ## Bench environment
 
-The antenna is driven from two 50 ohm halves to VSS, as a grounded balun centre tap gives, and the off PA is 2 kohm in parallel with 0.4 pF across the antenna pins. In Tx the PA is a 100 ohm differential source whose EMF gives 0 dBm, then 23 dBm, into the 100 ohm antenna. The mixer load is 2 kohm differential with 50 fF from each output to VSS. IREF is 50 uA through a pfet_01v8 mirror on VDD18, and RXEN and BAND come through 500 ohm. Every post-processor fails on a singular matrix or a transient operating point in its ngspice log, and the transient decks stop when the bias lines are wrong for the mode at 1 ns.
+The antenna is driven from two 50 ohm halves to VSS, as a grounded balun centre tap gives, and the off PA is 2 kohm in parallel with 0.4 pF across the antenna pins. In Tx the PA is a 100 ohm differential source. tx_tone measures the loaded antenna's transfer in an AC run and sets the EMF so that the antenna node carries 0 dBm, then 23 dBm, and it fails when it measures less. sp takes the off-PA load out of its Tx run, because in Tx the PA is the source. The mixer load is 2 kohm differential with 50 fF from each output to VSS. IREF is 50 uA through a pfet_01v8 mirror on VDD18, and RXEN and BAND come through 500 ohm. Every post-processor fails on a singular matrix or a transient operating point in its ngspice log, and the transient decks stop when the bias lines are wrong for the mode at 1 ns. The transient decks take their maximum step as the parameter `tstep` (20 ps), and halving it moves every transient figure by less than the amount the architecture states (doc/design_notes.rst).
 
 The noise figure is computed without device probes, because the kit gives a fully-on nfet_g5v0d10v5 NaN or negative channel noise. rx_noise takes the front network's noise factor from its available-gain loss at the corner temperature, finds its output impedance from S22, and adds the LNTA's noise factor from `.noise` with that source impedance by Friis. The source resistance is counted at 290 K, and the mixer load is noiseless.
+
+## Continuous integration
+
+`.ci/run` installs make, Tcl and git, checks that xschem, Magic, ngspice and signoff are on the machine, and runs `make check`. It fails when a configuration ends SIGNOFF FAIL or ERROR. CI_TIME_PLACEHOLDER
