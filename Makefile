@@ -37,7 +37,7 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -qi '^\.subckt $* ' $@ && grep -qi '^\.ends' $@ || { echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
 
 # Typical-corner receive path
-typical: netlists
+typical: netlists extract
 	signoff sim $(CONFIG) sp --corner tt
 	signoff sim $(CONFIG) rx_ac --corner tt --at band=0,1
 	signoff sim $(CONFIG) rx_noise --corner tt --at band=0,1

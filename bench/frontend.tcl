@@ -63,13 +63,7 @@ if {$vsd_final < 0.9 * $vdd33} {
 }
 
 # Wait for the gates and every stack node
-set signals [list \
-    [list VGSER [rfmeas::column $table vgser] 0.0 [expr {0.1 * $vdd33}]] \
-    [list VGSH [rfmeas::column $table vgsh] $vdd33 [expr {0.1 * $vdd33}]]]
-foreach node {vsd a_p mid_p b_p a_n mid_n b_n} {
-    lappend signals [list [string toupper $node] [rfmeas::column $table $node] \
-        $vsd_final [expr {0.1 * $vsd_final}]]
-}
+set signals [benchpost_tx_signals $table $vdd33 $vsd_final]
 lassign [rfmeas::ready_time $time $signals $event] ready label
 puts [format "tx_ready_ns = %.1f" [expr {$ready * 1e9}]]
 puts "tx ready set by $label"

@@ -46,13 +46,7 @@ proc cut {table t_end} {
 
 # Time for the switch to hold Tx, counted from the start of the VDD33 ramp
 proc tx_settle {table t_start vdd33} {
-    set signals [list \
-        [list VGSER [rfmeas::column $table vgser] 0.0 [expr {0.1 * $vdd33}]] \
-        [list VGSH [rfmeas::column $table vgsh] $vdd33 [expr {0.1 * $vdd33}]]]
-    foreach node {vsd a_p mid_p b_p a_n mid_n b_n} {
-        lappend signals [list [string toupper $node] [rfmeas::column $table $node] \
-            $vdd33 [expr {0.1 * $vdd33}]]
-    }
+    set signals [benchpost_tx_signals $table $vdd33 $vdd33]
     return [rfmeas::ready_time [rfmeas::column $table time] $signals $t_start]
 }
 
