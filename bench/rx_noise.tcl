@@ -15,10 +15,9 @@ proc port_voltages {path} {
     set freq [lindex [rfmeas::column $table $scale] 0]
     return [list $freq [rfmeas::value_at $table v1 $freq] [rfmeas::value_at $table v2 $freq]]
 }
-lassign [port_voltages [file join $dir noise_fwd.txt]] freq v1 v2
-lassign [rfmeas::s_from_ports $v1 $v2 1.0] s11 s21
-lassign [port_voltages [file join $dir noise_rev.txt]] freq v1 v2
-lassign [rfmeas::s_from_ports $v2 $v1 1.0] s22 s12
+lassign [port_voltages [file join $dir noise_fwd.txt]] freq v1_forward v2_forward
+lassign [port_voltages [file join $dir noise_rev.txt]] freq v1_reverse v2_reverse
+lassign [rfmeas::s_matrix $v1_forward $v2_forward $v1_reverse $v2_reverse 1.0] s11 s12 s21 s22
 set gain_front [rfmeas::available_gain $s21 $s22]
 set f_front [rfmeas::passive_nf [expr {1.0 / $gain_front}] $temp_k]
 
