@@ -7,7 +7,7 @@ CELLS := trsw_core trsw_bias band_cap lnta lnta_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout extract typical test check crossings power_up clean
+.PHONY: all netlists layout extract typical test check crossings power_up datasheet clean
 
 all: typical
 
@@ -79,6 +79,32 @@ power_up: netlists extract
 	for log in build/power_up/spec/power_up/*/post.log; do echo "== $$log"; grep -v "^first_\|^final_" $$log; done; \
 	if grep -q "exited with" build/power_up.log; then status=1; fi; \
 	exit $$status
+
+# Datasheet plots from fresh runs
+# Each bench gets its own folder under build/datasheet, and a run that fails,
+# or a row that it misses, stops the target before any picture is replaced.
+PYTHON_EXE ?= /opt/eda/bin/python3
+DATASHEET := build/datasheet
+DATASHEET_RUNS := \
+	"rx_ac --corner tt,ss_hot --at band=0,1" \
+	"rx_noise --corner tt,ss_hot,ss_cold,ff_cold --at band=0,1" \
+	"tx_tone --corner ff_cold --samples 0" \
+	"frontend --corner tt,ss_hot"
+
+datasheet: netlists layout extract
+	@command -v gnuplot > /dev/null || { echo "gnuplot is not installed (Debian package gnuplot-nox)"; exit 1; }
+	@rm -rf $(DATASHEET) && mkdir -p $(DATASHEET) doc/plots
+	@for run in $(DATASHEET_RUNS); do \
+	  bench=$${run%% *}; \
+	  echo "== signoff sim $(CONFIG) $$run"; \
+	  signoff sim $(CONFIG) $$run -j 2 --out $(DATASHEET)/$$bench > $(DATASHEET)/$$bench.log 2>&1; code=$$?; \
+	  cat $(DATASHEET)/$$bench.log; \
+	  if [ $$code -ne 0 ] || grep -q "missed\|not measured\|exited with" $(DATASHEET)/$$bench.log; then \
+	    echo "datasheet: run $$bench failed, see $(DATASHEET)/$$bench.log"; exit 1; \
+	  fi; \
+	done
+	tclsh tools/plots.tcl $(DATASHEET) doc/plots
+	$(PYTHON_EXE) layout/plot_core.py build/layout/trsw_core.gds doc/plots/trsw_core.png
 
 clean:
 	rm -rf build

@@ -27,10 +27,16 @@ foreach out [rfmeas::envelope $time $vout $freq 150e-9 $t_end] \
 set settle [rfmeas::settle_time $gain_envelope $gain_final 1.0 $t_event]
 puts [format "settle_ns = %.1f" [expr {$settle * 1e9}]]
 
-# Receive power from both supplies, the reference branch included
-set power [expr {$env(SIGNOFF_VDD) * [rfmeas::average $time [rfmeas::column $table i18] $t_final $t_end]
-    + $env(SIGNOFF_VDD33) * [rfmeas::average $time [rfmeas::column $table i33] $t_final $t_end]}]
-puts [format "rx_power_mw = %.4f" [expr {$power * 1e3}]]
+# Power from both supplies, the reference branch included
+proc supply_power {table time t0 t1} {
+    global env
+    return [expr {$env(SIGNOFF_VDD) * [rfmeas::average $time [rfmeas::column $table i18] $t0 $t1]
+        + $env(SIGNOFF_VDD33) * [rfmeas::average $time [rfmeas::column $table i33] $t0 $t1]}]
+}
+puts [format "rx_power_mw = %.4f" [expr {[supply_power $table $time $t_final $t_end] * 1e3}]]
+
+# Transmit power over the 100 ns before RXEN rises
+puts [format "tx_power_mw = %.4f" [expr {[supply_power $table $time 100e-9 $t_event] * 1e3}]]
 
 # Return to Tx
 set table [rfmeas::read_wrdata [file join $dir tx_ready.txt]]
