@@ -33,12 +33,14 @@ Every figure below is from one whole `signoff run signoff/ennix.toml` over the l
 | Receive power | frontend | at most 10 mW | 2.90 mW | | tt only | extracted core |
 | Whole-circuit gain in transient | frontend | at least 12 dB | 17.60 dB | 16.54 dB | ss_hot | extracted core |
 | S11 stretch row, both bands | rx_ac | at most -10 dB | -10.79 dB | -10.20 dB | ss_hot, band 1 | extracted core |
+| Least LNTA input resistance, differential / common mode, 0.1 to 20 GHz | stability | at least 0 ohm | 29.02 / 7.56 ohm | 27.31 / 6.20 ohm | ss_hot | extracted core |
+| Least Rollett factor K of the receive path, 0.1 to 20 GHz | stability | at least 1 | 62.7 | 51.6 | ss_cold, band 1 | extracted core |
 
 The same run prints figures that are not judged. The antenna carries 23.01 to 23.02 dBm during the Tx tone at every corner. The least MIM margin against 5.0 V is 0.45 V and the least well junction margin 0.40 V, both at ff_cold. The PA must wait tx_ready_ns after RXEN falls before it transmits: 995 ns at tt, 765 ns at ff_cold, 1166 ns at ss_cold and 1258 ns at ss_hot. The drawn core's own run, `signoff run signoff/trsw_core.toml`, is DRC and LVS clean and gives a dissipative core loss (`core_sp.loss_db`, by maximum available gain) of 0.292 dB at tt and 0.320 dB at ss_hot against its 0.7 dB row, on the sign-off extraction.
 
 The crossings of the specified ranges and both power-up orders are recorded in doc/crossings.rst, and the design failures met on the way, with their causes and fixes, in doc/design_notes.rst.
 
-What is not built yet, and every row or fault that is not met, stands in `signoff/pending` with its reason. The Verilog-A model, the LNTA stability sweep and the datasheet are among them, and the planted half-load fault is a listed miss.
+What is not built yet, and every row or fault that is not met, stands in `signoff/pending` with its reason. The Verilog-A model and the datasheet's model section are among them, and the planted half-load fault is a listed miss. The datasheet is doc/datasheet.rst.
 
 ## Using it
 
@@ -61,6 +63,10 @@ The crossing corners and the power-up orders run outside CI, and print their res
     make crossings
     make power_up
 
+To rerun the benches behind the datasheet's plots into build/datasheet and redraw the plots in doc/plots (gnuplot and KLayout's Python module in `PYTHON_EXE`, about 2 minutes):
+
+    make datasheet
+
 One bench at one corner can be run while designing with `signoff sim signoff/ennix.toml BENCH --corner tt`.
 
 ## Contents
@@ -68,14 +74,14 @@ One bench at one corner can be run while designing with `signoff sim signoff/enn
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf schematics: trsw_core, trsw_bias, band_cap, lnta, lnta_bias |
-| `layout/` | trsw_core.tcl (Magic script that draws the switch core) and extract.tcl (its finger-merged extraction) |
+| `layout/` | trsw_core.tcl (Magic script that draws the switch core), extract.tcl (its finger-merged extraction) and plot_core.py (its picture for the datasheet) |
 | `spice/` | Hand-written levels above them: rx_front, ennix_rxfe, and the tank inductor model tank_ind |
-| `bench/` | ngspice decks sp, rx_ac, rx_noise, tx_tone, frontend, core_sp and power_up, each with its Tcl post-processor, and the bench environment |
-| `tools/` | rfmeas.tcl (S-parameters, noise figure, Fourier component, envelope settling, stress margin) runlog.tcl (operating-point screen of ngspice logs) and benchpost.tcl (the common start of every post-processor) |
+| `bench/` | ngspice decks sp, rx_ac, rx_noise, tx_tone, frontend, stability, core_sp and power_up, each with its Tcl post-processor, and the bench environment |
+| `tools/` | rfmeas.tcl (S-parameters, noise figure, Fourier component, envelope settling, stress margin), runlog.tcl (operating-point screen of ngspice logs), benchpost.tcl (the common start of every post-processor) and plots.tcl (the datasheet's plots) |
 | `tests/` | tcltest suite, run by `tclsh tests/all.tcl`, with its inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations (ennix, kind models, and trsw_core, kind analog), the locked limits and the pending list |
 | `crossings/` | Configurations of the crossing corners and the power-up run, kept outside `signoff/` so that CI leaves them out |
-| `doc/` | Design review table and design notes |
+| `doc/` | Datasheet with its plots in `doc/plots/`, design review table, design notes and crossings |
 
 ## Bench environment
 
