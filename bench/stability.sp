@@ -4,6 +4,8 @@ stability: LNTA input resistance and Rollett factor of the receive path, 0.1 to 
 .include $ROOT/spice/ennix_rxfe.spice
 .include $ROOT/bench/env.spice
 .param band=0
+* 400 points a decade is a 0.58 percent step, which puts two points inside
+* the half-power width of a dip with Q up to about 80.
 .param points=400
 .csparam points_sel={points}
 

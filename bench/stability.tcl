@@ -14,18 +14,6 @@ if {[llength $freqs] < 100} {
     error "stability: only [llength $freqs] frequencies, too few to find a dip"
 }
 
-# Least of a figure over the sweep, with its frequency
-proc least {values freqs} {
-    set best {}
-    foreach value $values freq $freqs {
-        set value [rfmeas::number $value "swept figure"]
-        if {![llength $best] || $value < [lindex $best 0]} {
-            set best [list $value $freq]
-        }
-    }
-    return $best
-}
-
 # Take the real parts of the LNTA's input impedances
 set rin_diff {}
 foreach z [rfmeas::column $forward zdiff] {
@@ -51,13 +39,13 @@ foreach freq $freqs freq_reverse $reverse_freqs \
     lappend deltas $delta
 }
 
-lassign [least $rin_diff $freqs] value freq
+lassign [rfmeas::worst_min_at $rin_diff $freqs] value freq
 puts [format "rin_diff_min_ohm = %.3f" $value]
 puts [format "rin_diff_min_ghz = %.4f" [expr {$freq * 1e-9}]]
-lassign [least $rin_cm $freqs] value freq
+lassign [rfmeas::worst_min_at $rin_cm $freqs] value freq
 puts [format "rin_cm_min_ohm = %.3f" $value]
 puts [format "rin_cm_min_ghz = %.4f" [expr {$freq * 1e-9}]]
-lassign [least $rollett $freqs] value freq
+lassign [rfmeas::worst_min_at $rollett $freqs] value freq
 puts [format "rollett_min = %.4f" $value]
 puts [format "rollett_min_ghz = %.4f" [expr {$freq * 1e-9}]]
 puts [format "delta_at_rollett_min = %.4f" [lindex $deltas [lsearch -exact $freqs $freq]]]

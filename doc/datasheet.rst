@@ -81,19 +81,21 @@ In Tx the stack's sources and drains are pulled to VDD33 while the gates and P-w
 Absolute maximum ratings
 ------------------------
 
-Every rating below follows from the kit's rating of the devices on that pin. The IP contains no ESD protection. The g5v0d10v5 ratings are the ones that the specification's Tx device rating row names, and the MIM rating is the one that the architecture sets for tx_tone's MIM margin ("Ennix receive front end: architecture", Benches and figures).
+Each rating follows from the ratings of the devices on that pin. The IP contains no ESD protection. The g5v0d10v5 ratings are the ones that the specification's Tx device rating row names, and the MIM rating is the one that the architecture sets for tx_tone's MIM margin ("Ennix receive front end: architecture", Benches and figures).
 
 .. list-table::
    :header-rows: 1
 
    * - Device
      - Rating
-   * - nfet_g5v0d10v5 and pfet_g5v0d10v5 (switch core, level shifter, drivers)
+   * - nfet_g5v0d10v5 (switch core, level shifter, drivers)
      - 5.5 V gate-source, gate-drain, gate-body and body junctions, 10.5 V drain-source
    * - cap_mim_m3_1 (DC blocks, stack and well MIMs, LNTA and band capacitors)
      - 5.0 V
    * - nfet_01v8 and pfet_01v8 (LNTA, its bias, band driver, level shifter inputs)
      - 1.98 V, the top of the specification's VDD18 range. The kit files on this machine give no higher figure for these devices
+
+The pfet_g5v0d10v5 devices of the level shifter and drivers see at most VDD33 between any two terminals.
 
 .. list-table::
    :header-rows: 1
@@ -361,7 +363,7 @@ The cross-coupled LNTA closes a loop through its source impedance, so its stabil
      - 61.7 at 3.10 GHz, abs(delta) 0.578
      - 60.7 at 3.90 GHz, abs(delta) 0.630
 
-Both input resistances fall steadily with frequency as the input capacitance shunts them, and their least values are at 20 GHz, the end of the sweep, at every corner. No dip was found inside the sweep. The differential input resistance is about 117 ohm at 0.1 GHz at tt and the common-mode one about 220 ohm. The largest abs(delta) over the sweep is 0.854 to 0.870 over the corners and bands, so with K > 1 the receive path is unconditionally stable in differential mode from 0.1 to 20 GHz. K covers the differential mode only. In the common mode the LNTA's input resistance stays positive, as the table shows. K is large because the cascode isolates the output from the antenna.
+Both input resistances fall steadily with frequency as the input capacitance shunts them, and their least values are at 20 GHz, the end of the sweep, at every corner. No dip was found inside the sweep. A run at 1600 points a decade (``--at points=1600``, tt and ss_cold, both bands) gives the same least resistances and K to the printed digits. The differential input resistance is about 117 ohm at 0.1 GHz at tt and the common-mode one about 220 ohm. The largest abs(delta) over the sweep is 0.854 to 0.870 over the corners and bands, so with K > 1 the receive path is unconditionally stable in differential mode from 0.1 to 20 GHz. K covers the differential mode only. In the common mode the LNTA's input resistance stays positive, as the table shows. K is large because the cascode isolates the output from the antenna.
 
 Behavioural model
 -----------------

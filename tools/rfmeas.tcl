@@ -9,7 +9,7 @@ namespace eval rfmeas {
         s_from_ports s_matrix stability max_available_gain db20 db10 peak_dbm zin \
         available_gain passive_nf noise_factor friis fourier envelope settle_time \
         ready_time stress_margin \
-        worst_max worst_min largest_magnitude
+        worst_max worst_min worst_min_at largest_magnitude
 
     variable reference_kelvin 290.0
     variable decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -724,6 +724,22 @@ proc rfmeas::worst_max {values} {
 
 proc rfmeas::worst_min {values} {
     return [tcl::mathfunc::min {*}[numbers $values "list of figures"]]
+}
+
+# Least of a swept figure, with the abscissa where it falls
+proc rfmeas::worst_min_at {values scale} {
+    set values [numbers $values "swept figure"]
+    set scale [numbers $scale "sweep scale"]
+    if {[llength $values] != [llength $scale]} {
+        error "rfmeas: swept figure has [llength $values] points, its scale [llength $scale]"
+    }
+    set least {}
+    foreach value $values x $scale {
+        if {![llength $least] || $value < [lindex $least 0]} {
+            set least [list $value $x]
+        }
+    }
+    return $least
 }
 
 proc rfmeas::largest_magnitude {values} {
