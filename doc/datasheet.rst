@@ -182,7 +182,7 @@ The switch core is simulated from its extraction (``make extract``, capacitance 
 Results
 -------
 
-The figures come from one whole ``signoff run signoff/ennix.toml`` over the four corners (extracted core, verdict SIGNOFF OPEN because the behavioural model is not built yet). sp, tx_tone and frontend run in band 0 only. ss_hot is the worst corner for every row except the stress margin, whose worst corner is given.
+The figures come from one whole ``signoff run signoff/ennix.toml`` over the four corners (extracted core). It ended SIGNOFF OPEN, because the behavioural model's row and the half-load fault stand on the pending list. sp, tx_tone and frontend run in band 0 only. ss_hot is the worst corner for every row except the stress margin, whose worst corner is given.
 
 .. list-table::
    :header-rows: 1
