@@ -7,7 +7,7 @@ CELLS := trsw_core trsw_bias band_cap lnta lnta_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout extract typical test check crossings power_up clean
+.PHONY: all netlists layout extract osdi typical test check crossings power_up clean
 
 all: typical
 
@@ -28,6 +28,13 @@ extract: build/layout/trsw_core_merged.spice
 build/layout/trsw_core_merged.spice: build/layout/trsw_core.gds layout/extract.tcl
 	cd build/layout && rm -f *.ext && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
 	@grep -qi '^\.subckt trsw_core ' $@ || { echo "extraction of trsw_core is incomplete"; exit 1; }
+
+# Behavioural model of the receive path
+osdi: build/ennix_rxpath.osdi
+
+build/ennix_rxpath.osdi: model/ennix_rxpath.va
+	@mkdir -p build
+	openvaf $< -o $@
 
 # Each run gets its own undo store, because xschem runs started together can
 # cut a netlist short otherwise.
