@@ -2,7 +2,12 @@ model_ac: Verilog-A receive path in the rx_ac environment, match and gain across
 .include $ROOT/bench/env.spice
 .include model_params.spice
 .param band=0
-.csparam band_sel={band}
+.param fstart={1.8e9 + 0.4e9 * band}
+.param fstop={fstart + 0.4e9}
+.param points=21
+.csparam fstart_hz={fstart}
+.csparam fstop_hz={fstop}
+.csparam sweep_points={points}
 
 * supply
 vdd18 VDD18 0 {vdd}
@@ -32,9 +37,7 @@ set wr_vecnames
 
 * band sweep, 21 points with the centre in the middle
 op
-let fstart = 1.8e9 + 0.4e9 * band_sel
-let fstop = fstart + 0.4e9
-ac lin 21 $&fstart $&fstop
+ac lin $&sweep_points $&fstart_hz $&fstop_hz
 let vant = v(ant_p) - v(ant_n)
 let vout = v(out_p) - v(out_n)
 wrdata model_ac.txt vant vout

@@ -1,0 +1,55 @@
+model_two_tone: Verilog-A receive path, two equal tones about the band centre
+.include $ROOT/bench/env.spice
+.include model_params.spice
+.param band=0
+.param pin_dbm=-30
+.param fc={2.0e9 + 0.4e9 * band}
+.param df=50e6
+.param emf={sqrt(0.8 * pow(10, pin_dbm / 10))}
+.csparam fc_hz={fc}
+.csparam df_hz={df}
+.csparam pin_level={pin_dbm}
+
+* supply
+vdd18 VDD18 0 {vdd}
+
+* mode and band pins through 500 ohm
+vrxen RXEN_DRV 0 {vdd}
+rrxen RXEN_DRV RXEN 500
+vband BAND_DRV 0 {band*vdd}
+rband BAND_DRV BAND 500
+
+* tones at fc - df and fc + df, each of available power pin_dbm from 100 ohm
+vsp1 SP1 0 dc 0 sin(0 {emf/2} {fc-df})
+vsp2 SP SP1 dc 0 sin(0 {emf/2} {fc+df})
+vsn1 SN1 0 dc 0 sin(0 {-emf/2} {fc-df})
+vsn2 SN SN1 dc 0 sin(0 {-emf/2} {fc+df})
+rsp SP ANT_P 50
+rsn SN ANT_N 50
+xpa ANT_P ANT_N off_pa
+
+nrx ANT_P ANT_N OUT_P OUT_N RXEN BAND VDD18 0 ennix_fit
+xmix OUT_P OUT_N 0 mixer_load
+
+* The 20 ns window from 5 ns holds whole cycles of both tones and of both
+* third-order products, because every one of them is a multiple of 50 MHz.
+.control
+* The model is loaded from the run folder, next to model_params.spice.
+pre_osdi ennix_rxpath.osdi
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo "fc_hz = $&fc_hz"
+echo "df_hz = $&df_hz"
+echo "pin_dbm = $&pin_level"
+echo "window_start_s = 5e-9"
+echo "window_end_s = 25e-9"
+
+* run, then resample on the 5 ps grid
+tran 5p 25n 5n 5p
+let vant = v(ant_p) - v(ant_n)
+let vout = v(out_p) - v(out_n)
+linearize vant vout
+wrdata model_two_tone.txt vant vout
+.endc
+.end
