@@ -7,7 +7,7 @@ CELLS := trsw_core trsw_bias band_cap lnta lnta_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout extract osdi typical test check crossings power_up clean
+.PHONY: all netlists layout extract osdi typical test check crossings power_up model_records clean
 
 all: typical
 
@@ -89,3 +89,17 @@ power_up: netlists extract
 
 clean:
 	rm -rf build
+
+# Long model records at tt and ss_hot, from the model bench's fitted
+# parameters, or from MODEL_PARAMS at every corner when it is given
+MODEL_CORNERS := tt,ss_hot
+MODEL_PARAMS ?=
+
+model_records: osdi
+ifeq ($(MODEL_PARAMS),)
+	$(MAKE) netlists extract
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --out build/model_fit
+	tclsh tools/model_records.tcl --fit build/model_fit --corners $(MODEL_CORNERS) --out build/model_records
+else
+	tclsh tools/model_records.tcl --params $(MODEL_PARAMS) --corners $(MODEL_CORNERS) --out build/model_records
+endif

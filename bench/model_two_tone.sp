@@ -31,8 +31,10 @@ xpa ANT_P ANT_N off_pa
 nrx ANT_P ANT_N OUT_P OUT_N RXEN BAND VDD18 0 ennix_fit
 xmix OUT_P OUT_N 0 mixer_load
 
-* The 20 ns window from 5 ns holds whole cycles of both tones and of both
-* third-order products, because every one of them is a multiple of 50 MHz.
+* The 20 ns window holds whole cycles of both tones and of both third-order
+* products, because every one of them is a multiple of 50 MHz. It starts at
+* 40 ns because a series input capacitor settles in up to a few ns, and its
+* decay leaks into the third-order bins at low levels.
 .control
 * The model is loaded from the run folder, next to model_params.spice.
 pre_osdi ennix_rxpath.osdi
@@ -42,11 +44,11 @@ set wr_vecnames
 echo "fc_hz = $&fc_hz"
 echo "df_hz = $&df_hz"
 echo "pin_dbm = $&pin_level"
-echo "window_start_s = 5e-9"
-echo "window_end_s = 25e-9"
+echo "window_start_s = 40e-9"
+echo "window_end_s = 60e-9"
 
 * run, then resample on the 5 ps grid
-tran 5p 25n 5n 5p
+tran 5p 60n 40n 5p
 let vant = v(ant_p) - v(ant_n)
 let vout = v(out_p) - v(out_n)
 linearize vant vout

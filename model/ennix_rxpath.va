@@ -15,14 +15,14 @@ module ennix_rxpath(ANT_P, ANT_N, OUT_P, OUT_N, RXEN, BAND, VDD18, VSS);
     // Rx, band 0
     parameter real rin_rx0 = 100.0 from (0:inf);
     parameter real xin_rx0 = 0.0;
-    parameter real gm_rx0 = 10.0e-3;
+    parameter real gm_rx0 = 10.4e-3;
     parameter real c3_rx0 = -20.0;
     parameter real vn_rx0 = 0.9e-9 from [0:inf);
 
     // Rx, band 1
     parameter real rin_rx1 = 100.0 from (0:inf);
     parameter real xin_rx1 = 0.0;
-    parameter real gm_rx1 = 9.5e-3;
+    parameter real gm_rx1 = 11.3e-3;
     parameter real c3_rx1 = -20.0;
     parameter real vn_rx1 = 0.9e-9 from [0:inf);
 
