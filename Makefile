@@ -98,7 +98,12 @@ MODEL_PARAMS ?=
 model_records: osdi
 ifeq ($(MODEL_PARAMS),)
 	$(MAKE) netlists extract
-	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --out build/model_fit
+	@rm -rf build/model_fit
+	@status=0; \
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --out build/model_fit > build/model_fit.log 2>&1 || status=$$?; \
+	cat build/model_fit.log; \
+	if grep -q "exited with\|not measured" build/model_fit.log; then status=1; fi; \
+	exit $$status
 	tclsh tools/model_records.tcl --fit build/model_fit --corners $(MODEL_CORNERS) --out build/model_records
 else
 	tclsh tools/model_records.tcl --params $(MODEL_PARAMS) --corners $(MODEL_CORNERS) --out build/model_records

@@ -28,7 +28,7 @@ set compression_levels {}
 for {set level -40} {$level <= 0} {incr level 2} {
     lappend compression_levels $level
 }
-set compression_shown {-40 -30 -20 -16 -12 -8}
+set compression_shown {-40 -30 -20 -12 -8 -4 0}
 set iip3_levels {-40 -35 -30 -25 -20 -15 -10}
 
 # Read the corners from the locked limits
