@@ -61,6 +61,8 @@ The crossing corners and the power-up orders run outside CI, and print their res
     make crossings
     make power_up
 
+The Verilog-A model of the receive path is compiled by `make osdi`. Its long records (gain and S11 from 1.6 to 2.8 GHz, compression and IIP3 against level at tt and ss_hot) are made by `make model_records` and kept in doc/model_records.rst.
+
 One bench at one corner can be run while designing with `signoff sim signoff/ennix.toml BENCH --corner tt`.
 
 ## Contents
@@ -70,6 +72,7 @@ One bench at one corner can be run while designing with `signoff sim signoff/enn
 | `xschem/` | Leaf schematics: trsw_core, trsw_bias, band_cap, lnta, lnta_bias |
 | `layout/` | trsw_core.tcl (Magic script that draws the switch core) and extract.tcl (its finger-merged extraction) |
 | `spice/` | Hand-written levels above them: rx_front, ennix_rxfe, and the tank inductor model tank_ind |
+| `model/` | ennix_rxpath.va, the Verilog-A model of the receive path |
 | `bench/` | ngspice decks sp, rx_ac, rx_noise, tx_tone, frontend, core_sp and power_up, each with its Tcl post-processor, and the bench environment |
 | `tools/` | rfmeas.tcl (S-parameters, noise figure, Fourier component, envelope settling, stress margin) runlog.tcl (operating-point screen of ngspice logs) and benchpost.tcl (the common start of every post-processor) |
 | `tests/` | tcltest suite, run by `tclsh tests/all.tcl`, with its inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
