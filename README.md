@@ -74,7 +74,7 @@ One bench at one corner can be run while designing with `signoff sim signoff/enn
 | `spice/` | Hand-written levels above them: rx_front, ennix_rxfe, and the tank inductor model tank_ind |
 | `model/` | ennix_rxpath.va, the Verilog-A model of the receive path |
 | `bench/` | ngspice decks sp, rx_ac, rx_noise, tx_tone, frontend, core_sp and power_up, each with its Tcl post-processor, and the bench environment |
-| `tools/` | rfmeas.tcl (S-parameters, noise figure, Fourier component, envelope settling, stress margin) runlog.tcl (operating-point screen of ngspice logs) and benchpost.tcl (the common start of every post-processor) |
+| `tools/` | rfmeas.tcl (S-parameters, noise figure, Fourier component, envelope settling, stress margin) runlog.tcl (operating-point screen of ngspice logs), benchpost.tcl (the common start of every post-processor), modelsim.tcl (model deck runs and their figures) and model_records.tcl (the long model records) |
 | `tests/` | tcltest suite, run by `tclsh tests/all.tcl`, with its inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations (ennix, kind models, and trsw_core, kind analog), the locked limits and the pending list |
 | `crossings/` | Configurations of the crossing corners and the power-up run, kept outside `signoff/` so that CI leaves them out |
