@@ -13,39 +13,39 @@ module ennix_rxpath(ANT_P, ANT_N, OUT_P, OUT_N, RXEN, BAND, VDD18, VSS);
     electrical IIN, VSER, VNOISE;
 
     // Rx, band 0
-    parameter real rin_rx0 = 100.0 from (0:inf);
-    parameter real xin_rx0 = 0.0;
-    parameter real gm_rx0 = 10.4e-3;
-    parameter real c3_rx0 = -20.0;
-    parameter real vn_rx0 = 0.9e-9 from [0:inf);
+    parameter real rin_rx0 = 78.0 from (0:inf);
+    parameter real xin_rx0 = 21.0;
+    parameter real gm_rx0 = 8.5e-3;
+    parameter real c3_rx0 = -4.6;
+    parameter real vn_rx0 = 0.83e-9 from [0:inf);
 
     // Rx, band 1
-    parameter real rin_rx1 = 100.0 from (0:inf);
-    parameter real xin_rx1 = 0.0;
-    parameter real gm_rx1 = 11.3e-3;
-    parameter real c3_rx1 = -20.0;
-    parameter real vn_rx1 = 0.9e-9 from [0:inf);
+    parameter real rin_rx1 = 85.0 from (0:inf);
+    parameter real xin_rx1 = 18.5;
+    parameter real gm_rx1 = 8.4e-3;
+    parameter real c3_rx1 = -4.5;
+    parameter real vn_rx1 = 0.84e-9 from [0:inf);
 
     // Tx, band 0
-    parameter real rin_tx0 = 2000.0 from (0:inf);
-    parameter real xin_tx0 = -200.0;
-    parameter real gm_tx0 = 0.3e-3;
-    parameter real c3_tx0 = 0.0;
-    parameter real vn_tx0 = 5.0e-9 from [0:inf);
+    parameter real rin_tx0 = 3.5 from (0:inf);
+    parameter real xin_tx0 = -150.0;
+    parameter real gm_tx0 = 0.13e-3;
+    parameter real c3_tx0 = -1.0e-3;
+    parameter real vn_tx0 = 53.0e-9 from [0:inf);
 
     // Tx, band 1
-    parameter real rin_tx1 = 2000.0 from (0:inf);
-    parameter real xin_tx1 = -170.0;
-    parameter real gm_tx1 = 0.3e-3;
-    parameter real c3_tx1 = 0.0;
-    parameter real vn_tx1 = 5.0e-9 from [0:inf);
+    parameter real rin_tx1 = 2.9 from (0:inf);
+    parameter real xin_tx1 = -127.0;
+    parameter real gm_tx1 = 0.16e-3;
+    parameter real c3_tx1 = -1.6e-3;
+    parameter real vn_tx1 = 44.0e-9 from [0:inf);
 
     // Shared
     parameter real fc0 = 2.0e9 from (0:inf);
     parameter real fc1 = 2.4e9 from (0:inf);
-    parameter real rout = 1600.0 from (0:inf);
-    parameter real cout = 50.0e-15 from [0:inf);
-    parameter real vocm = 1.2;
+    parameter real rout = 2270.0 from (0:inf);
+    parameter real cout = 23.0e-15 from [0:inf);
+    parameter real vocm = 1.0;
     parameter real idd = 1.5e-3;
     parameter real vsel = 0.05 from (0:inf);
 
