@@ -86,7 +86,7 @@ Making the records
 Records
 -------
 
-Every figure below is from the model, made by ``make model_records`` with the parameters that the model bench fitted at tt and ss_hot from schematic block runs (trsw_core as its extraction). The model bench printed a band-centre gain error of 0.0003 dB against the transistors at both corners.
+Every figure below is from the model, made by ``make model_records`` with the parameters that the model bench fitted at tt and ss_hot from block runs of the schematics with the extracted switch core. The model bench printed a band-centre gain error of 0.0003 dB against the transistors at both corners.
 
 .. list-table:: Band figures (model, make model_records)
    :header-rows: 1
@@ -103,31 +103,31 @@ Every figure below is from the model, made by ``make model_records`` with the pa
      - 17.64 dB
      - -17.37 dB
      - 5.13 dB
-     - -7.05 dBm
-     - 2.64 dBm
+     - -7.12 dBm
+     - 2.58 dBm
    * - tt
      - 1
      - 16.97 dB
      - -14.30 dB
      - 5.03 dB
-     - -7.18 dBm
-     - 2.52 dBm
+     - -7.21 dBm
+     - 2.49 dBm
    * - ss_hot
      - 0
      - 16.60 dB
      - -17.22 dB
      - 6.27 dB
-     - -7.64 dBm
-     - 2.00 dBm
+     - -8.85 dBm
+     - 0.83 dBm
    * - ss_hot
      - 1
      - 15.90 dB
      - -13.96 dB
      - 6.20 dB
-     - -7.66 dBm
-     - 1.98 dBm
+     - -9.01 dBm
+     - 0.67 dBm
 
-.. list-table:: Gain and S11 from 1.6 to 2.8 GHz, dB (model, make model_records)
+.. list-table:: Gain / S11 from 1.6 to 2.8 GHz, dB (model, make model_records)
    :header-rows: 1
 
    * - GHz
@@ -172,23 +172,23 @@ Every figure below is from the model, made by ``make model_records`` with the pa
    * - -20 dBm
      - 17.59
      - 16.92
-     - 16.55
-     - 15.84
+     - 16.53
+     - 15.83
    * - -8 dBm
-     - 16.86
-     - 16.17
-     - 15.70
-     - 15.00
+     - 16.85
+     - 16.16
+     - 15.40
+     - 14.66
    * - -4 dBm
-     - 15.55
-     - 14.81
-     - 14.13
-     - 13.42
+     - 15.51
+     - 14.79
+     - 13.28
+     - 12.46
    * - 0 dBm
-     - 12.45
-     - 11.67
-     - 10.85
-     - 10.12
+     - 12.40
+     - 11.64
+     - 9.78
+     - 8.92
 
 .. list-table:: IIP3 against input level per tone, dBm (model, make model_records)
    :header-rows: 1
@@ -199,31 +199,31 @@ Every figure below is from the model, made by ``make model_records`` with the pa
      - ss_hot band 0
      - ss_hot band 1
    * - -40 dBm
-     - 2.69
-     - 2.62
-     - 2.05
-     - 2.08
-   * - -30 dBm
-     - 2.64
-     - 2.52
-     - 2.00
-     - 1.98
-   * - -20 dBm
+     - 2.63
      - 2.58
-     - 2.45
-     - 1.92
-     - 1.90
+     - 0.87
+     - 0.75
+   * - -30 dBm
+     - 2.58
+     - 2.49
+     - 0.83
+     - 0.67
+   * - -20 dBm
+     - 2.51
+     - 2.41
+     - 0.73
+     - 0.57
    * - -10 dBm
-     - 1.88
-     - 1.73
-     - 1.10
-     - 1.07
+     - 1.81
+     - 1.69
+     - -0.28
+     - -0.45
 
-The model's IIP3 meets the specification's stretch row of -10 dBm or better by about 12 dB at both corners.
+The model's IIP3 meets the specification's stretch row of -10 dBm or better by 10.7 dB at the worst case (ss_hot, band 1).
 
 Limits of the records
 ---------------------
 
 The model's input is rin in series with one inductance or capacitance sized at the band centre, so it does not follow the input tank away from the centre. Its worst S11 in band 0 reads -17.37 dB at tt, where the transistors read -12.12 dB (``signoff sim signoff/ennix.toml rx_ac --corner tt``, extracted core). Only the band-centre figures of the model are fitted, and the S11 and gain away from the centre are the model's own.
 
-The model's polynomial stops at the third order, while the fit also found a fifth-order term (-45 1/V^4 at tt and about -1000 1/V^4 at ss_hot in band 0). The compression record is therefore that of the fitted cubic held at its peak. No transistor compression or two-tone run was made to compare with these records.
+The model's polynomial stops at the third order, while the fit also found a fifth-order term (-41 1/V^4 at tt and -538 1/V^4 at ss_hot in band 0). The compression record is therefore that of the fitted cubic held at its peak. No transistor compression or two-tone run was made to compare with these records.
