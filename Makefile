@@ -7,7 +7,7 @@ CELLS := trsw_core trsw_bias band_cap lnta lnta_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout extract typical test check crossings power_up datasheet clean
+.PHONY: all netlists layout extract osdi typical test check crossings power_up datasheet model_records clean
 
 all: typical
 
@@ -28,6 +28,13 @@ extract: build/layout/trsw_core_merged.spice
 build/layout/trsw_core_merged.spice: build/layout/trsw_core.gds layout/extract.tcl
 	cd build/layout && rm -f *.ext && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
 	@grep -qi '^\.subckt trsw_core ' $@ || { echo "extraction of trsw_core is incomplete"; exit 1; }
+
+# Behavioural model of the receive path
+osdi: build/ennix_rxpath.osdi
+
+build/ennix_rxpath.osdi: model/ennix_rxpath.va
+	@mkdir -p build
+	openvaf $< -o $@
 
 # Each run gets its own undo store, because xschem runs started together can
 # cut a netlist short otherwise.
@@ -108,3 +115,22 @@ datasheet: netlists layout extract
 
 clean:
 	rm -rf build
+
+# Long model records at tt and ss_hot, from the model bench's fitted
+# parameters, or from MODEL_PARAMS at every corner when it is given
+MODEL_CORNERS := tt,ss_hot
+MODEL_PARAMS ?=
+
+model_records: osdi
+ifeq ($(MODEL_PARAMS),)
+	$(MAKE) netlists extract
+	@rm -rf build/model_fit
+	@status=0; \
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --out build/model_fit > build/model_fit.log 2>&1 || status=$$?; \
+	cat build/model_fit.log; \
+	if grep -q "exited with\|not measured" build/model_fit.log; then status=1; fi; \
+	exit $$status
+	tclsh tools/model_records.tcl --fit build/model_fit --corners $(MODEL_CORNERS) --out build/model_records
+else
+	tclsh tools/model_records.tcl --params $(MODEL_PARAMS) --corners $(MODEL_CORNERS) --out build/model_records
+endif
