@@ -26,3 +26,35 @@ proc benchpost_tx_signals {table vdd33 stack_level} {
     }
     return $signals
 }
+
+# Noise figure of switch plus LNTA from rx_noise's outputs in dir, with the
+# front network at temp_k and the source at 290 K
+proc benchpost_rx_noise {dir temp_k} {
+    set boltzmann 1.380649e-23
+    set t0 290.0
+    set figures [rfmeas::read_print [file join $dir run.log]]
+
+    # Front network available gain, source matched to 100 ohm differential
+    set ports {}
+    foreach run {fwd rev} {
+        set table [rfmeas::read_wrdata [file join $dir noise_$run.txt]]
+        set freq [lindex [rfmeas::column $table [dict get $table scale]] 0]
+        lappend ports [rfmeas::value_at $table v1 $freq] [rfmeas::value_at $table v2 $freq]
+    }
+    lassign [rfmeas::s_matrix {*}$ports 1.0] s11 s12 s21 s22
+    set gain_front [rfmeas::available_gain $s21 $s22]
+    set f_front [rfmeas::passive_nf [expr {1.0 / $gain_front}] $temp_k]
+
+    # LNTA noise factor from the front network's output impedance
+    set rsource [rfmeas::figure $figures zout_r_ohm]
+    set table [rfmeas::read_wrdata [file join $dir noise_lnta_ac.txt]]
+    set transfer [rfmeas::cabs [rfmeas::value_at $table vout $freq]]
+    set n_source [expr {4.0 * $boltzmann * $t0 * $rsource * $transfer ** 2}]
+    set table [rfmeas::read_wrdata [file join $dir noise_lnta.txt]]
+    set n_other [expr {[rfmeas::value_at $table onoise_spectrum $freq] ** 2}]
+    set f_lnta [rfmeas::noise_factor $n_other $n_source]
+
+    set factor [rfmeas::friis $f_front $gain_front $f_lnta]
+    return [dict create freq $freq gain_front $gain_front f_front $f_front \
+        f_lnta $f_lnta factor $factor]
+}

@@ -1,0 +1,167 @@
+# model bench
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools benchpost.tcl]
+source [file join $root tools modelfit.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "model: $name is not set"
+    }
+}
+set dir $env(SIGNOFF_DIR)
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set temp_k [expr {$env(SIGNOFF_TEMP) + 273.15}]
+set vdd [rfmeas::number $env(SIGNOFF_VDD) "SIGNOFF_VDD"]
+set tstep [expr {[info exists env(SIGNOFF_TSTEP)] ? [rfmeas::number $env(SIGNOFF_TSTEP) "SIGNOFF_TSTEP"] : 20e-12}]
+set centres {0 2.0e9 1 2.4e9}
+set started [clock milliseconds]
+
+# Write the simulator start-up file
+# Without these lines the kit's 1.8 V devices read wrong and nothing says so.
+set spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset norefvalue\n"
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+write_text [file join $dir .spiceinit] $spiceinit
+
+# Run one deck in its own folder under dir, with some of its .param lines set
+proc run_deck {name deck params {init {}}} {
+    global root dir header netlist spiceinit
+    set folder [file join $dir $name]
+    file delete -force $folder
+    file mkdir $folder
+    write_text [file join $folder .spiceinit] "$spiceinit$init"
+
+    set channel [open [file join $root $deck] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set text [list "$name: [lindex $lines 0]" ".include $header" ".include $netlist"]
+    set unset [dict keys $params]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.param\s+(\w+)\s*=} $line -> parameter] && [dict exists $params $parameter]} {
+            set line ".param $parameter=[dict get $params $parameter]"
+            set unset [lsearch -all -inline -not -exact $unset $parameter]
+        }
+        lappend text [string map [list {$ROOT} $root] $line]
+    }
+    if {[llength $unset]} {
+        error "model: $deck has no .param line for [join $unset {, }]"
+    }
+    write_text [file join $folder run.sp] [join $text \n]
+
+    set previous [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
+    cd $previous
+    if {$status} {
+        error "model: ngspice failed on $deck in $folder: $message"
+    }
+    runlog::check [file join $folder run.log]
+    puts stderr [format "model: ran %s (%s) at %.1f s" $name $deck \
+        [expr {([clock milliseconds] - $::started) / 1000.0}]]
+    return $folder
+}
+
+# Front network alone, Rx and Tx, at each centre
+foreach {band freq} $centres {
+    set folder [run_deck front_$band bench/model_front.sp [list band $band]]
+    set figures [modelfit::log_figures [file join $folder run.log] {rx_vgser_v rx_vgsh_v tx_vgser_v tx_vgsh_v tank_r_ohm}]
+    set tank_r($band) [dict get $figures tank_r_ohm]
+    foreach mode {rx tx} {
+        set ports {}
+        foreach run {fwd rev} {
+            lappend ports {*}[modelfit::table_at [file join $folder front_${mode}_$run.txt] $freq {v1 v2}]
+        }
+        set front($mode$band) [rfmeas::s_matrix {*}$ports 1.0]
+    }
+}
+
+# LNTA alone, its DC current returned through the band's tank resistance
+set points {}
+set idd 0.0
+set vocm 0.0
+foreach {band freq} $centres {
+    set folder [run_deck lnta_$band bench/model_lnta.sp [list rdc $tank_r($band)]]
+    set bias [modelfit::log_figures [file join $folder run.log] {idd_a vocm_v}]
+    set idd [expr {$idd + [dict get $bias idd_a] / 2.0}]
+    set vocm [expr {$vocm + [dict get $bias vocm_v] / 2.0}]
+    lassign [modelfit::table_at [file join $folder lnta_fwd.txt] $freq {vin iin vout}] vin iin vout
+    set lnta_zin($band) [rfmeas::cdiv $vin $iin]
+    set lnta_gain($band) [rfmeas::cdiv $vout $vin]
+    lappend points [list $freq [lindex [modelfit::table_at [file join $folder lnta_out.txt] $freq vout] 0]]
+}
+lassign [modelfit::output_rc $points] rout cout
+
+# Noise figure by the rx_noise method
+foreach {band freq} $centres {
+    set folder [run_deck noise_$band bench/rx_noise.sp [list band $band]]
+    set noise [benchpost_rx_noise $folder $temp_k]
+    if {abs([dict get $noise freq] - $freq) > 1e-9 * $freq} {
+        error "model: rx_noise ran at [dict get $noise freq] Hz, not $freq"
+    }
+    set fit_factor($band) [dict get $noise factor]
+}
+
+# Third order from single tones on the whole path
+# The window is 5 ns, a whole number of periods at both centres.
+foreach {band freq} $centres {
+    set folder [run_deck tran_$band bench/model_tran.sp [list band $band tstep $tstep]]
+    set levels {}
+    foreach index {0 1 2 3 4} {
+        lappend levels [modelfit::tone_amplitudes [file join $folder tran_$index.txt] $freq 5e-9]
+    }
+    lassign [modelfit::compression_fit $levels 5] a1 c3_path($band) c5_path($band)
+}
+
+# Whole-path gain on transistors, as rx_ac takes it
+foreach {band freq} $centres {
+    set folder [run_deck rx_ac_$band bench/rx_ac.sp [list band $band]]
+    lassign [modelfit::table_at [file join $folder rx_ac.txt] $freq {vant vout}] vant vout
+    set transistor_db($band) [rfmeas::db20 [rfmeas::cdiv $vout $vant]]
+}
+
+# Fit each set
+# The Tx sets keep the LNTA's own cubic and noise at its input, referred to
+# the antenna through the Tx transfer, because the LNTA is the same in both
+# modes and only the switch changes.
+set parameters [dict create fc0 2.0e9 fc1 2.4e9 rout $rout cout $cout \
+    vocm $vocm idd $idd vsel [expr {$vdd / 2.0}]]
+foreach {band freq} $centres {
+    set zload [modelfit::output_load $rout $cout $freq]
+    foreach mode {rx tx} {
+        lassign [modelfit::terminate {*}$front($mode$band) $lnta_zin($band) 100.0] zin($mode$band) transfer($mode$band)
+    }
+    set rx_transfer [rfmeas::cabs $transfer(rx$band)]
+    set vn_rx [modelfit::noise_voltage $fit_factor($band) $zin(rx$band) $temp_k $freq]
+    foreach mode {rx tx} {
+        set ratio [expr {[rfmeas::cabs $transfer($mode$band)] / $rx_transfer}]
+        set gain [rfmeas::cmul $transfer($mode$band) $lnta_gain($band)]
+        lassign $zin($mode$band) rin xin
+        dict set parameters rin_$mode$band $rin
+        dict set parameters xin_$mode$band $xin
+        dict set parameters gm_$mode$band [modelfit::transconductance $gain $zload]
+        dict set parameters c3_$mode$band [expr {$c3_path($band) * $ratio ** 2}]
+        dict set parameters vn_$mode$band [expr {$vn_rx / $ratio}]
+    }
+    set fit_db($band) [rfmeas::db20 [rfmeas::cmul $transfer(rx$band) $lnta_gain($band)]]
+}
+set card_path [file join $dir model_params.spice]
+write_text $card_path [modelfit::card ennix_fit $parameters]
+
+# Fitted figures
+foreach {band freq} $centres {
+    puts [format "transistor_gain_db_b%d = %.3f" $band $transistor_db($band)]
+    puts [format "fit_gain_db_b%d = %.3f" $band $fit_db($band)]
+    puts [format "fit_nf_db_b%d = %.3f" $band [rfmeas::db10 $fit_factor($band)]]
+    puts [format "fit_c3_b%d = %.4g" $band $c3_path($band)]
+    puts [format "fit_c5_b%d = %.4g" $band $c5_path($band)]
+    puts [format "fit_iip3_dbm_b%d = %.3f" $band [modelfit::iip3_dbm $c3_path($band)]]
+    puts [format "fit_zin_r_ohm_b%d = %.3f" $band [lindex $zin(rx$band) 0]]
+    puts [format "fit_zin_x_ohm_b%d = %.3f" $band [lindex $zin(rx$band) 1]]
+}
+puts [format "fit_max_step_s = %.3g" $tstep]
+puts [format "fit_seconds = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
