@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools benchpost.tcl]
 source [file join $root tools modelfit.tcl]
+source [file join $root tools modelsim.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDD} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -29,12 +30,18 @@ proc write_text {path text} {
 write_text [file join $dir .spiceinit] $spiceinit
 
 # Run one deck in its own folder under dir, with some of its .param lines set
-proc run_deck {name deck params {init {}}} {
+proc run_deck {name deck params {files {}}} {
     global root dir header netlist spiceinit
     set folder [file join $dir $name]
     file delete -force $folder
     file mkdir $folder
-    write_text [file join $folder .spiceinit] "$spiceinit$init"
+    write_text [file join $folder .spiceinit] $spiceinit
+    foreach path $files {
+        if {![file isfile $path]} {
+            error "model: $deck needs $path, which is missing"
+        }
+        file copy $path $folder
+    }
 
     set channel [open [file join $root $deck] r]
     set lines [split [read $channel] \n]
@@ -129,7 +136,7 @@ foreach {band freq} $centres {
 # the antenna through the Tx transfer, because the LNTA is the same in both
 # modes and only the switch changes.
 set parameters [dict create fc0 2.0e9 fc1 2.4e9 rout $rout cout $cout \
-    vocm $vocm idd $idd vsel [expr {$vdd / 2.0}]]
+    vocm $vocm idd $idd vsel 0.05]
 foreach {band freq} $centres {
     set zload [modelfit::output_load $rout $cout $freq]
     foreach mode {rx tx} {
@@ -152,6 +159,34 @@ foreach {band freq} $centres {
 set card_path [file join $dir model_params.spice]
 write_text $card_path [modelfit::card ennix_fit $parameters]
 
+# Model runs, each beside a copy of the card and the compiled model
+set osdi [file join $root build ennix_rxpath.osdi]
+foreach {band freq} $centres {
+    set folder [run_deck model_ac_$band bench/model_ac.sp [list band $band] [list $card_path $osdi]]
+    set figures [modelsim::ac_figures [rfmeas::read_wrdata [file join $folder model_ac.txt]] $freq]
+    set model_db($band) [dict get $figures gain_db]
+    set model_s11($band) [dict get $figures s11_db]
+
+    set folder [run_deck model_noise_$band bench/model_noise.sp [list band $band] [list $card_path $osdi]]
+    set model_nf($band) [modelsim::noise_figure \
+        [rfmeas::read_wrdata [file join $folder model_noise_ac.txt]] \
+        [rfmeas::read_wrdata [file join $folder model_noise.txt]] $freq]
+
+    set folder [run_deck model_two_tone_$band bench/model_two_tone.sp [list band $band] [list $card_path $osdi]]
+    set figures [modelfit::log_figures [file join $folder run.log] {fc_hz df_hz pin_dbm window_start_s window_end_s}]
+    set iip3 [modelsim::two_tone_iip3 [rfmeas::read_wrdata [file join $folder model_two_tone.txt]] $figures]
+    set model_iip3($band) [dict get $iip3 iip3_dbm]
+}
+
+# Check the noise voltage against the model's own noise run
+foreach {band freq} $centres {
+    set fitted [rfmeas::db10 $fit_factor($band)]
+    if {abs($model_nf($band) - $fitted) > 0.05} {
+        error [format "model: band %d noise figure of the model is %.3f dB, fitted %.3f dB" \
+            $band $model_nf($band) $fitted]
+    }
+}
+
 # Fitted figures
 foreach {band freq} $centres {
     puts [format "transistor_gain_db_b%d = %.3f" $band $transistor_db($band)]
@@ -159,9 +194,20 @@ foreach {band freq} $centres {
     puts [format "fit_nf_db_b%d = %.3f" $band [rfmeas::db10 $fit_factor($band)]]
     puts [format "fit_c3_b%d = %.4g" $band $c3_path($band)]
     puts [format "fit_c5_b%d = %.4g" $band $c5_path($band)]
-    puts [format "fit_iip3_dbm_b%d = %.3f" $band [modelfit::iip3_dbm $c3_path($band)]]
+    puts [format "fit_iip3_dbm_b%d = %.3f" $band [modelfit::iip3_available_dbm $c3_path($band) $zin(rx$band) $freq]]
+    puts [format "model_gain_db_b%d = %.3f" $band $model_db($band)]
+    puts [format "model_nf_db_b%d = %.3f" $band $model_nf($band)]
+    puts [format "model_s11_db_b%d = %.3f" $band $model_s11($band)]
+    puts [format "model_iip3_dbm_b%d = %.3f" $band $model_iip3($band)]
     puts [format "fit_zin_r_ohm_b%d = %.3f" $band [lindex $zin(rx$band) 0]]
     puts [format "fit_zin_x_ohm_b%d = %.3f" $band [lindex $zin(rx$band) 1]]
 }
+set errors {}
+foreach band {0 1} {
+    lappend errors [expr {$model_db($band) - $transistor_db($band)}]
+}
+puts [format "gain_error_db = %.4f" [rfmeas::largest_magnitude $errors]]
+puts [format "gain_db = %.3f" [rfmeas::worst_min [list $model_db(0) $model_db(1)]]]
+puts [format "iip3_dbm = %.3f" [rfmeas::worst_min [list $model_iip3(0) $model_iip3(1)]]]
 puts [format "fit_max_step_s = %.3g" $tstep]
 puts [format "fit_seconds = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]

@@ -151,16 +151,6 @@ proc modelfit::transconductance {gain zload} {
     return [expr {[rfmeas::cabs $gain] / $magnitude}]
 }
 
-# Series element that realises a reactance at freq, as {L value} or {C value}
-proc modelfit::series_element {reactance freq} {
-    variable pi
-    set omega [expr {2.0 * $pi * $freq}]
-    if {$reactance >= 0.0} {
-        return [list L [expr {$reactance / $omega}]]
-    }
-    return [list C [expr {-1.0 / ($omega * $reactance)}]]
-}
-
 # Third order
 
 # Least-squares fit of the fundamental's gain against the input amplitude A,
@@ -254,14 +244,23 @@ proc modelfit::solve {matrix vector} {
     return $result
 }
 
-# Input intercept of p(v) = v + c3 v^3 as a power in dBm of the intercept's
-# peak voltage across r_ohm
-proc modelfit::iip3_dbm {c3 {r_ohm 100.0}} {
+# Antenna
+
+# Transfer from the source EMF to the antenna node, with the off PA across it
+proc modelfit::source_divider {zin freq {rsource 100.0} {rpa 2000.0} {cpa 0.4e-12}} {
+    set zshunt [parallel [list $rpa 0.0] [capacitor $cpa $freq] $zin]
+    return [rfmeas::cdiv $zshunt [rfmeas::cadd [list $rsource 0.0] $zshunt]]
+}
+
+# Available power in dBm, per tone, of a 100 ohm source whose EMF puts the
+# intercept of p(v) = v + c3 v^3 on the antenna
+proc modelfit::iip3_available_dbm {c3 zin freq {rsource 100.0}} {
     set c3 [rfmeas::number $c3 "c3"]
     if {$c3 == 0.0} {
         error "modelfit: c3 is zero, the intercept is at infinity"
     }
-    return [rfmeas::peak_dbm [expr {sqrt(4.0 / (3.0 * abs($c3)))}] $r_ohm]
+    set emf [expr {sqrt(4.0 / (3.0 * abs($c3))) / [rfmeas::cabs [source_divider $zin $freq $rsource]]}]
+    return [expr {10.0 * log10($emf * $emf / (8.0 * $rsource) / 1e-3)}]
 }
 
 # Noise
@@ -273,9 +272,8 @@ proc modelfit::iip3_dbm {c3 {r_ohm 100.0}} {
 proc modelfit::antenna_noise {zin temp_k freq {rsource 100.0} {rpa 2000.0} {cpa 0.4e-12}} {
     variable boltzmann
     variable reference_kelvin
-    set zpa [parallel [list $rpa 0.0] [capacitor $cpa $freq]]
-    set zshunt [parallel $zpa $zin]
-    set divider [rfmeas::cdiv $zshunt [rfmeas::cadd [list $rsource 0.0] $zshunt]]
+    set zshunt [parallel [list $rpa 0.0] [capacitor $cpa $freq] $zin]
+    set divider [source_divider $zin $freq $rsource $rpa $cpa]
     set node [parallel [list $rsource 0.0] $zshunt]
     set source [expr {4.0 * $boltzmann * $reference_kelvin * $rsource * [rfmeas::cabs $divider] ** 2}]
     set pa [expr {4.0 * $boltzmann * $temp_k / $rpa * [rfmeas::cabs $node] ** 2}]
@@ -286,9 +284,9 @@ proc modelfit::antenna_noise {zin temp_k freq {rsource 100.0} {rpa 2000.0} {cpa 
 # only, so every source of noise meets the same gain and the noise factor is
 # F = 1 + (pa + vn^2) / source, with both densities at the antenna node as
 # antenna_noise gives them. noise_voltage inverts that for a fitted F.
-proc modelfit::noise_voltage {factor zin temp_k freq} {
+proc modelfit::noise_voltage {factor zin temp_k freq args} {
     set factor [rfmeas::number $factor "noise factor"]
-    lassign [antenna_noise $zin $temp_k $freq] source pa
+    lassign [antenna_noise $zin $temp_k $freq {*}$args] source pa
     set excess [expr {($factor - 1.0) * $source - $pa}]
     if {$excess <= 0.0} {
         error "modelfit: noise factor $factor is below what the off PA alone gives"
@@ -296,8 +294,8 @@ proc modelfit::noise_voltage {factor zin temp_k freq} {
     return [expr {sqrt($excess)}]
 }
 
-proc modelfit::model_noise_factor {vn zin temp_k freq} {
-    lassign [antenna_noise $zin $temp_k $freq] source pa
+proc modelfit::model_noise_factor {vn zin temp_k freq args} {
+    lassign [antenna_noise $zin $temp_k $freq {*}$args] source pa
     return [expr {1.0 + ($pa + $vn * $vn) / $source}]
 }
 
