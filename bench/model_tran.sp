@@ -37,10 +37,11 @@ set wr_vecnames
 let fc = 2.0e9 + 0.4e9 * band_sel
 save ant_p ant_n out_p out_n
 
-* tone levels, differential EMF in volts, from linear into compression
-* A fifth-order term is fitted beside the cubic one, because at the upper
-* levels it already moves the compression by a tenth of a dB.
-compose levels values 0.01 0.05 0.1 0.15 0.2
+* tone levels, differential EMF in volts, from linear to about 0.1 dB of compression
+* A fifth-order term is fitted beside the cubic, because at ss_hot the
+* compression steepens faster than a cubic even at these levels, and higher
+* levels pull the fitted cubic away from its small-signal value.
+compose levels values 0.01 0.025 0.05 0.075 0.1
 echo "max_step_s = $&tstep_sel"
 foreach k 0 1 2 3 4
   let half = levels[$k] / 2
