@@ -52,7 +52,7 @@ typical: netlists extract
 test:
 	tclsh tests/all.tcl
 
-check: netlists layout extract test
+check: netlists layout extract osdi test
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

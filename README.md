@@ -38,7 +38,7 @@ The same run prints figures that are not judged. The antenna carries 23.01 to 23
 
 The crossings of the specified ranges and both power-up orders are recorded in doc/crossings.rst, and the design failures met on the way, with their causes and fixes, in doc/design_notes.rst.
 
-What is not built yet, and every row or fault that is not met, stands in `signoff/pending` with its reason. The Verilog-A model, the LNTA stability sweep and the datasheet are among them, and the planted half-load fault is a listed miss.
+What is not built yet, and every row or fault that is not met, stands in `signoff/pending` with its reason. The LNTA stability sweep and the datasheet are among them, and the planted half-load fault is a listed miss on both the gain row and the model's own gain row.
 
 ## Using it
 
@@ -73,8 +73,8 @@ One bench at one corner can be run while designing with `signoff sim signoff/enn
 | `layout/` | trsw_core.tcl (Magic script that draws the switch core) and extract.tcl (its finger-merged extraction) |
 | `spice/` | Hand-written levels above them: rx_front, ennix_rxfe, and the tank inductor model tank_ind |
 | `model/` | ennix_rxpath.va, the Verilog-A model of the receive path |
-| `bench/` | ngspice decks sp, rx_ac, rx_noise, tx_tone, frontend, core_sp and power_up, each with its Tcl post-processor, and the bench environment |
-| `tools/` | rfmeas.tcl (S-parameters, noise figure, Fourier component, envelope settling, stress margin) runlog.tcl (operating-point screen of ngspice logs), benchpost.tcl (the common start of every post-processor), modelsim.tcl (model deck runs and their figures) and model_records.tcl (the long model records) |
+| `bench/` | ngspice decks sp, rx_ac, rx_noise, tx_tone, frontend, core_sp and power_up, each with its Tcl post-processor, the bench environment, the model bench model.tcl with its block decks (model_front, model_lnta, model_tran) and the model decks |
+| `tools/` | rfmeas.tcl (S-parameters, noise figure, Fourier component, envelope settling, stress margin) runlog.tcl (operating-point screen of ngspice logs), benchpost.tcl (the common start of every post-processor), modelfit.tcl (the model's fit from block runs), modelsim.tcl (model deck runs and their figures) and model_records.tcl (the long model records) |
 | `tests/` | tcltest suite, run by `tclsh tests/all.tcl`, with its inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations (ennix, kind models, and trsw_core, kind analog), the locked limits and the pending list |
 | `crossings/` | Configurations of the crossing corners and the power-up run, kept outside `signoff/` so that CI leaves them out |
