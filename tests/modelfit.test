@@ -176,7 +176,7 @@ test output-rc {rout and cout come back from impedances with the mixer load on} 
     list [close_to $rout 2265.0 1e-6] [close_to $cout 22.8e-15 1e-22]
 } -result {ok ok}
 
-test output-load-value {2 kohm differential and 50 fF a side with rout 2 kohm and no cout: 1000 ohm at DC-like frequency} -body {
+test output-load-value {rout of 2 kohm beside the 2 kohm mixer load reads 1 kohm at 1 kHz} -body {
     lassign [modelfit::output_load 2000.0 1e-21 1e3] r x
     close_to $r 1000.0 1e-3
 } -result ok
