@@ -122,6 +122,10 @@ foreach {band freq} $centres {
         lappend levels [modelfit::tone_amplitudes [file join $folder tran_$index.txt] $freq 5e-9]
     }
     lassign [modelfit::compression_fit $levels 5] a1 c3_path($band) c5_path($band)
+    if {$c3_path($band) >= 0.0} {
+        error [format "model: band %d fitted c3 = %.4g is not compressive, and the model's cubic would grow without a hold" \
+            $band $c3_path($band)]
+    }
 }
 
 # Whole-path gain on transistors, as rx_ac takes it

@@ -27,6 +27,7 @@ foreach z [rfmeas::column $reverse zcm] {
 # Take K and |delta| of the receive path at every frequency
 set rollett {}
 set deltas {}
+set mus {}
 foreach freq $freqs freq_reverse $reverse_freqs \
         v1f [rfmeas::column $forward v1] v2f [rfmeas::column $forward v2] \
         v1r [rfmeas::column $reverse v1] v2r [rfmeas::column $reverse v2] {
@@ -37,6 +38,7 @@ foreach freq $freqs freq_reverse $reverse_freqs \
     lassign [rfmeas::stability $s11 $s12 $s21 $s22] k delta
     lappend rollett $k
     lappend deltas $delta
+    lappend mus [rfmeas::mu_factor $s11 $s12 $s21 $s22]
 }
 
 lassign [rfmeas::worst_min_at $rin_diff $freqs] value freq
@@ -50,3 +52,6 @@ puts [format "rollett_min = %.4f" $value]
 puts [format "rollett_min_ghz = %.4f" [expr {$freq * 1e-9}]]
 puts [format "delta_at_rollett_min = %.4f" [lindex $deltas [lsearch -exact $freqs $freq]]]
 puts [format "delta_max = %.4f" [rfmeas::worst_max $deltas]]
+lassign [rfmeas::worst_min_at $mus $freqs] value freq
+puts [format "mu_min = %.4f" $value]
+puts [format "mu_min_ghz = %.4f" [expr {$freq * 1e-9}]]

@@ -144,3 +144,55 @@ The retuned band capacitor (source and drain held at VDD18 through a second inve
      - frontend at every corner, and the datasheet's mode timing.
 
 Checked and found sound in that review: the band switch's on resistance, off capacitance and gate rating, the loading of its bias resistors, the level shifter at ss and -40 C with 1.62 V against 3.63 V, the LNTA output headroom at ss_hot and ss_cold, and the receive power.
+
+Review of the behavioural model and the stability sweep
+-------------------------------------------------------
+
+The structure of the Verilog-A model, its fit from block runs, the model bench's figures and the stability sweep were written up as additions to the plan and reviewed against the specification and the plan alone, by hand and with short OpenVAF and ngspice decks on the kit. The review ran while the first cut of the model was being built, so each finding was then checked against the built model and bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR-21
+     - An input reactance realised as a series L or a series C chosen by the sign of xin cannot be blended between the Rx and Tx sets. OpenVAF refuses ddt inside a condition, and a capacitance of 1/(w xin) is infinite where the blend crosses xin = 0.
+     - serious
+     - The model carries a series inductance and an elastance (1/C) on internal nodes, each blended by the set weights and each zero for a set of the other sign, so no ddt is conditional and xin = 0 is a zero elastance.
+     - The zin-centres and zin-reactance cases of the model tests, at every set's centre and at half of it.
+   * - DR-22
+     - A Rollett factor above 1 alone passes an unstable two-port (s11 = 1.2, s22 = 1.1, s12 = 0.001, s21 = 5 gives K = 7.9 with abs(delta) = 1.32 and mu = -0.91).
+     - moderate
+     - The stability bench also prints the least Edwards-Sinsky factor mu, and a project row holds it to at least 1.
+     - stability at every corner and band (least mu 1.078 at ss_hot), and the mu-unstable case of the rfmeas tests.
+   * - DR-23
+     - The third-order coefficient is taken from a transient of rx_front with the lnta rather than of the lnta alone, and g(0) could come from the compared whole-path AC run.
+     - moderate
+     - The whole-path transient is what the model's third-order term describes, and it is a separate run from the compared AC run. Its small-signal gain a1 is fitted from the same five transient levels, never from the compared run.
+     - The model bench at every corner (``fit_c3_b0``, ``fit_c3_b1``).
+   * - DR-24
+     - A cubic fitted at 0.1 dB of compression is ill-conditioned, so a 0.05 dB gain error moves IIP3 by 3 dB, and a fitted c3 of zero or above switches the hold off and lets the model expand without limit.
+     - moderate
+     - The fit takes five levels up to about 0.1 dB of compression and fits a fifth-order term beside the cubic, the amplitude is the fundamental of V(ANT_P, ANT_N), and a fitted c3 of zero or above fails the bench.
+     - The model bench at every corner, and its convergence by halving the step (largest IIP3 move 0.063 dB, ff_cold).
+   * - DR-25
+     - With the Rx cubic in the Tx sets, the 23 dBm Tx tone would clip the model's Tx leakage by about 37 dB.
+     - moderate
+     - The Tx sets carry the LNTA's cubic and noise referred to the antenna through the Tx transfer, so the Tx hold point is higher by the ratio of the Rx to the Tx transfer.
+     - The model bench at every corner (fitted card). No Tx tone was run on the model.
+   * - DR-26
+     - A magnitude-only comparison hides a negated gm or swapped outputs, and an rout read with the mixer attached would count the mixer twice while the centre gain still agreed.
+     - minor
+     - rout and cout are fitted from the LNTA's output impedance with the mixer load taken off, and the sign of the model's output is fixed by its own test.
+     - The gain-sign and gain-centre cases of the model tests.
+   * - DR-27
+     - Without VDD18 the model's threshold falls to 0 V and it sits halfway between Rx and Tx, and an open RXEN floats.
+     - minor
+     - The Rx and band weights are multiplied by a VDD18-present term, and RXEN has a 1.1 Mohm pull-down inside the model, as trsw_bias has.
+     - The mode-open-rxen and mode-unpowered cases of the model tests.
+
+Checked and found sound in that review: the voltage transfer of the terminated front network, the independence of the LNTA's voltage gain from its source, leaving the off PA out of the front's two-port, the closed form of the noise voltage, the common-mode input conductance of the cross-coupled LNTA, and the CPU time of every bench against its time-out. The review also estimated that the half-load fault lowers the model's gain by about 3.3 dB; the model bench gives 1.0 to 1.4 dB (ss_hot 15.90 to 14.70 dB), because the fitted output resistance is larger than the review assumed, so the fault stays a listed miss on both rows.

@@ -48,22 +48,26 @@ module ennix_rxpath(ANT_P, ANT_N, OUT_P, OUT_N, RXEN, BAND, VDD18, VSS);
     parameter real vocm = 1.0;
     parameter real idd = 1.5e-3;
     parameter real vsel = 0.05 from (0:inf);
+    parameter real vdd_on = 1.0 from (0:inf);
+    parameter real rpull = 1.1e6 from (0:inf);
 
     // The series capacitor's node leaks at 1/s so that it has a DC solution
     // when no set has a capacitive reactance. At 2 GHz this is 1e-10 of its
     // impedance.
     localparam real leak = 1.0;
 
-    real half, rx, band1;
+    real half, on, rx, band1;
     real w_rx0, w_rx1, w_tx0, w_tx1;
     real rin, inductance, elastance, gm, c3, vn;
     real v, vpeak, u, p;
 
     analog begin
         // Select the set, Rx and band 1 when above mid-supply
+        // Without VDD18 the level shifter holds Tx, so Rx and band 1 also need the supply.
         half = V(VDD18, VSS) / 2.0;
-        rx = 0.5 * (1.0 + tanh((V(RXEN, VSS) - half) / vsel));
-        band1 = 0.5 * (1.0 + tanh((V(BAND, VSS) - half) / vsel));
+        on = 0.5 * (1.0 + tanh((V(VDD18, VSS) - vdd_on) / vsel));
+        rx = on * 0.5 * (1.0 + tanh((V(RXEN, VSS) - half) / vsel));
+        band1 = on * 0.5 * (1.0 + tanh((V(BAND, VSS) - half) / vsel));
         w_rx0 = rx * (1.0 - band1);
         w_rx1 = rx * band1;
         w_tx0 = (1.0 - rx) * (1.0 - band1);
@@ -109,7 +113,8 @@ module ennix_rxpath(ANT_P, ANT_N, OUT_P, OUT_N, RXEN, BAND, VDD18, VSS);
         I(OUT_N, VSS) <+ (V(OUT_N, VSS) - vocm) / (rout / 2.0);
         I(OUT_P, OUT_N) <+ cout * ddt(V(OUT_P, OUT_N));
 
-        // Supply
-        I(VDD18, VSS) <+ idd;
+        // Supply and the RXEN pull-down
+        I(VDD18, VSS) <+ on * idd;
+        I(RXEN, VSS) <+ V(RXEN, VSS) / rpull;
     end
 endmodule

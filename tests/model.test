@@ -61,6 +61,7 @@ puts "    compiled $osdi"
 # Run the decks, leaving a failed one to fail the tests that read it
 foreach {name deck params} [list \
         zin_log [file join $cases model_zin.sp] {} \
+        modes_log [file join $cases model_modes.sp] {} \
         gain_log [file join $cases model_gain.sp] {} \
         hold_log [file join $cases model_hold.sp] {} \
         two_tone_log [file join $root bench model_two_tone.sp] {pin_dbm -30} \
@@ -89,6 +90,19 @@ test zin-reactance {a negative xin is a capacitor and a positive one an inductor
     list [close_to [rfmeas::figure $figures rx0_half_im] [lindex [set_impedance 90 -20 2.0e9 1.0e9] 1] 1e-6] \
          [close_to [rfmeas::figure $figures rx1_half_im] [lindex [set_impedance 110 30 2.4e9 1.2e9] 1] 1e-6]
 } -result {ok ok}
+
+test mode-open-rxen {an open RXEN is pulled down and selects Tx} -body {
+    set figures [rfmeas::read_print $modes_log]
+    list [expr {abs([rfmeas::figure $figures open_rxen]) < 1e-6}] \
+        [close_to [rfmeas::figure $figures open_re] 1500 1e-6] \
+        [close_to [rfmeas::figure $figures idd_on] 1e-3 1e-9]
+} -result {1 ok ok}
+
+test mode-unpowered {without VDD18 the model is in Tx and draws no current} -body {
+    set figures [rfmeas::read_print $modes_log]
+    list [close_to [rfmeas::figure $figures unpowered_re] 1500 1e-6] \
+        [expr {abs([rfmeas::figure $figures idd_off]) < 1e-12}]
+} -result {ok 1}
 
 # Gain and noise into a known load
 

@@ -158,6 +158,23 @@ test mag-pi-not-plain {the pi's MAG differs from its plain |s21|^2 by more than 
     expr {$plain - $mag > 1.0}
 } -result 1
 
+# K = 7.92 with |delta| = 1.315: K alone passes, mu = -0.911 does not
+test mu-unstable {a two-port with K above 1 and |delta| above 1 reads mu -0.911} -body {
+    set s {{1.2 0} {0.001 0} {5.0 0} {1.1 0}}
+    lassign [rfmeas::stability {*}$s] k delta
+    list [close_to $k 7.9225 1e-4] [close_to $delta 1.315 1e-6] \
+        [close_to [rfmeas::mu_factor {*}$s] -0.91097 1e-4]
+} -result {ok ok ok}
+
+test mu-stable {s11 = s22 = 0.5, s12 = 0.1, s21 = 2 reads mu 0.75 / 0.675} -body {
+    close_to [rfmeas::mu_factor {0.5 0} {0.1 0} {2.0 0} {0.5 0}] 1.111111 1e-5
+} -result ok
+
+test mu-pi-deck {the passive pi reads mu above 1} -body {
+    set table [rfmeas::read_wrdata [file join $scratch_pi pi_mag.txt]]
+    expr {[rfmeas::mu_factor {*}[deck_s_matrix $table 2e9]] > 1.0}
+} -result 1
+
 test mag-direction {a reverse run read as forward leaves s12 and s21 apart} -body {
     lassign [rfmeas::s_matrix {0.5 0} {0.25 0} {0.125 0} {0.5 0} 1.0] s11 s12 s21 s22
     list $s11 $s12 $s21 $s22

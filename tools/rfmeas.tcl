@@ -6,7 +6,7 @@ package provide rfmeas 1.0
 namespace eval rfmeas {
     namespace export read_wrdata column value_at read_print figure \
         complex cadd csub cmul cdiv cscale cabs cconj cphase_deg \
-        s_from_ports s_matrix stability max_available_gain db20 db10 peak_dbm zin \
+        s_from_ports s_matrix stability mu_factor max_available_gain db20 db10 peak_dbm zin \
         available_gain passive_nf noise_factor friis fourier envelope settle_time \
         ready_time stress_margin \
         worst_max worst_min worst_min_at largest_magnitude
@@ -407,6 +407,18 @@ proc rfmeas::stability {s11 s12 s21 s22} {
     }
     set k [expr {(1.0 - [cabs $s11] ** 2 - [cabs $s22] ** 2 + [cabs $delta] ** 2) / (2.0 * $loop)}]
     return [list $k [cabs $delta]]
+}
+
+# Edwards-Sinsky factor mu, the distance from the centre of the Smith chart
+# to the nearest unstable load. mu > 1 alone is enough for unconditional
+# stability, where K > 1 also needs |delta| < 1.
+proc rfmeas::mu_factor {s11 s12 s21 s22} {
+    set delta [csub [cmul $s11 $s22] [cmul $s12 $s21]]
+    set denominator [expr {[cabs [csub $s22 [cmul $delta [cconj $s11]]]] + [cabs [cmul $s12 $s21]]}]
+    if {$denominator == 0.0} {
+        error "rfmeas: mu is undefined for this two-port"
+    }
+    return [expr {(1.0 - [cabs $s11] ** 2) / $denominator}]
 }
 
 # Maximum available gain, |s21/s12| (K - sqrt(K^2 - 1)), of an unconditionally
