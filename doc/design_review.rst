@@ -195,4 +195,4 @@ The structure of the Verilog-A model, its fit from block runs, the model bench's
      - The Rx and band weights are multiplied by a VDD18-present term, and RXEN has a 1.1 Mohm pull-down inside the model, as trsw_bias has.
      - The mode-open-rxen and mode-unpowered cases of the model tests.
 
-Checked and found sound in that review: the voltage transfer of the terminated front network, the independence of the LNTA's voltage gain from its source, leaving the off PA out of the front's two-port, the closed form of the noise voltage, the common-mode input conductance of the cross-coupled LNTA, and the CPU time of every bench against its time-out. The review also estimated that the half-load fault lowers the model's gain by about 3.3 dB; the model bench gives 1.0 to 1.4 dB (ss_hot 15.90 to 14.70 dB), because the fitted output resistance is larger than the review assumed, so the fault stays a listed miss on both rows.
+Checked and found sound in that review: the voltage transfer of the terminated front network, the independence of the LNTA's voltage gain from its source, leaving the off PA out of the front's two-port, the closed form of the noise voltage, the common-mode input conductance of the cross-coupled LNTA, and the CPU time of every bench against its time-out. The review also estimated that the half-load fault lowers the model's gain by about 3.3 dB; the model bench gives 1.2 to 1.8 dB over the corners (15.90 to 14.70 dB at ss_hot), so the fault stays a listed miss on both rows.
