@@ -16,11 +16,11 @@ Model
    * - OUT_P, OUT_N
      - Differential output current gm p(v), into rout and cout about vocm
    * - RXEN
-     - Rx above V(VDD18, VSS)/2, Tx below
+     - Rx above V(VDD18, VSS)/2, Tx below. A pull-down of rpull selects Tx when the pin is open
    * - BAND
      - Band 1 above V(VDD18, VSS)/2, band 0 below
    * - VDD18, VSS
-     - Supply, drawing idd
+     - Supply, drawing idd. Below vdd_on the model is in Tx and band 0 and draws nothing, as the level shifter holds Tx without VDD18
 
 The sensed input is v = V(ANT_P, ANT_N) plus the input-referred noise, and p(v) = v + c3 v^3. For c3 < 0 the polynomial is held at its peak beyond \|v\| = sqrt(-1 / (3 c3)), so the output saturates instead of folding back. The output is V(OUT_P, OUT_N) = gm p(v) times rout in parallel with cout and the external load. RXEN and BAND select the set through a tanh of width vsel, which gives one set exactly for pins at a rail. Only the noise voltage vn makes noise, and it does not appear at the antenna pins.
 
@@ -51,6 +51,9 @@ The sensed input is v = V(ANT_P, ANT_N) plus the input-referred noise, and p(v) 
    * - vocm, idd, vsel
      - V, A, V
      - Output common mode above VSS, supply current, selection width (0.05 V)
+   * - vdd_on, rpull
+     - V, ohm
+     - VDD18 level above which Rx and band 1 can be selected (1.0 V), RXEN pull-down (1.1 Mohm, as in trsw_bias)
 
 Model decks
 -----------
