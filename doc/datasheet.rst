@@ -177,12 +177,12 @@ Every figure was taken with these conditions unless its row says otherwise:
 * Tank of 1.92 nH a half with Q = 10 at the band centre (2.0 or 2.4 GHz).
 * IREF of 50 uA from a pfet_01v8 mirror on VDD18. RXEN and BAND driven through 500 ohm with 1 ns edges.
 
-The switch core is simulated from its extraction (``make extract``, capacitance only, fingers merged), and the other blocks from their schematics with estimated wire loads. Every figure below is therefore tagged extracted. Note that signoff's own tables print "met on the schematic" for these rows because the other blocks are schematic, while its cell list for each run names trsw_core as extracted.
+The switch core is simulated from its extraction (``make extract``, capacitance only, fingers merged), and the other blocks from their schematics with estimated wire loads. Every transistor figure below is therefore tagged extracted, and the behavioural model's figures are tagged model. Note that signoff's own tables print "met on the schematic" for these rows because the other blocks are schematic, while its cell list for each run names trsw_core as extracted.
 
 Results
 -------
 
-The figures come from one whole ``signoff run signoff/ennix.toml`` over the four corners (extracted core). It ended SIGNOFF OPEN, because the behavioural model's row and the half-load fault stand on the pending list. sp, tx_tone and frontend run in band 0 only. ss_hot is the worst corner for every row except the stress margin, whose worst corner is given.
+The figures come from one whole ``signoff run signoff/ennix.toml`` over the four corners (extracted core). The behavioural model's figures from the same run are in the section on the model. It ended SIGNOFF OPEN, because the planted half-load fault is a listed miss on both of its rows in signoff/pending. sp, tx_tone and frontend run in band 0 only. ss_hot is the worst corner for every row of the table except the stress margin, whose worst corner is given.
 
 .. list-table::
    :header-rows: 1
@@ -332,7 +332,7 @@ Stability
 The cross-coupled LNTA closes a loop through its source impedance, so its stability is shown from 0.1 to 20 GHz by the stability bench, a logarithmic AC sweep of 400 points a decade (921 points, a 0.58 percent step). It gives two sets of figures:
 
 * The least real part of the impedance into LNA_P/LNA_N of the LNTA alone, differential and common mode (both inputs tied). The LNTA is biased by lnta_bias from the IREF mirror, its DC current returns through 1 mH test inductors and the mixer load is on its outputs.
-* The least Rollett factor K of ennix_rxfe in Rx as a two-port, from the antenna (port 1) to OUT_P/OUT_N (port 2), both 100 ohm differential. The off PA is inside the two-port, because it is on the antenna pins in every Rx condition. The mixer load is outside it, so K > 1 covers every passive load at the output, the mixer included.
+* The least Rollett factor K and the least Edwards-Sinsky factor mu of ennix_rxfe in Rx as a two-port, from the antenna (port 1) to OUT_P/OUT_N (port 2), both 100 ohm differential. The off PA is inside the two-port, because it is on the antenna pins in every Rx condition. The mixer load is outside it, so K > 1 covers every passive load at the output, the mixer included.
 
 .. list-table:: Stability (whole signoff run, extracted core)
    :header-rows: 1
@@ -342,30 +342,73 @@ The cross-coupled LNTA closes a loop through its source impedance, so its stabil
      - Least common-mode input resistance (limit 0 ohm)
      - Least K, band 0 (limit 1)
      - Least K, band 1 (limit 1)
+     - Least mu, both bands (limit 1)
    * - tt
      - 29.02 ohm
      - 7.56 ohm
      - 64.5 at 2.87 GHz, abs(delta) 0.559
      - 62.7 at 3.64 GHz, abs(delta) 0.616
+     - 1.091
    * - ss_hot
      - 27.31 ohm
      - 6.20 ohm
      - 66.8 at 2.70 GHz, abs(delta) 0.540
      - 64.3 at 3.45 GHz, abs(delta) 0.607
+     - 1.078
    * - ss_cold
      - 28.17 ohm
      - 8.14 ohm
      - 52.7 at 2.77 GHz, abs(delta) 0.541
      - 51.6 at 3.51 GHz, abs(delta) 0.588
+     - 1.082
    * - ff_cold
      - 30.37 ohm
      - 9.68 ohm
      - 61.7 at 3.10 GHz, abs(delta) 0.578
      - 60.7 at 3.90 GHz, abs(delta) 0.630
+     - 1.109
 
-Both input resistances fall steadily with frequency as the input capacitance shunts them, and their least values are at 20 GHz, the end of the sweep, at every corner. No dip was found inside the sweep. A run at 1600 points a decade (``--at points=1600``, tt and ss_cold, both bands) gives the same least resistances and K to the printed digits. The differential input resistance is about 117 ohm at 0.1 GHz at tt and the common-mode one about 220 ohm. The largest abs(delta) over the sweep is 0.854 to 0.870 over the corners and bands, so with K > 1 the receive path is unconditionally stable in differential mode from 0.1 to 20 GHz. K covers the differential mode only. In the common mode the LNTA's input resistance stays positive, as the table shows. K is large because the cascode isolates the output from the antenna.
+Both input resistances fall steadily with frequency as the input capacitance shunts them, and their least values are at 20 GHz, the end of the sweep, at every corner. No dip was found inside the sweep. A run at 1600 points a decade (``--at points=1600``, tt and ss_cold, both bands) gives the same least resistances and K to the printed digits. The differential input resistance is about 117 ohm at 0.1 GHz at tt and the common-mode one about 220 ohm. The largest abs(delta) over the sweep is 0.854 to 0.870 over the corners and bands, so with K > 1 the receive path is unconditionally stable in differential mode from 0.1 to 20 GHz. mu, which shows this alone, is lowest near 1.9 GHz and is at least 1.078 at every corner. With the output isolated from the antenna, mu is close to 1 / abs(s22), so its margin is set by the output's 100 ohm mismatch, not by a loop. K covers the differential mode only. In the common mode the LNTA's input resistance stays positive, as the table shows. K is large because the cascode isolates the output from the antenna.
 
 Behavioural model
 -----------------
 
-The model's figures come from the model bench and will be given here.
+The Verilog-A model ``model/ennix_rxpath.va`` stands in for the receive path in runs too long for CI. It has an input impedance, a transconductance, a third-order polynomial and an input-referred noise voltage for each mode and band, and an output resistance and capacitance. doc/model_records.rst gives its pins and parameters. The model bench fits it at each corner from block runs of rx_front (S-parameters in Rx and Tx) and of the lnta alone (input impedance, voltage gain, output impedance), the noise figure by the rx_noise method and a single-tone transient of the whole path at five levels up to about 0.1 dB of compression. It then compares the model with an AC run of the whole path on transistors in rx_ac's environment. The figures below are from the same whole ``signoff run signoff/ennix.toml`` as the results above. Transistor figures are extracted and fitted or model figures are model.
+
+.. list-table:: Model against transistors at the band centre (model bench, whole signoff run)
+   :header-rows: 1
+
+   * - Corner
+     - Gain, band 0 / band 1, transistors (extracted)
+     - Gain, band 0 / band 1, model
+     - Largest gain error (limit 1 dB)
+     - Noise figure, band 0 / band 1, model
+     - IIP3, band 0 / band 1, model (stretch -10 dBm)
+   * - tt
+     - 17.637 / 16.966 dB
+     - 17.637 / 16.965 dB
+     - 0.0003 dB
+     - 5.13 / 5.03 dB
+     - 2.58 / 2.49 dBm
+   * - ss_hot
+     - 16.601 / 15.901 dB
+     - 16.601 / 15.901 dB
+     - 0.0003 dB
+     - 6.27 / 6.20 dB
+     - 0.83 / 0.67 dBm
+   * - ss_cold
+     - 18.356 / 17.686 dB
+     - 18.356 / 17.686 dB
+     - 0.0001 dB
+     - 4.14 / 4.06 dB
+     - -0.86 / -0.89 dBm
+   * - ff_cold
+     - 18.669 / 18.021 dB
+     - 18.669 / 18.021 dB
+     - 0.0001 dB
+     - 3.91 / 3.78 dB
+     - 3.33 / 3.40 dBm
+
+The model's least gain, 15.90 dB at ss_hot in band 1, is held by its own row at 12 dB. The gain error is small because the model's gain is the fitted product of exactly the block transfers that make up the whole path's AC gain, so it shows that the blocks compose as the path does. It is not a test of the model away from the band centre. The model's noise figure is checked against the fitted one in every bench run, and the bench fails if they differ by more than 0.05 dB. IIP3 is in available power per tone of the 100 ohm source, from a two-tone run at fc plus and minus 50 MHz, -30 dBm per tone, and the lower band gives the row's figure. ss_cold has the lowest intercept, because its fitted cubic is about twice as large as at tt.
+
+From ``make model_records`` (model, fitted at tt and ss_hot), the input 1 dB compression point is -7.1 dBm at tt and -9.0 dBm at ss_hot in band 1. The model's S11 away from the centre does not follow the input tank, so the S11 figures of this datasheet are the transistors'.

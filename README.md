@@ -17,7 +17,7 @@ BAND --> band_cap (1.8 V inverter and switch)
 
 ## Results
 
-Every figure below is from one whole `signoff run signoff/ennix.toml` over the locked corners tt, ss_hot, ss_cold and ff_cold. The switch core trsw_core is drawn, and every bench simulates its extraction (capacitance only, fingers merged by `make extract`). The other blocks are simulated from their schematics with estimated wire loads, so each figure is tagged extracted core.
+Every figure below is from one whole `signoff run signoff/ennix.toml` over the locked corners tt, ss_hot, ss_cold and ff_cold. The switch core trsw_core is drawn, and every bench simulates its extraction (capacitance only, fingers merged by `make extract`). The other blocks are simulated from their schematics with estimated wire loads, so each transistor figure is tagged extracted core. The Verilog-A model is fitted at each corner from block runs of the same netlists, and its figures are tagged model. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives both bands at every corner, the mode timing, the power in Rx and Tx, the stability sweep and the plots, and [doc/model_records.rst](doc/model_records.rst) the model's long records.
 
 | Figure | Bench | Limit | tt | Worst | Worst at | Source |
 |---|---|---|---|---|---|---|
@@ -35,16 +35,20 @@ Every figure below is from one whole `signoff run signoff/ennix.toml` over the l
 | S11 stretch row, both bands | rx_ac | at most -10 dB | -10.79 dB | -10.20 dB | ss_hot, band 1 | extracted core |
 | Least LNTA input resistance, differential / common mode, 0.1 to 20 GHz | stability | at least 0 ohm | 29.02 / 7.56 ohm | 27.31 / 6.20 ohm | ss_hot | extracted core |
 | Least Rollett factor K of the receive path, 0.1 to 20 GHz | stability | at least 1 | 62.7 | 51.6 | ss_cold, band 1 | extracted core |
+| Least Edwards-Sinsky factor mu of the receive path, 0.1 to 20 GHz | stability | at least 1 | 1.091 | 1.078 | ss_hot, band 0 | extracted core |
+| Model minus transistors, band-centre gain, both bands | model | at most 1 dB | 0.0003 dB | 0.0003 dB | tt, ss_hot | model against extracted core |
+| Model's own band-centre gain, least of both bands | model | at least 12 dB | 16.97 dB | 15.90 dB | ss_hot, band 1 | model |
+| IIP3 stretch row, two tones on the model, lower band | model | at least -10 dBm | 2.49 dBm | -0.89 dBm | ss_cold, band 1 | model |
 
 The same run prints figures that are not judged. The antenna carries 23.01 to 23.02 dBm during the Tx tone at every corner. The least MIM margin against 5.0 V is 0.45 V and the least well junction margin 0.40 V, both at ff_cold. The PA must wait tx_ready_ns after RXEN falls before it transmits: 995 ns at tt, 765 ns at ff_cold, 1166 ns at ss_cold and 1258 ns at ss_hot. The drawn core's own run, `signoff run signoff/trsw_core.toml`, is DRC and LVS clean and gives a dissipative core loss (`core_sp.loss_db`, by maximum available gain) of 0.292 dB at tt and 0.320 dB at ss_hot against its 0.7 dB row, on the sign-off extraction.
 
 The crossings of the specified ranges and both power-up orders are recorded in doc/crossings.rst, and the design failures met on the way, with their causes and fixes, in doc/design_notes.rst.
 
-What is not built yet, and every row or fault that is not met, stands in `signoff/pending` with its reason. The planted half-load fault is a listed miss on both the gain row and the model's own gain row. The datasheet is doc/datasheet.rst.
+What is not built yet, and every row or fault that is not met, stands in `signoff/pending` with its reason. The planted faults are patches that signoff applies to a copy: VGSH taken from the Rx driver (caught by the insertion-loss row), the LNTA's cross-coupling wired straight (caught by the gain row), the LNTA's coupling capacitors drawn at a hundredth of their area (caught by the model's own gain row, 9.27 dB at ss_hot) and a missing gate via in the drawn core (caught by LVS). Halving the LNTA loads is a listed miss on both the gain row and the model's own gain row, because the gain falls only to 14.70 dB.
 
 ## Using it
 
-You need the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, Magic, ngspice 45, Tcl 8.6 and GNU make. The project also needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, Magic, ngspice 45, OpenVAF, Tcl 8.6 and GNU make. `make datasheet` also needs gnuplot (Debian package gnuplot-nox) and KLayout's Python module. The project also needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 To netlist the leaf cells and run the receive path at the typical corner, printing its main figures:
 
@@ -86,6 +90,10 @@ One bench at one corner can be run while designing with `signoff sim signoff/enn
 | `crossings/` | Configurations of the crossing corners and the power-up run, kept outside `signoff/` so that CI leaves them out |
 | `doc/` | Datasheet with its plots in `doc/plots/`, design review table, design notes and crossings |
 
+## Logic
+
+Ennix has no synthesised logic. The level shifter, the switch drivers and the band inverter are transistor circuits in trsw_bias and band_cap, simulated in every bench, so the project has no SystemVerilog, no logic testbench and no OpenROAD flow.
+
 ## Bench environment
 
 The antenna is driven from two 50 ohm halves to VSS, as a grounded balun centre tap gives, and the off PA is 2 kohm in parallel with 0.4 pF across the antenna pins. In Tx the PA is a 100 ohm differential source. tx_tone measures the loaded antenna's transfer in an AC run and sets the EMF so that the antenna node carries 0 dBm, then 23 dBm, and it fails when it measures less. sp takes the off-PA load out of its Tx run, because in Tx the PA is the source. The mixer load is 2 kohm differential with 50 fF from each output to VSS. IREF is 50 uA through a pfet_01v8 mirror on VDD18, and RXEN and BAND come through 500 ohm. Every post-processor fails on a singular matrix or a transient operating point in its ngspice log, and the transient decks stop when the bias lines are wrong for the mode at 1 ns. The transient decks take their maximum step as the parameter `tstep` (20 ps), and halving it moves every transient figure by less than the amount the architecture states (doc/design_notes.rst).
@@ -94,4 +102,4 @@ The noise figure is computed without device probes, because the kit gives a full
 
 ## Continuous integration
 
-`.ci/run` installs make, Tcl and git, checks that xschem, Magic, ngspice and signoff are on the machine, and runs `make check`. It fails when a configuration ends SIGNOFF FAIL or ERROR. On this machine (8 cores) `.ci/run` on a fresh clone beside the project, with an empty HOME, took 2 min 44 s, and the slowest bench run (frontend on the extracted core) under a minute a corner.
+`.ci/run` installs make, Tcl and git, checks that xschem, Magic, ngspice, OpenVAF and signoff are on the machine, and runs `make check`. It fails when a configuration ends SIGNOFF FAIL or ERROR. On this machine (8 cores) `.ci/run` on a fresh clone beside the project, with an empty HOME, took 2 min 44 s, and the slowest bench run (frontend on the extracted core) under a minute a corner.
