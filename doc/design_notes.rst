@@ -159,6 +159,8 @@ Each transient deck takes its maximum step as the parameter ``tstep`` and echoes
 
 tx_ready_ns comes from a separate transient with a 1 ns step. Halving that step (``--at ready_step=0.5n``) moved it by 0.1 ns at tt and ff_cold on the schematic before the retune. On the extracted core each bench takes under a minute at a corner (tx_tone about 24 s, frontend about 46 s, the AC benches about 1 s).
 
+The model bench has two transients of its own. Its third-order fit takes single tones on the whole path at five levels with the same ``tstep`` (20 ps), and halving it (``signoff sim signoff/ennix.toml model --corner C --at tstep=1e-11``) moved the fitted IIP3 by at most 0.028 dB at tt, 0.058 dB at ss_hot and 0.063 dB at ff_cold. The two-tone run on the model uses a 5 ps step, and a plain ngspice copy of the tt band 1 run at 2.5 ps moved the model's IIP3 from 2.487 to 2.459 dBm. The architecture states no bound for IIP3, so both are held to 0.2 dB, well inside the stretch row's margin.
+
 Return to Tx
 ------------
 

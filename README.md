@@ -102,4 +102,4 @@ The noise figure is computed without device probes, because the kit gives a full
 
 ## Continuous integration
 
-`.ci/run` installs make, Tcl and git, checks that xschem, Magic, ngspice, OpenVAF and signoff are on the machine, and runs `make check`. It fails when a configuration ends SIGNOFF FAIL or ERROR. On this machine (8 cores) `.ci/run` on a fresh clone beside the project, with an empty HOME, took 2 min 44 s, and the slowest bench run (frontend on the extracted core) under a minute a corner.
+`.ci/run` installs make, Tcl and git, checks that xschem, Magic, ngspice, OpenVAF and signoff are on the machine, and runs `make check`. It fails when a configuration ends SIGNOFF FAIL or ERROR. On this machine (8 cores) `.ci/run` on a fresh clone beside the project, with an empty HOME, took 2 min 56 s, and the slowest bench run (frontend on the extracted core) under a minute a corner. The model bench takes about 20 s a corner.
