@@ -38,13 +38,7 @@ puts [format "iso_23dbm_db = %.3f" $iso_high]
 puts [format "iso_shift_db = %.4f" [rfmeas::largest_magnitude [list [expr {$iso_high - $iso_low}]]]]
 
 # Terminal pairs of every switch device against the g5v0d10v5 rating
-set devices {
-    M1_P {a_p g1_p mid_p pw1_p}
-    M2_P {mid_p g2_p b_p pw2_p}
-    M1_N {a_n g1_n mid_n pw1_n}
-    M2_N {mid_n g2_n b_n pw2_n}
-    MSH  {lna_p gsh lna_n 0}
-}
+set devices [benchpost_switch_devices]
 set pairs {
     gate-source g s 5.5
     gate-drain  g d 5.5

@@ -119,7 +119,7 @@ The pfet_g5v0d10v5 devices of the level shifter and drivers see at most VDD33 be
      - 0 V to VDD18
      - Drains and gates of nfet_01v8 devices, with the LNTA loads to VDD18
    * - ANT_P, ANT_N in Tx
-     - 23 dBm differential at 2.0 GHz into 100 ohm (6.32 V peak differential), DC 0 V
+     - 23 dBm differential at 2.0 GHz into 100 ohm (6.317 V peak differential), DC 0 V
      - tx_tone at every corner. The least margins at 23 dBm are 0.95 V on the g5v0d10v5 pairs (M1_P body-drain), 0.45 V on the MIMs (M1 well to drain) and 0.40 V on the P-well to deep n-well junctions, all at ff_cold
    * - ANT_P, ANT_N in Rx
      - not rated

@@ -58,3 +58,14 @@ proc benchpost_rx_noise {dir temp_k} {
     return [dict create freq $freq gain_front $gain_front f_front $f_front \
         f_lnta $f_lnta factor $factor]
 }
+
+# Switch devices of trsw_core, each as its drain, gate, source and body nodes
+proc benchpost_switch_devices {} {
+    return {
+        M1_P {a_p g1_p mid_p pw1_p}
+        M2_P {mid_p g2_p b_p pw2_p}
+        M1_N {a_n g1_n mid_n pw1_n}
+        M2_N {mid_n g2_n b_n pw2_n}
+        MSH  {lna_p gsh lna_n 0}
+    }
+}

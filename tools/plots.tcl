@@ -1,7 +1,7 @@
 # Datasheet plots
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tools rfmeas.tcl]
+source [file join $root tools benchpost.tcl]
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh tools/plots.tcl RUNS PLOTS"
@@ -130,13 +130,7 @@ proc plot_stress {} {
     set margin [rfmeas::figure [rfmeas::read_print [file join $folder post.log]] stress_margin_v]
 
     # Map the pair to nodes as tx_tone does
-    set devices {
-        M1_P {a_p g1_p mid_p pw1_p}
-        M2_P {mid_p g2_p b_p pw2_p}
-        M1_N {a_n g1_n mid_n pw1_n}
-        M2_N {mid_n g2_n b_n pw2_n}
-        MSH  {lna_p gsh lna_n 0}
-    }
+    set devices [benchpost_switch_devices]
     if {![dict exists $devices $device]} {
         error "tx_tone names an unknown device $device"
     }
