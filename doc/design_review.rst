@@ -46,12 +46,12 @@ The architecture of the receive front end ("Ennix receive front end: architectur
      - Signed differences judged against a lone maximum pass or fail on their sign.
      - moderate
      - iso_shift_db and gain_error_db are magnitudes.
-     - tx_tone prints the magnitude of the shift, and the tcltest cases ``worst-max``, ``worst-min`` and ``largest-magnitude`` pick in both orders with mixed signs. gain_error_db is not yet built (model work).
+     - tx_tone prints the magnitude of the shift, and the tcltest cases ``worst-max``, ``worst-min`` and ``largest-magnitude`` pick in both orders with mixed signs. The model bench prints gain_error_db through ``rfmeas::largest_magnitude``.
    * - DR-8
      - Halving the lnta load moves the fitted model and the transistors together.
      - moderate
      - The model bench prints its own band-centre gain, held by a project row.
-     - Not yet. The model bench is later work. The half-load fault is now a listed miss of the faults check (DR-18).
+     - The model_gain row of the model bench at every corner. The half-load fault moves it by 1.2 to 1.8 dB and stays a listed miss (DR-18), and the small coupling-capacitor fault fails it (9.27 dB at ss_hot) in the faults check.
    * - DR-9
      - Fed only through the drain-source resistors, the DC blocks settle in up to 0.85 us at ss_cold.
      - moderate
