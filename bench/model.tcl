@@ -19,7 +19,7 @@ set tstep [expr {[info exists env(SIGNOFF_TSTEP)] ? [rfmeas::number $env(SIGNOFF
 set centres {0 2.0e9 1 2.4e9}
 set started [clock milliseconds]
 
-# Write the simulator start-up file
+# Simulator start-up file for each run folder
 # Without these lines the kit's 1.8 V devices read wrong and nothing says so.
 set spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset norefvalue\n"
 proc write_text {path text} {
@@ -27,7 +27,6 @@ proc write_text {path text} {
     puts -nonewline $channel $text
     close $channel
 }
-write_text [file join $dir .spiceinit] $spiceinit
 
 # Run one deck in its own folder under dir, with some of its .param lines set
 proc run_deck {name deck params {files {}}} {
@@ -43,31 +42,8 @@ proc run_deck {name deck params {files {}}} {
         file copy $path $folder
     }
 
-    set channel [open [file join $root $deck] r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set text [list "$name: [lindex $lines 0]" ".include $header" ".include $netlist"]
-    set unset [dict keys $params]
-    foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.param\s+(\w+)\s*=} $line -> parameter] && [dict exists $params $parameter]} {
-            set line ".param $parameter=[dict get $params $parameter]"
-            set unset [lsearch -all -inline -not -exact $unset $parameter]
-        }
-        lappend text [string map [list {$ROOT} $root] $line]
-    }
-    if {[llength $unset]} {
-        error "model: $deck has no .param line for [join $unset {, }]"
-    }
-    write_text [file join $folder run.sp] [join $text \n]
-
-    set previous [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
-    cd $previous
-    if {$status} {
-        error "model: ngspice failed on $deck in $folder: $message"
-    }
-    runlog::check [file join $folder run.log]
+    modelsim::run_deck [modelsim::stage_deck [file join $root $deck] $folder {} $params \
+        [list $header $netlist] run.sp]
     puts stderr [format "model: ran %s (%s) at %.1f s" $name $deck \
         [expr {([clock milliseconds] - $::started) / 1000.0}]]
     return $folder
@@ -167,7 +143,7 @@ write_text $card_path [modelfit::card ennix_fit $parameters]
 set osdi [file join $root build ennix_rxpath.osdi]
 foreach {band freq} $centres {
     set folder [run_deck model_ac_$band bench/model_ac.sp [list band $band] [list $card_path $osdi]]
-    set figures [modelsim::ac_figures [rfmeas::read_wrdata [file join $folder model_ac.txt]] $freq]
+    set figures [benchpost_ac_figures [rfmeas::read_wrdata [file join $folder model_ac.txt]] $freq]
     set model_db($band) [dict get $figures gain_db]
     set model_s11($band) [dict get $figures s11_db]
 

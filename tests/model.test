@@ -327,7 +327,7 @@ test ac-figures-known {the worst S11 is taken off centre and the gain at the cen
     set folder [scratch_folder ac]
     set table [rfmeas::read_wrdata [write_file [file join $folder ac.txt] \
         "frequency vant vant vout vout\n1.9e9 0.65 0.0 2.0 0.0\n2.0e9 0.6 0.0 3.0 0.0\n2.1e9 0.55 0.05 2.0 0.0\n"]]
-    set figures [modelsim::ac_figures $table 2.0e9]
+    set figures [benchpost_ac_figures $table 2.0e9]
     list [close_to [dict get $figures s11_db] [expr {20.0 * log10(0.3)}] 1e-9] \
          [close_to [dict get $figures gain_db] [expr {20.0 * log10(5.0)}] 1e-9]
 } -result {ok ok}

@@ -69,3 +69,16 @@ proc benchpost_switch_devices {} {
         MSH  {lna_p gsh lna_n 0}
     }
 }
+
+# Worst S11 across a band sweep of vant and vout, and the gain at its centre
+proc benchpost_ac_figures {table centre} {
+    set s11_list {}
+    foreach vant [rfmeas::column $table vant] {
+        lassign [rfmeas::s_from_ports $vant {0 0} 1.0] s11
+        lappend s11_list [rfmeas::db20 $s11]
+    }
+    set vant [rfmeas::value_at $table vant $centre]
+    set vout [rfmeas::value_at $table vout $centre]
+    return [dict create s11_db [rfmeas::worst_max $s11_list] \
+        gain_db [rfmeas::db20 [rfmeas::cdiv $vout $vant]]]
+}

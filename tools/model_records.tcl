@@ -134,7 +134,7 @@ foreach corner $corners {
             if {[llength $in_band] != 21} {
                 error "band $band holds [llength $in_band] sweep points, expected 21"
             }
-            set centre_gain [dict get [modelsim::ac_figures $table $centre] gain_db]
+            set centre_gain [dict get [benchpost_ac_figures $table $centre] gain_db]
 
             # Noise figure at the centre
             lassign [run model_noise $corner $band noise {}] folder

@@ -4,15 +4,12 @@ package require Tcl 8.6
 package provide modelsim 1.0
 
 set modelsim_root [file dirname [file dirname [file normalize [info script]]]]
-if {![namespace exists ::rfmeas]} {
-    source [file join $modelsim_root tools rfmeas.tcl]
-}
-if {![namespace exists ::runlog]} {
-    source [file join $modelsim_root tools runlog.tcl]
+if {![llength [info procs ::benchpost_ac_figures]]} {
+    source [file join $modelsim_root tools benchpost.tcl]
 }
 
 namespace eval modelsim {
-    namespace export stage_deck run_deck emf_peak ac_figures ac_sweep noise_figure \
+    namespace export stage_deck run_deck emf_peak ac_sweep noise_figure \
         tone_gain two_tone_iip3 compression_point
 
     variable root $::modelsim_root
@@ -22,11 +19,12 @@ namespace eval modelsim {
 
 # Deck staging and runs
 
-# Write a model deck into a run folder as signoff writes a plain deck: the
-# title line, then the corner's .param lines (or an .include of a header), then
-# the body with $ROOT filled in. Each parameter that the deck sets itself
-# replaces that deck line, and one it does not set is an error.
-proc modelsim::stage_deck {deck folder {corner {}} {params {}} {header ""}} {
+# Write a deck into a run folder as signoff writes a plain deck: the title
+# line, then an .include of each file in includes and the corner's .param
+# lines, then the body with $ROOT filled in. Each parameter that the deck sets
+# itself replaces that deck line, and one it does not set is an error. The
+# staged deck keeps the deck's name unless staged gives another.
+proc modelsim::stage_deck {deck folder {corner {}} {params {}} {includes {}} {staged ""}} {
     variable root
     set text [rfmeas::read_text $deck "deck"]
     set lines [split [string map [list {$ROOT} $root] $text] \n]
@@ -41,8 +39,8 @@ proc modelsim::stage_deck {deck folder {corner {}} {params {}} {header ""}} {
     }
 
     set head {}
-    if {$header ne ""} {
-        lappend head ".include $header"
+    foreach include $includes {
+        lappend head ".include $include"
     }
     dict for {name value} $corner {
         if {$name eq "temp"} {
@@ -54,7 +52,10 @@ proc modelsim::stage_deck {deck folder {corner {}} {params {}} {header ""}} {
     set lines [linsert $lines 1 {*}$head]
 
     file mkdir $folder
-    set path [file join $folder [file tail $deck]]
+    if {$staged eq ""} {
+        set staged [file tail $deck]
+    }
+    set path [file join $folder $staged]
     set channel [open $path w]
     puts -nonewline $channel [join $lines \n]
     close $channel
@@ -94,19 +95,6 @@ proc modelsim::emf_peak {pin_dbm} {
 }
 
 # Small-signal figures
-
-# Worst S11 across the table and gain at the centre, as rx_ac takes them
-proc modelsim::ac_figures {table centre} {
-    set s11_list {}
-    foreach vant [rfmeas::column $table vant] {
-        lassign [rfmeas::s_from_ports $vant {0 0} 1.0] s11
-        lappend s11_list [rfmeas::db20 $s11]
-    }
-    set vant [rfmeas::value_at $table vant $centre]
-    set vout [rfmeas::value_at $table vout $centre]
-    return [dict create s11_db [rfmeas::worst_max $s11_list] \
-        gain_db [rfmeas::db20 [rfmeas::cdiv $vout $vant]]]
-}
 
 # Rows of frequency, gain and S11 for every point of the table
 proc modelsim::ac_sweep {table} {
