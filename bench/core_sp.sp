@@ -24,7 +24,7 @@ rs2p S2P LNA_P 50
 rs2n S2N LNA_N 50
 
 xcore ANT_P ANT_N LNA_P LNA_N VGSER VSD VGSH VDD33 0 PW1_P PW2_P PW1_N PW2_N DNW_P DNW_N trsw_core
-xbias RXEN VGSER VSD VGSH VDD18 VDD33 0 trsw_bias
+xbias RXEN VGSER VSD VGSH RX18 VDD18 VDD33 0 trsw_bias
 
 .control
 set wr_singlescale

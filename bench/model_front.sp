@@ -26,7 +26,7 @@ vs2n S2N 0 dc 0 ac 0 180
 rs2p S2P LNA_P 50
 rs2n S2N LNA_N 50
 
-xdut ANT_P ANT_N LNA_P LNA_N RXEN BAND VDD18 VDD33 0 rx_front band={band}
+xdut ANT_P ANT_N LNA_P LNA_N RXEN BAND RX18 VDD18 VDD33 0 rx_front band={band}
 
 .control
 set wr_singlescale

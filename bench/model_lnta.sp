@@ -26,7 +26,7 @@ vinp CHP LNA_P dc 0
 vinn CHN LNA_N dc 0
 
 xlnta LNA_P LNA_N OUT_P OUT_N VB_CG VB_CAS VDD18 0 lnta
-xlbias IREF VB_CG VB_CAS VDD18 0 lnta_bias
+xlbias IREF VB_CG VB_CAS VDD18 VDD18 0 lnta_bias
 xmix OUT_P OUT_N 0 mixer_load
 
 * differential test current into the outputs, off in the forward run

@@ -21,7 +21,7 @@ vs2p S2P 0 dc 0 ac 0
 vs2n S2N 0 dc 0 ac 0 180
 rs2p S2P FLNA_P 50
 rs2n S2N FLNA_N 50
-xfront FANT_P FANT_N FLNA_P FLNA_N FRX FBAND F18 F33 0 rx_front band={band}
+xfront FANT_P FANT_N FLNA_P FLNA_N FRX FBAND FRX18 F18 F33 0 rx_front band={band}
 
 * LNTA driven from the network's output impedance
 * The source halves are set from S22 below and are noiseless, because the
@@ -40,7 +40,7 @@ czn ZN2 LNA_N 1p
 lchp LNA_P 0 1m
 lchn LNA_N 0 1m
 xlnta LNA_P LNA_N OUT_P OUT_N VB_CG VB_CAS L18 0 lnta
-xlbias IREF VB_CG VB_CAS L18 0 lnta_bias
+xlbias IREF VB_CG VB_CAS L18 L18 0 lnta_bias
 xmix OUT_P OUT_N 0 mixer_load noisy=0
 
 .control

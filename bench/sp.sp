@@ -25,7 +25,7 @@ xpa ANT_P ANT_N off_pa
 rt2p LNA_P 0 50
 rt2n LNA_N 0 50
 
-xdut ANT_P ANT_N LNA_P LNA_N RXEN BAND VDD18 VDD33 0 rx_front band={band}
+xdut ANT_P ANT_N LNA_P LNA_N RXEN BAND RX18 VDD18 VDD33 0 rx_front band={band}
 
 .control
 set wr_singlescale

@@ -48,7 +48,7 @@ idiff LNA_N LNA_P dc 0 ac 0
 icmp 0 LNA_P dc 0 ac 0
 icmn 0 LNA_N dc 0 ac 0
 xlnta LNA_P LNA_N LOUT_P LOUT_N VB_CG VB_CAS L18 0 lnta
-xlbias LIREF VB_CG VB_CAS L18 0 lnta_bias
+xlbias LIREF VB_CG VB_CAS L18 L18 0 lnta_bias
 xmix LOUT_P LOUT_N 0 mixer_load
 
 .control

@@ -8,6 +8,7 @@ T {LNTA bias} -560 -700 0 0 0.5 0.5 {}
 C {devices/iopin.sym} -560 -620 0 0 {name=p1 lab=IREF}
 C {devices/iopin.sym} -560 -590 0 0 {name=p2 lab=VB_CG}
 C {devices/iopin.sym} -560 -560 0 0 {name=p3 lab=VB_CAS}
+C {devices/iopin.sym} -700 -560 0 0 {name=p6 lab=EN}
 C {devices/iopin.sym} -560 -530 0 0 {name=p4 lab=VDD18}
 C {devices/iopin.sym} -560 -500 0 0 {name=p5 lab=VSS}
 

@@ -9,6 +9,7 @@ C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=RXEN}
 C {devices/iopin.sym} -400 -350 0 0 {name=p2 lab=VGSER}
 C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=VSD}
 C {devices/iopin.sym} -400 -290 0 0 {name=p4 lab=VGSH}
+C {devices/iopin.sym} -560 -290 0 0 {name=p8 lab=RX18}
 C {devices/iopin.sym} -400 -260 0 0 {name=p5 lab=VDD18}
 C {devices/iopin.sym} -400 -230 0 0 {name=p6 lab=VDD33}
 C {devices/iopin.sym} -400 -200 0 0 {name=p7 lab=VSS}
@@ -73,7 +74,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l24 lab=Y}
-C {devices/lab_pin.sym} 580 100 0 0 {name=l25 lab=RXENBUF}
+C {devices/lab_pin.sym} 580 100 0 0 {name=l25 lab=RX18}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l27 lab=VSS}
 
@@ -159,13 +160,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -370 0 1 {name=l72 lab=VDD18}
 C {devices/lab_pin.sym} 180 -340 0 0 {name=l73 lab=RXENB}
-C {devices/lab_pin.sym} 220 -310 0 1 {name=l74 lab=RXENBUF}
+C {devices/lab_pin.sym} 220 -310 0 1 {name=l74 lab=RX18}
 C {devices/lab_pin.sym} 220 -340 0 1 {name=l75 lab=VDD18}
 C {sky130_fd_pr/nfet_01v8.sym} 360 -340 0 0 {name=MNB L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 -370 0 1 {name=l76 lab=RXENBUF}
+C {devices/lab_pin.sym} 380 -370 0 1 {name=l76 lab=RX18}
 C {devices/lab_pin.sym} 340 -340 0 0 {name=l77 lab=RXENB}
 C {devices/lab_pin.sym} 380 -310 0 1 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 380 -340 0 1 {name=l79 lab=VSS}
@@ -174,8 +175,8 @@ T {Estimated wiring. The bias lines run to the core.} 160 320 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 400 0 0 {name=CL_RXENB m=1 value=3f}
 C {devices/lab_pin.sym} 200 370 0 0 {name=l60 lab=RXENB}
 C {devices/lab_pin.sym} 200 430 0 0 {name=l61 lab=VSS}
-C {devices/capa.sym} 300 400 0 0 {name=CL_RXENBUF m=1 value=3f}
-C {devices/lab_pin.sym} 300 370 0 0 {name=l80 lab=RXENBUF}
+C {devices/capa.sym} 300 400 0 0 {name=CL_RX18 m=1 value=3f}
+C {devices/lab_pin.sym} 300 370 0 0 {name=l80 lab=RX18}
 C {devices/lab_pin.sym} 300 430 0 0 {name=l81 lab=VSS}
 C {devices/capa.sym} 400 400 0 0 {name=CL_X m=1 value=5f}
 C {devices/lab_pin.sym} 400 370 0 0 {name=l62 lab=X}
