@@ -37,52 +37,5 @@ puts [format "iso_0dbm_db = %.3f" $iso_low]
 puts [format "iso_23dbm_db = %.3f" $iso_high]
 puts [format "iso_shift_db = %.4f" [rfmeas::largest_magnitude [list [expr {$iso_high - $iso_low}]]]]
 
-# Terminal pairs of every switch device against the g5v0d10v5 rating
-set devices [benchpost_switch_devices]
-set pairs {
-    gate-source g s 5.5
-    gate-drain  g d 5.5
-    gate-body   g b 5.5
-    body-drain  b d 5.5
-    body-source b s 5.5
-    drain-source d s 10.5
-}
-set items {}
-foreach {device nodes} $devices {
-    lassign $nodes node(d) node(g) node(s) node(b)
-    foreach {pair first second limit} $pairs {
-        if {$node($first) eq "0" && $node($second) eq "0"} {
-            continue
-        }
-        if {$node($first) eq "0"} {
-            lappend items [list "$device $pair" $node($second) 0 $limit]
-        } else {
-            lappend items [list "$device $pair" $node($first) $node($second) $limit]
-        }
-    }
-}
-lassign [rfmeas::stress_margin $table $items] margin label
-puts [format "stress_margin_v = %.4f" $margin]
-puts "stress margin set by $label"
-
-# MIM and well junction margins, not judged
-set mims {}
-foreach leg {p n} {
-    foreach {name a b} {
-        antenna_block ant a  lna_block b lna  m1_drain_source a mid
-        m1_gate_drain g1 a  m1_gate_source g1 mid  m2_gate_drain g2 mid  m2_gate_source g2 b
-        m1_well_drain pw1 a  m1_well_source pw1 mid  m2_well_drain pw2 mid  m2_well_source pw2 b
-    } {
-        lappend mims [list "${name}_$leg" ${a}_$leg ${b}_$leg 5.0]
-    }
-}
-lassign [rfmeas::stress_margin $table $mims] margin label
-puts [format "mim_margin_v = %.4f" $margin]
-puts "mim margin set by $label"
-set wells {}
-foreach leg {p n} {
-    lappend wells [list "pw1_dnw_$leg" dnw_$leg pw1_$leg 5.5] [list "pw2_dnw_$leg" dnw_$leg pw2_$leg 5.5]
-}
-lassign [rfmeas::stress_margin $table $wells] margin label
-puts [format "well_junction_margin_v = %.4f" $margin]
-puts "well junction margin set by $label"
+# Device, MIM and well junction margins
+benchpost_stress_margins $table

@@ -629,6 +629,36 @@ test stress-unknown {an unknown node fails} -body {
     rfmeas::stress_margin $stress {{M3_ds d3 s1 5.5}}
 } -returnCodes error -match glob -result {*no vector "d3"*}
 
+test stress-junction-forward {a junction forward by 0.6 V fails a 0.5 V forward limit, in both orders} -body {
+    set table [dict create scale time columns [dict create \
+        time {0 1 2} pw {0.0 0.6 0.0} dn {0.0 0.0 0.0} d1 {0.0 1.0 0.0} s1 {0.0 0.0 0.0}]]
+    set items {{well pw dn 5.5 0.5} {M1_ds d1 s1 5.5}}
+    set forward [rfmeas::stress_margin $table $items]
+    set backward [rfmeas::stress_margin $table [lreverse $items]]
+    list [close_to [lindex $forward 0] -0.1 1e-9] [lindex $forward 1] [lindex $backward 1]
+} -result {ok well well}
+
+test stress-junction-reverse {a junction reversed by 5.0 V passes a 5.5 V rating, in both orders} -body {
+    set table [dict create scale time columns [dict create \
+        time {0 1 2} pw {0.0 -5.0 0.0} dn {0.0 0.0 0.0} d1 {0.0 5.2 0.0} s1 {0.0 0.0 0.0}]]
+    set items {{well pw dn 5.5 0.5} {M1_ds d1 s1 5.5}}
+    set forward [rfmeas::stress_margin $table $items]
+    set backward [rfmeas::stress_margin $table [lreverse $items]]
+    list [close_to [lindex $forward 0] 0.3 1e-9] [lindex $forward 1] [lindex $backward 1]
+} -result {ok M1_ds M1_ds}
+
+test stress-junction-sign {the same 0.6 V passes reversed and fails forward, with ground on either side} -body {
+    set table [dict create scale time columns [dict create time {0 1} n {0.0 0.6}]]
+    list [close_to [lindex [rfmeas::stress_margin $table {{body 0 n 5.5 0.5}}] 0] 4.9 1e-9] \
+         [close_to [lindex [rfmeas::stress_margin $table {{body n 0 5.5 0.5}}] 0] -0.1 1e-9]
+} -result {ok ok}
+
+test stress-garbled {a pair of the wrong length or with both nodes grounded fails} -body {
+    list [catch {rfmeas::stress_margin $stress {{M1_ds d1 s1}}}] \
+         [catch {rfmeas::stress_margin $stress {{M1 0 0 5.5}}}] \
+         [catch {rfmeas::stress_margin $stress {{M1 d1 s1 5.5 x}}}]
+} -result {1 1 1}
+
 # Remove scratch folders
 foreach scratch [list $scratch_ac $scratch_noise $scratch_rc $scratch_pi $scratch_files] {
     file delete -force $scratch

@@ -70,6 +70,58 @@ proc benchpost_switch_devices {} {
     }
 }
 
+# Stress items of the switch under a tone: device terminal pairs against the
+# g5v0d10v5 rating, the MIMs against 5.0 V, and the well junctions. Body
+# junctions are signed, reverse up to the rating and forward at most 0.5 V.
+proc benchpost_stress_items {} {
+    set pairs {
+        gate-source g s 5.5
+        gate-drain  g d 5.5
+        gate-body   g b 5.5
+        body-drain  b d {5.5 0.5}
+        body-source b s {5.5 0.5}
+        drain-source d s 10.5
+    }
+    set devices {}
+    foreach {device nodes} [benchpost_switch_devices] {
+        lassign $nodes node(d) node(g) node(s) node(b)
+        foreach {pair first second limit} $pairs {
+            if {$node($first) ne "0" || $node($second) ne "0"} {
+                lappend devices [list "$device $pair" $node($first) $node($second) {*}$limit]
+            }
+        }
+    }
+
+    set mims {}
+    foreach leg {p n} {
+        foreach {name a b} {
+            antenna_block ant a  lna_block b lna  m1_drain_source a mid
+            m1_gate_drain g1 a  m1_gate_source g1 mid  m2_gate_drain g2 mid  m2_gate_source g2 b
+            m1_well_drain pw1 a  m1_well_source pw1 mid  m2_well_drain pw2 mid  m2_well_source pw2 b
+        } {
+            lappend mims [list "${name}_$leg" ${a}_$leg ${b}_$leg 5.0]
+        }
+    }
+
+    set wells {}
+    foreach leg {p n} {
+        lappend wells [list "pw1_dnw_$leg" pw1_$leg dnw_$leg 5.5 0.5] \
+            [list "pw2_dnw_$leg" pw2_$leg dnw_$leg 5.5 0.5] \
+            [list "dnw_substrate_$leg" 0 dnw_$leg 5.5 0.5]
+    }
+    return [dict create device $devices mim $mims well_junction $wells]
+}
+
+# Print each stress margin of a table and the pair that sets it
+proc benchpost_stress_margins {table} {
+    dict for {group items} [benchpost_stress_items] {
+        lassign [rfmeas::stress_margin $table $items] margin label
+        set name [expr {$group eq "device" ? "stress" : $group}]
+        puts [format "%s_margin_v = %.4f" $name $margin]
+        puts "[string map {_ { }} $name] margin set by $label"
+    }
+}
+
 # Worst S11 across a band sweep of vant and vout, and the gain at its centre
 proc benchpost_ac_figures {table centre} {
     set s11_list {}

@@ -689,30 +689,59 @@ proc rfmeas::stress_margin {table items} {
     }
     set worst {}
     foreach item $items {
-        if {[llength $item] != 4} {
-            error "rfmeas: pair \"$item\" is not {label node_a node_b limit}"
+        switch [llength $item] {
+            4 {
+                lassign $item label node_a node_b limit
+                set limit [number $limit "limit of $label"]
+                set junction 0
+            }
+            5 {
+                lassign $item label node_a node_b reverse forward
+                set reverse [number $reverse "reverse limit of $label"]
+                set forward [number $forward "forward limit of $label"]
+                set junction 1
+            }
+            default {
+                error "rfmeas: pair \"$item\" is not {label node_a node_b limit} or {label anode cathode reverse forward}"
+            }
         }
-        lassign $item label node_a node_b limit
-        set limit [number $limit "limit of $label"]
-        set a [column $table $node_a]
-        if {$node_b eq "0"} {
-            set b [lrepeat [llength $a] 0.0]
-        } else {
-            set b [column $table $node_b]
-        }
-        set peak 0.0
+        set a [node_column $table $node_a $node_b]
+        set b [node_column $table $node_b $node_a]
+
+        # Junctions are signed: anode above cathode is forward bias
+        set margin {}
         foreach x $a y $b {
             if {[llength $x] != 1 || [llength $y] != 1} {
                 error "rfmeas: $label needs real node voltages"
             }
-            set peak [expr {max($peak, abs($x - $y))}]
+            set v [expr {$x - $y}]
+            if {!$junction} {
+                set here [expr {$limit - abs($v)}]
+            } elseif {$v > 0.0} {
+                set here [expr {$forward - $v}]
+            } else {
+                set here [expr {$reverse + $v}]
+            }
+            if {$margin eq "" || $here < $margin} {
+                set margin $here
+            }
         }
-        set margin [expr {$limit - $peak}]
         if {![llength $worst] || $margin < [lindex $worst 0]} {
             set worst [list $margin $label]
         }
     }
     return $worst
+}
+
+# A node's voltages, with "0" as ground beside the other node of its pair
+proc rfmeas::node_column {table node other} {
+    if {$node ne "0"} {
+        return [column $table $node]
+    }
+    if {$other eq "0"} {
+        error "rfmeas: a pair needs at least one node other than ground"
+    }
+    return [lrepeat [llength [column $table $other]] 0.0]
 }
 
 # Mean of a waveform over [t0, t1] by the trapezoid rule
