@@ -7,7 +7,7 @@ CELLS := trsw_core trsw_bias band_cap lnta lnta_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout extract osdi typical test check crossings power_up datasheet model_records clean
+.PHONY: all netlists layout extract osdi typical test check crossings power_up unsafe datasheet model_records clean
 
 all: typical
 
@@ -44,7 +44,7 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -qi '^\.subckt $* ' $@ && grep -qi '^\.ends' $@ || { echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
 
 # Typical-corner receive path
-typical: netlists extract
+typical: netlists extract osdi
 	signoff sim $(CONFIG) sp --corner tt
 	signoff sim $(CONFIG) rx_ac --corner tt --at band=0,1
 	signoff sim $(CONFIG) rx_noise --corner tt --at band=0,1
@@ -87,10 +87,21 @@ power_up: netlists extract
 	if grep -q "exited with" build/power_up.log; then status=1; fi; \
 	exit $$status
 
+# The two forbidden sequences, recorded outside CI: a 23 dBm tone held while
+# RXEN rises, and a tone with VDD18 up and VDD33 absent
+unsafe: netlists extract
+	@mkdir -p build
+	@status=0; \
+	signoff sim crossings/ennix_unsafe.toml unsafe --corner ff_cold,ss_hot \
+	  --at sequence=0,1 -j 2 --out build/unsafe > build/unsafe.log 2>&1 || status=$$?; \
+	for log in build/unsafe/spec/unsafe/*/post.log; do echo "== $$log"; cat $$log; done; \
+	if grep -q "exited with" build/unsafe.log; then cat build/unsafe.log; status=1; fi; \
+	exit $$status
+
 # Datasheet plots from fresh runs
 # Each bench gets its own folder under build/datasheet, and a run that fails,
 # or a row that it misses, stops the target before any picture is replaced.
-PYTHON_EXE ?= /opt/eda/bin/python3
+PYTHON_EXE ?= $(shell command -v python3)
 DATASHEET := build/datasheet
 DATASHEET_RUNS := \
 	"rx_ac --corner tt,ss_hot --at band=0,1" \
