@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met while the receive front end was brought up is kept here with its cause and its fix. Figures are from the schematic netlists with estimated wire loads, run through ``signoff sim signoff/ennix.toml BENCH`` or ``signoff run signoff/ennix.toml``, unless a note says otherwise.
+Each design failure met while the receive front end was brought up is kept here with its cause and its fix. Figures are from the schematic netlists with estimated wire loads, run through ``signoff sim signoff/ennix.toml BENCH`` or ``signoff run signoff/ennix.toml``, unless a note says otherwise. Some figures come from short test decks or plain ngspice copies that were not kept in the project. Each of them is marked "deck not kept", and it cannot be rerun from the project as it stands.
 
 S11 missed at ss_hot in band 0
 ------------------------------
@@ -37,31 +37,31 @@ The tank was set to 2.1 nH a half for the first cut. The section below on the re
 LNTA current moved with its drain voltage
 -----------------------------------------
 
-In the LNTA's own test deck at tt (plain ngspice on the schematic netlist), with a plain diode-connected replica in lnta_bias, the common-gate current went from 0.47 to 0.59 mA as its VDS moved from 0.24 to 0.48 V, because L = 0.15 um devices show strong drain-induced barrier lowering. The reference branch now runs through a replica cascode, whose gate is on the VB_CAS diode node, into the diode-connected replica. IREF still sits at one VGS (0.81 to 0.90 V over the corners), and the common-gate current is flat within 0.1 percent from 1.09 to 1.32 V on VB_CAS.
+In the LNTA's own test deck at tt (plain ngspice on the schematic netlist, deck not kept), with a plain diode-connected replica in lnta_bias, the common-gate current went from 0.47 to 0.59 mA as its VDS moved from 0.24 to 0.48 V, because L = 0.15 um devices show strong drain-induced barrier lowering. The reference branch now runs through a replica cascode, whose gate is on the VB_CAS diode node, into the diode-connected replica. IREF still sits at one VGS (0.81 to 0.90 V over the corners), and the common-gate current is flat within 0.1 percent from 1.09 to 1.32 V on VB_CAS.
 
 Mirror ratio lost to model binning
 ----------------------------------
 
-In the same test deck, a W = 52 um, nf = 26 common-gate device against a W = 4 um, nf = 2 replica gave 0.90 mA rather than 0.65 mA, because the kit's nfet_01v8 models are binned on finger width and the two devices fell in different bins. The common-gate and cascode devices are copies of the replica unit (mult on the kit device), which gives an exact ratio, now 14:1. A W = 6 um unit was tried for more transconductance, and its model bin stops ngspice at ff and -40 C with a negative Pclm, so it is not used.
+In the same test deck (deck not kept), a W = 52 um, nf = 26 common-gate device against a W = 4 um, nf = 2 replica gave 0.90 mA rather than 0.65 mA, because the kit's nfet_01v8 models are binned on finger width and the two devices fell in different bins. The common-gate and cascode devices are copies of the replica unit (mult on the kit device), which gives an exact ratio, now 14:1. A W = 6 um unit was tried for more transconductance, and its model bin stops ngspice at ff and -40 C with a negative Pclm, so it is not used.
 
 Resistor noise temperature in ngspice
 -------------------------------------
 
-In a plain ngspice-45 test deck, a resistor's instance ``temp`` reads about 27 K hot in ``.noise`` (``temp=16.85`` gave 317 K). rx_noise does not depend on it, because its source halves are noiseless and the source's share is taken at 290 K in the post-processor.
+In a plain ngspice-45 test deck (deck not kept), a resistor's instance ``temp`` reads about 27 K hot in ``.noise`` (``temp=16.85`` gave 317 K). rx_noise does not depend on it, because its source halves are noiseless and the source's share is taken at 290 K in the post-processor.
 
 Kit junction diodes with a picoohm series resistance
 ----------------------------------------------------
 
-The first cut placed the kit's pw2dn and ps2dn parasitic diodes on the well and deep n-well ports. Their models scale cj by 1e-12 for an area in um^2, but write rs as 900e-12 ohm, which is then divided by the area, so a 1610 um^2 well junction gets about 0.56 pohm of series resistance. A DC sweep of one pw2dn at 1610 um^2 (plain ngspice, ff section of the kit, -40 C, cathode at 3.6 V) gives an anode current that jumps between -0.24 mA and +3.6 pA in powers of two as the anode moves from 0 to 1 V, while the cathode current is 3.6 pA. In transient that current charged the floating P-wells: tx_tone at tt showed the P-well mean drifting to about -0.9 V under the 23 dBm tone, which the first cut took for junction pumping, and a stress margin of 0.3 mV. The same false junction state also added conductance in AC. A 50 ohm source into one 1610 um^2 junction at 2 GHz reads 0.971 V against 0.983 V with a sound junction, and sp at tt read 1.7295 dB against 1.6189 dB with the operating points equal within 0.1 uV.
+The first cut placed the kit's pw2dn and ps2dn parasitic diodes on the well and deep n-well ports. Their models scale cj by 1e-12 for an area in um^2, but write rs as 900e-12 ohm, which is then divided by the area, so a 1610 um^2 well junction gets about 0.56 pohm of series resistance. A DC sweep of one pw2dn at 1610 um^2 (plain ngspice, ff section of the kit, -40 C, cathode at 3.6 V, deck not kept) gives an anode current that jumps between -0.24 mA and +3.6 pA in powers of two as the anode moves from 0 to 1 V, while the cathode current is 3.6 pA. In transient that current charged the floating P-wells: tx_tone at tt showed the P-well mean drifting to about -0.9 V under the 23 dBm tone, which the first cut took for junction pumping, and a stress margin of 0.3 mV. The same false junction state also added conductance in AC. A 50 ohm source into one 1610 um^2 junction at 2 GHz (deck not kept) reads 0.971 V against 0.983 V with a sound junction, and sp at tt read 1.7295 dB against 1.6189 dB with the operating points equal within 0.1 uV.
 
-The well and deep n-well junctions now use spice/well_junction.spice, which keeps the kit's capacitance, current and breakdown parameters by the kit's corner parameter names (sw_pw_dnw_cj, sw_func_pw_dnw_cj, sw_dnw_sub_cj, sw_func_dnw_sub_cj) and leaves rs at zero. Its capacitance equals the kit model's (0.333 pF at 1610 um^2 and 2 V reverse, 0.259 pF for a 3900 um^2 deep n-well), and its anode and cathode currents are both 3.6 pA. With it, tx_tone at tt (``signoff run signoff/ennix.toml``, schematic) holds both P-well means within 0.3 mV of 0 V over 550 to 600 ns and gives a 1.30 V stress margin, 0.80 V on the M1 well MIM and a 0.14 dB isolation shift. The whole spec group of that run took 39 s, against about 17 minutes before.
+The well and deep n-well junctions were then given a junction model of the project's own, which kept the kit's capacitance, current and breakdown parameters by the kit's corner parameter names (sw_pw_dnw_cj, sw_func_pw_dnw_cj, sw_dnw_sub_cj, sw_func_dnw_sub_cj) and left rs at zero. That model was removed with the diodes once the core was drawn (see Well junctions counted twice on the drawn core), so the figures of this paragraph cannot be rerun. Its capacitance equaled the kit model's (0.333 pF at 1610 um^2 and 2 V reverse, 0.259 pF for a 3900 um^2 deep n-well), and its anode and cathode currents are both 3.6 pA. With it, tx_tone at tt (``signoff run signoff/ennix.toml``, schematic) holds both P-well means within 0.3 mV of 0 V over 550 to 600 ns and gives a 1.30 V stress margin, 0.80 V on the M1 well MIM and a 0.14 dB isolation shift. The whole spec group of that run took 39 s, against about 17 minutes before.
 
 Receive match and noise figure retuned
 --------------------------------------
 
 With 13 LNTA units and a 2.1 nH tank, rx_ac gave -9.04 dB worst S11 across band 0 at ss_hot and -9.54 dB at ss_cold, and rx_noise gave 6.66 dB at ss_hot in band 0. At ss_hot the antenna sees 87 - j1 ohm at 1.8 GHz and 67 - j52 ohm at 2.2 GHz, and band 1 has the same shape. The resistance is close to what gives the widest match, so the miss is tuning: the resonance sits below both bands. More LNTA current alone makes it worse, because 16 units gave 6.20 dB noise figure but -8.94 dB S11 (band 0, ss_hot).
 
-The cause is the LNTA's input capacitance. The sp bench terminates the LNA node in 100 ohm without the LNTA, so the tank with the least insertion loss is tuned low once the LNTA is connected. An admittance test deck at the LNA node (plain ngspice with the kit's ngspice settings, schematic netlists, 2.0 GHz) gives these differential values:
+The cause is the LNTA's input capacitance. The sp bench terminates the LNA node in 100 ohm without the LNTA, so the tank with the least insertion loss is tuned low once the LNTA is connected. An admittance test deck at the LNA node (plain ngspice with the kit's ngspice settings, schematic netlists, 2.0 GHz, deck not kept) gives these differential values:
 
 .. list-table::
    :header-rows: 1
@@ -116,12 +116,12 @@ With 14 units and the reverse-biased switch, the tank and MIM trade loss against
 Tx tone short of 23 dBm at the antenna
 --------------------------------------
 
-tx_tone set the PA's EMF for a bare 100 ohm load, but the switch in Tx loads the antenna node too. The antenna's differential peak at the 23 dBm step was 6.00 to 6.08 V over the corners, about 22.6 dBm. The deck now measures the loaded antenna's transfer at 2.0 GHz in an AC run in Tx (0.4746 at ss_hot to 0.4806 at ff_cold) and scales the PA sources before the transient. Each level is aimed 0.02 dB high, because the stack's capacitance moves with the swing and an exact aim read -0.004 dBm on the 0 dBm step at tt. Note that 23 dBm into 100 ohm is 6.317 V peak differential. The post-processor prints the antenna level of both steps and fails when either is short. In ``signoff run signoff/ennix.toml`` the 23 dBm step measures 23.015 to 23.017 dBm (6.32 to 6.33 V peak) over the four corners, the stress margin is 1.257 V at tt and 0.950 V at ff_cold (M1_P body-drain), and the eight mismatch samples at ff_cold give 0.9502 to 0.9504 V.
+tx_tone set the PA's EMF for a bare 100 ohm load, but the switch in Tx loads the antenna node too. The antenna's differential peak at the 23 dBm step was 6.00 to 6.08 V over the corners, about 22.6 dBm. The deck now measures the loaded antenna's transfer at 2.0 GHz in an AC run in Tx (0.4746 at ss_hot to 0.4806 at ff_cold) and scales the PA sources before the transient. Each level is aimed 0.02 dB high, because the stack's capacitance moves with the swing and an exact aim read -0.004 dBm on the 0 dBm step at tt. Note that 23 dBm into 100 ohm is 6.317 V peak differential. The post-processor prints the antenna level of both steps and fails when either is short. In ``signoff run signoff/ennix.toml`` the 23 dBm step measures 23.015 to 23.017 dBm (6.32 to 6.33 V peak) over the four corners, the stress margin was 1.298 V at tt and 0.951 V at ff_cold (M1_P body-drain), and the eight mismatch samples at ff_cold gave 0.9502 to 0.9504 V. Those margins judged every pair by magnitude. The body junctions are now signed (see Body junctions judged by magnitude), which gives different figures.
 
 Level shifter selected Rx without VDD18
 ---------------------------------------
 
-The latch pull-down on the Tx side took its gate from the RXEN pin, while its partner was driven from the inverter on VDD18. With VDD33 up, VDD18 absent and RXEN driven to 1.62 V, that pull-down won against the weak Tx keeper. trsw_bias alone at ss, -40 C and 3.63 V gave VGSER 3.63 V, VSD 0 V and VGSH 0 V after 3 us. A second inverter on VDD18 now buffers RXEN for that pull-down, so without VDD18 both pull-downs are off and the keepers hold Tx. The same test deck now gives VGSER 0 V, VSD 3.63 V and VGSH 3.63 V. With VDD18 at 1.62 V the latch still flips against 3.63 V in 4.3 ns toward Rx and 1.8 ns toward Tx. In ``make power_up`` (ff_cold and ss_hot), VDD33 first with RXEN driven high now stays in Tx, and VGSER never rises above 0.03 V. The same bench with the old trsw_bias showed Rx at 4.9 us at both corners.
+The latch pull-down on the Tx side took its gate from the RXEN pin, while its partner was driven from the inverter on VDD18. With VDD33 up, VDD18 absent and RXEN driven to 1.62 V, that pull-down won against the weak Tx keeper. trsw_bias alone at ss, -40 C and 3.63 V (test deck not kept) gave VGSER 3.63 V, VSD 0 V and VGSH 0 V after 3 us. A second inverter on VDD18 now buffers RXEN for that pull-down, so without VDD18 both pull-downs are off and the keepers hold Tx. The same test deck now gives VGSER 0 V, VSD 3.63 V and VGSH 3.63 V. With VDD18 at 1.62 V the latch still flips against 3.63 V in 4.3 ns toward Rx and 1.8 ns toward Tx. In ``make power_up`` (ff_cold and ss_hot), VDD33 first with RXEN driven high now stays in Tx, and VGSER never rises above 0.03 V. The same bench with the old trsw_bias showed Rx at 4.9 us at both corners.
 
 Tx isolation read with the off-PA load in place
 -----------------------------------------------
@@ -159,7 +159,7 @@ Each transient deck takes its maximum step as the parameter ``tstep`` and echoes
 
 tx_ready_ns comes from a separate transient with a 1 ns step. Halving that step (``--at ready_step=0.5n``) moved it by 0.1 ns at tt and ff_cold on the schematic before the retune. On the extracted core each bench takes under a minute at a corner (tx_tone about 24 s, frontend about 46 s, the AC benches about 1 s).
 
-The model bench has two transients of its own. Its third-order fit takes single tones on the whole path at five levels with the same ``tstep`` (20 ps), and halving it (``signoff sim signoff/ennix.toml model --corner C --at tstep=1e-11``) moved the fitted IIP3 by at most 0.028 dB at tt, 0.058 dB at ss_hot and 0.063 dB at ff_cold. The two-tone run on the model uses a 5 ps step, and a plain ngspice copy of the tt band 1 run at 2.5 ps moved the model's IIP3 from 2.487 to 2.459 dBm. The architecture states no bound for IIP3, so both are held to 0.2 dB, well inside the stretch row's margin.
+The model bench has two transients of its own. Its third-order fit takes single tones on the whole path at five levels with the same ``tstep`` (20 ps), and halving it (``signoff sim signoff/ennix.toml model --corner C --at tstep=1e-11``) moved the fitted IIP3 by at most 0.028 dB at tt, 0.058 dB at ss_hot and 0.063 dB at ff_cold. The two-tone run on the model uses a 5 ps step, and a plain ngspice copy of the tt band 1 run at 2.5 ps (deck not kept) moved the model's IIP3 from 2.487 to 2.459 dBm. The architecture states no bound for IIP3, so both are held to 0.2 dB, well inside the stretch row's margin.
 
 Return to Tx
 ------------
@@ -174,7 +174,7 @@ A run.sp copied out of build/signoff and run with plain ngspice misses the kit's
 Well junctions counted twice on the drawn core
 ----------------------------------------------
 
-Magic's extraction of the drawn core carries each P-well's junction to its deep n-well (216 fF) and each deep n-well's junction to the substrate (517 fF) as fixed capacitors at 120 aF/um^2. rx_front also placed junction diodes on the same ports, so on the extracted core the junctions were counted twice. With the 2.03 nH tank, rx_ac at ss_hot in band 0 gave these worst S11 values on the extracted core (``signoff sim``, and for the third line a plain ngspice copy of the same run with the extracted well capacitors deleted and the kit's settings in its .spiceinit):
+Magic's extraction of the drawn core carries each P-well's junction to its deep n-well (216 fF) and each deep n-well's junction to the substrate (517 fF) as fixed capacitors at 120 aF/um^2. rx_front also placed junction diodes on the same ports, so on the extracted core the junctions were counted twice. With the 2.03 nH tank, rx_ac at ss_hot in band 0 gave these worst S11 values on the extracted core (``signoff sim``, and for the third line a plain ngspice copy of the same run with the extracted well capacitors deleted and the kit's settings in its .spiceinit, deck not kept):
 
 .. list-table::
    :header-rows: 1
@@ -193,7 +193,7 @@ The two single counts agree within 0.12 dB. As the architecture provides for thi
 Receive match retuned on the extracted core
 -------------------------------------------
 
-The extracted core adds about 80 fF between LNA_P and LNA_N, most of it from the shunt device's full-height finger stripes (0.93 fF for each adjacent pair in an extraction of the 50-finger device alone), and about 240 fF across each series device from the source and drain strips. With the diodes gone, the 2.03 nH tank left the worst S11 at -9.24 dB (ss_hot, band 1). The tank was swept on the extracted core (``signoff sim`` of rx_ac at every corner in both bands, and of sp at ss_hot):
+The extracted core adds about 80 fF between LNA_P and LNA_N, most of it from the shunt device's full-height finger stripes (0.93 fF for each adjacent pair in an extraction of the 50-finger device alone, not kept), and about 240 fF across each series device from the source and drain strips. With the diodes gone, the 2.03 nH tank left the worst S11 at -9.24 dB (ss_hot, band 1). The tank was swept on the extracted core (``signoff sim`` of rx_ac at every corner in both bands, and of sp at ss_hot):
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of the receive front end ("Ennix receive front end: architecture") was reviewed against the specification before design work, and its findings are recorded in "Design review of the architecture". Each finding below was fixed in the architecture before the first circuit was drawn. The last column names the test or run that now covers each finding, or says "not yet" with the part of the work that will add it.
+The architecture of the receive front end ("Ennix receive front end: architecture") was reviewed against the specification before design work, and its findings are recorded in "Design review of the architecture". Each finding below was fixed in the architecture before the first circuit was drawn. The last column names the test or run that now covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The architecture of the receive front end ("Ennix receive front end: architectur
    * - DR-3
      - P-well capacitance to the deep n-well breaks the even division, and the M1 drain-to-well junction reaches 5.0 to 5.6 V at ff_cold.
      - serious
-     - MIMs from each P-well to its source and drain, pw2dn junctions on the well ports, M1 MIM sized with them.
-     - tx_tone at every corner with the junction diodes and well MIMs, printing the device and pair that set ``stress_margin_v`` and the MIM and well margins, and the eight mismatch samples at ff_cold, on the extracted core.
+     - MIMs from each P-well to its source and drain, the P-well to deep n-well junction counted (first as diodes on the well ports, now as the drawn core's extracted capacitors), M1 MIM sized with them.
+     - tx_tone at every corner with the extracted well junctions and the well MIMs, printing the device and pair that set ``stress_margin_v`` and the MIM and well margins, and the eight mismatch samples at ff_cold, on the extracted core.
    * - DR-4
      - With VDD18 absent or RXEN open, the latch may settle in Rx while the PA transmits.
      - moderate
@@ -65,7 +65,7 @@ The architecture of the receive front end ("Ennix receive front end: architectur
    * - DR-11
      - A deep n-well shared by both legs is an AC ground for the differential signal, and its well junctions cost loss and match.
      - serious
-     - One deep n-well a leg fed through about 100 kohm, and the pw2dn diodes placed by rx_front on the well ports.
+     - One deep n-well a leg fed through about 100 kohm. The pw2dn diodes that rx_front first placed on the well ports were removed once the drawn core's extraction carried the junctions as capacitors, so rx_front places no junction diodes.
      - sp and rx_ac at ss_hot on the extracted core, whose extraction carries each leg's P-well and deep n-well junctions as capacitors (design notes, Well junctions counted twice on the drawn core).
    * - DR-12
      - A tank resistance fixed for Q = 10 at 2.0 GHz gives Q of 12 to 13 in band 1.
