@@ -12,9 +12,13 @@ frontend: whole circuit from Tx, RXEN rising at 200 ns with a -30 dBm 2.0 GHz to
 .csparam vdd_sel={vdd}
 
 * supplies and reference
+* The DUT's VDD18 and IREF pins are fed through 0 V sources, so that the
+* bench mirror's own current stays out of the Tx power.
 vdd18 VDD18 0 {vdd}
 vdd33 VDD33 0 {vdd33}
-xiref IREF VDD18 0 iref_source
+vpin18 VDD18 VDD18_PIN 0
+xiref IREF_MIRROR VDD18 0 iref_source
+vpiniref IREF_MIRROR IREF 0
 
 * mode pin rises at 200 ns with 1 ns edges, band 0
 vrxen RXEN_DRV 0 pulse(0 {vdd} 200n 1n 1n 10u 20u)
@@ -29,7 +33,7 @@ rsp SP ANT_P 50
 rsn SN ANT_N 50
 xpa ANT_P ANT_N off_pa
 
-xdut ANT_P ANT_N OUT_P OUT_N RXEN BAND IREF VDD18 VDD33 0 ennix_rxfe band={band}
+xdut ANT_P ANT_N OUT_P OUT_N RXEN BAND IREF VDD18_PIN VDD33 0 ennix_rxfe band={band}
 xmix OUT_P OUT_N 0 mixer_load
 
 .control
@@ -60,12 +64,13 @@ let i33 = -i(vdd33)
 wrdata frontend.txt vant vout i18 i33
 
 * return to Tx from Rx, RXEN falling at 50 ns with the tone off
-* No tone is needed for the bias lines, so the run can take 1 ns steps.
+* No tone is needed for the bias lines, so the run can take 1 ns steps. It
+* runs to 4 us so that the stack has settled before the Tx power window.
 alter @vsp[sin] = [ 0 0 2e9 ]
 alter @vsn[sin] = [ 0 0 2e9 ]
 alter @vrxen[pulse] = [ $&vdd_sel 0 50n 1n 1n 10u 20u ]
 echo "ready_max_step_s = $&ready_step_sel"
-tran $&ready_step_sel 3u 0 $&ready_step_sel
+tran $&ready_step_sel 4u 0 $&ready_step_sel
 let rxen = v(rxen)
 let vgser = v(xdut.xfront.vgser)
 let vsd = v(xdut.xfront.vsd)
@@ -76,6 +81,10 @@ let mid_p = v(xdut.xfront.xcore.mid_p)
 let mid_n = v(xdut.xfront.xcore.mid_n)
 let b_p = v(xdut.xfront.xcore.b_p)
 let b_n = v(xdut.xfront.xcore.b_n)
-wrdata tx_ready.txt rxen vgser vsd vgsh a_p a_n mid_p mid_n b_p b_n
+let pin18 = i(vpin18)
+let pin33 = -i(vdd33)
+let piniref = i(vpiniref)
+let iref = v(iref)
+wrdata tx_return.txt rxen vgser vsd vgsh a_p a_n mid_p mid_n b_p b_n pin18 pin33 piniref iref
 .endc
 .end

@@ -35,17 +35,14 @@ proc supply_power {table time t0 t1} {
 }
 puts [format "rx_power_mw = %.4f" [expr {[supply_power $table $time $t_final $t_end] * 1e3}]]
 
-# Transmit power over the 100 ns before RXEN rises
-puts [format "tx_power_mw = %.4f" [expr {[supply_power $table $time 100e-9 $t_event] * 1e3}]]
-
 # Return to Tx
-set table [rfmeas::read_wrdata [file join $dir tx_ready.txt]]
+set table [rfmeas::read_wrdata [file join $dir tx_return.txt]]
 set time [rfmeas::column $table time]
 set vdd33 [rfmeas::number $env(SIGNOFF_VDD33) "VDD33"]
 
 # Require Rx before the pin falls
 if {[rfmeas::value_at $table vgser 40e-9] < 0.9 * $vdd33 || [rfmeas::value_at $table vsd 40e-9] > 0.1 * $vdd33} {
-    error "tx_ready: the switch is not in Rx before RXEN falls"
+    error "tx_return: the switch is not in Rx before RXEN falls"
 }
 
 # Take the event where the pin crosses half of VDD18
@@ -59,17 +56,39 @@ foreach t $time value $rxen previous [concat [lindex $rxen 0] $rxen] {
     }
 }
 if {$event eq ""} {
-    error "tx_ready: RXEN never falls through $half V"
+    error "tx_return: RXEN never falls through $half V"
 }
 
 # Require Tx at the end of the run
 set vsd_final [lindex [rfmeas::column $table vsd] end]
 if {$vsd_final < 0.9 * $vdd33} {
-    error "tx_ready: VSD ends at $vsd_final V, not in Tx"
+    error "tx_return: VSD ends at $vsd_final V, not in Tx"
 }
 
 # Wait for the gates and every stack node
 set signals [benchpost_tx_signals $table $vdd33 $vsd_final]
 lassign [rfmeas::ready_time $time $signals $event] ready label
-puts [format "tx_ready_ns = %.1f" [expr {$ready * 1e9}]]
-puts "tx ready set by $label"
+puts [format "tx_stack_settle_ns = %.1f" [expr {$ready * 1e9}]]
+puts "tx stack settle set by $label"
+
+# Power at the IP's own pins over the last 500 ns in Tx
+set vdd18 [rfmeas::number $env(SIGNOFF_VDD) "VDD18"]
+set t_end [lindex $time end]
+set t_start [expr {$t_end - 500e-9}]
+if {$t_start < $event + $ready} {
+    error "tx_return: the stack settles inside the Tx power window"
+}
+set iref_power {}
+foreach voltage [rfmeas::column $table iref] current [rfmeas::column $table piniref] {
+    lappend iref_power [expr {$voltage * $current}]
+}
+set parts [dict create \
+    VDD18 [expr {$vdd18 * [rfmeas::average $time [rfmeas::column $table pin18] $t_start $t_end]}] \
+    VDD33 [expr {$vdd33 * [rfmeas::average $time [rfmeas::column $table pin33] $t_start $t_end]}] \
+    IREF [rfmeas::average $time $iref_power $t_start $t_end]]
+set power 0.0
+dict for {pin part} $parts {
+    puts [format "tx power at %s: %.2f uW" $pin [expr {$part * 1e6}]]
+    set power [expr {$power + $part}]
+}
+puts [format "tx_power_uw = %.2f" [expr {$power * 1e6}]]
