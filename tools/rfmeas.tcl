@@ -8,7 +8,7 @@ namespace eval rfmeas {
         complex cadd csub cmul cdiv cscale cabs cconj cphase_deg \
         s_from_ports s_matrix stability mu_factor max_available_gain db20 db10 peak_dbm zin \
         available_gain passive_nf noise_factor friis fourier envelope settle_time \
-        ready_time stress_margin \
+        window_isolation peak_excursion ready_time stress_margin \
         worst_max worst_min worst_min_at largest_magnitude
 
     variable reference_kelvin 290.0
@@ -598,6 +598,57 @@ proc rfmeas::envelope {t v freq t_start t_end} {
         set hint [expr {max($next - 2, 0)}]
     }
     return $result
+}
+
+# Isolation from v_in to v_out at freq in consecutive windows of width from
+# t0 to t1, by the Fourier component over each window. Returns a list of
+# {window start, isolation in dB}.
+proc rfmeas::window_isolation {t v_in v_out freq t0 t1 width} {
+    set t0 [number $t0 "window start"]
+    set t1 [number $t1 "window end"]
+    set width [number $width "window width"]
+    if {$width <= 0.0} {
+        error "rfmeas: window width must be positive"
+    }
+    set count [expr {($t1 - $t0) / $width}]
+    set whole [expr {round($count)}]
+    if {$whole < 1 || abs($count - $whole) > 1e-6 * $whole} {
+        error "rfmeas: \[$t0, $t1\] holds $count windows of $width, not a whole number"
+    }
+    set v_in [numbers $v_in "input waveform"]
+    set v_out [numbers $v_out "output waveform"]
+    set result {}
+    for {set k 0} {$k < $whole} {incr k} {
+        set w0 [expr {$t0 + $k * $width}]
+        set w1 [expr {$t0 + ($k + 1) * $width}]
+        set input [fourier $t $v_in $freq $w0 $w1]
+        set output [fourier $t $v_out $freq $w0 $w1]
+        lappend result [list $w0 [db20 [cdiv $input $output]]]
+    }
+    return $result
+}
+
+# Largest magnitude over several waveforms of one time scale. Each signal is
+# {label values}. Returns the magnitude, its time and the label that sets it.
+proc rfmeas::peak_excursion {t signals} {
+    if {![llength $signals]} {
+        error "rfmeas: no signals to search"
+    }
+    set peak {}
+    foreach signal $signals {
+        if {[llength $signal] != 2} {
+            error "rfmeas: signal \"[string range $signal 0 40]\" is not {label values}"
+        }
+        lassign $signal label values
+        check_waveform $t $values
+        foreach time $t value $values {
+            set magnitude [expr {abs([number $value "sample of $label"])}]
+            if {![llength $peak] || $magnitude > [lindex $peak 0]} {
+                set peak [list $magnitude [number $time "time"] $label]
+            }
+        }
+    }
+    return $peak
 }
 
 # Settling is counted from t_event to the first point of the final run that
