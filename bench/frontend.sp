@@ -61,7 +61,8 @@ let vant = v(ant_p) - v(ant_n)
 let vout = v(out_p) - v(out_n)
 let i18 = -i(vdd18)
 let i33 = -i(vdd33)
-wrdata frontend.txt vant vout i18 i33
+let vb_cg = v(xdut.vb_cg)
+wrdata frontend.txt vant vout i18 i33 vb_cg
 
 * return to Tx from Rx, RXEN falling at 50 ns with the tone off
 * No tone is needed for the bias lines, so the run can take 1 ns steps. It
@@ -85,6 +86,7 @@ let pin18 = i(vpin18)
 let pin33 = -i(vdd33)
 let piniref = i(vpiniref)
 let iref = v(iref)
-wrdata tx_return.txt rxen vgser vsd vgsh a_p a_n mid_p mid_n b_p b_n pin18 pin33 piniref iref
+let vb_cg = v(xdut.vb_cg)
+wrdata tx_return.txt rxen vgser vsd vgsh a_p a_n mid_p mid_n b_p b_n pin18 pin33 piniref iref vb_cg
 .endc
 .end

@@ -35,6 +35,8 @@ proc supply_power {table time t0 t1} {
 }
 puts [format "rx_power_mw = %.4f" [expr {[supply_power $table $time $t_final $t_end] * 1e3}]]
 
+set vb_cg_rx [rfmeas::average $time [rfmeas::column $table vb_cg] $t_final $t_end]
+
 # Return to Tx
 set table [rfmeas::read_wrdata [file join $dir tx_return.txt]]
 set time [rfmeas::column $table time]
@@ -92,3 +94,7 @@ dict for {pin part} $parts {
     set power [expr {$power + $part}]
 }
 puts [format "tx_power_uw = %.2f" [expr {$power * 1e6}]]
+
+# Common-gate bias held through Tx
+set vb_cg_tx [rfmeas::average $time [rfmeas::column $table vb_cg] $t_start $t_end]
+puts [format "VB_CG %.4f V in Rx, %.4f V in Tx, %+.2f mV" $vb_cg_rx $vb_cg_tx [expr {($vb_cg_tx - $vb_cg_rx) * 1e3}]]
