@@ -157,14 +157,14 @@ Each transient deck takes its maximum step as the parameter ``tstep`` and echoes
      - 18.635 dB, 267.8 ns
      - 18.657 dB, 268.3 ns
 
-tx_ready_ns comes from a separate transient with a 1 ns step. Halving that step (``--at ready_step=0.5n``) moved it by 0.1 ns at tt and ff_cold on the schematic before the retune. On the extracted core each bench takes under a minute at a corner (tx_tone about 24 s, frontend about 46 s, the AC benches about 1 s).
+tx_stack_settle_ns (called tx_ready_ns at the time) comes from a separate transient with a 1 ns step. Halving that step (``--at ready_step=0.5n``) moved it by 0.1 ns at tt and ff_cold on the schematic before the retune. On the extracted core each bench takes under a minute at a corner (tx_tone about 24 s, frontend about 46 s, the AC benches about 1 s).
 
 The model bench has two transients of its own. Its third-order fit takes single tones on the whole path at five levels with the same ``tstep`` (20 ps), and halving it (``signoff sim signoff/ennix.toml model --corner C --at tstep=1e-11``) moved the fitted IIP3 by at most 0.028 dB at tt, 0.058 dB at ss_hot and 0.063 dB at ff_cold. The two-tone run on the model uses a 5 ps step, and a plain ngspice copy of the tt band 1 run at 2.5 ps moved the model's IIP3 from 2.487 to 2.459 dBm. The architecture states no bound for IIP3, so both are held to 0.2 dB, well inside the stretch row's margin.
 
 Return to Tx
 ------------
 
-frontend ends with the tone off and RXEN falling, and prints tx_ready_ns, the time from the RXEN edge until VGSER is within 10 percent of 0 V, VGSH within 10 percent of VDD33, and VSD and every stack node within 10 percent of VSD's final value. A MID node is always the last to settle, because the stack nodes charge through their 10 kohm VSD resistors into the 30 pF DC blocks. The PA must wait that long after RXEN falls. tx_ready_ns is printed, not judged.
+frontend ends with the tone off and RXEN falling, and prints tx_stack_settle_ns, the time from the RXEN edge until VGSER is within 10 percent of 0 V, VGSH within 10 percent of VDD33, and VSD and every stack node within 10 percent of VSD's final value. A MID node is always the last to settle, because the stack nodes charge through their 10 kohm VSD resistors into the 30 pF DC blocks. The figure is printed, not judged. It is not the PA's wait, which tx_start judges (see the section on the PA start below).
 
 Plain ngspice copies of a sign-off run
 --------------------------------------
@@ -231,3 +231,182 @@ Layout hazards
 * A MIM must be 1.34 um from any metal3 that is not its own bottom plate (capm.11), which set the position of the LNA-side DC block.
 * The P-well and n-well margins are at the rule minimum (tap gap 0.6 um, n-well gap 0.6 um, ring 1.9 um, divider 2.0 um), which cut the extracted well capacitors by 11 and 15 percent. Closer values fail diff/tap.19 and diff/tap.20.
 * The kit's MIM generator limits a side to 30 um unless its limits are raised, which the 100 by 150 um DC blocks need.
+
+LNTA off in Tx
+--------------
+
+In Tx (EN low, which is RX18 from trsw_bias) lnta_bias turns the LNTA's cascodes off and keeps the common-gate bias at its Rx value. A transmission gate between C2 and the VB_CAS pin opens and a pull-down takes the pin to VSS, so the LNTA draws no current. C2 keeps its charge through Tx, and when EN rises the cascode gates come back by charge sharing with C2 and then through R2. The cascode branch (M3 to M6) stops: M3 and M6 are turned off at their gates, and M4 and M5 are pulled off. M3 and M6 are switched at their gates rather than in series, so the Rx currents and voltages are exactly those of the previous design.
+
+The reference branch keeps IREF in both modes. Its cascode M2 takes its gate from cascode_diode, and in Tx that node is held by a branch of its own at about 5 uA. A stack of 8 reference units on IREF sinks the current of a pfet mirror, whose output feeds a stack of 11 units of M6 diode-connected at cascode_diode, so that M1 keeps its Rx VDS. Both stacks and the mirror are off in Rx. The sizes and their reasons are given in the schematic.
+
+If you need the state with VDD18 absent, note that EN is then low and every device in the block is unpowered. A plain ngspice copy of frontend at ff_cold (extracted core) with VDD18 at 0 V and RXEN open, and again with RXEN driven to 1.98 V, gave 0 V on VB_CG, VB_CAS and both tank taps, and VGSH at 3.63 V. With VDD18 up and RXEN open, VB_CAS read 2 nV and the LNTA current was below 1 nA.
+
+VB_CG is printed by frontend as the mean over the last 100 ns in Rx and the last 500 ns after the return to Tx (``signoff sim signoff/ennix.toml frontend``, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VB_CG in Rx
+     - VB_CG in Tx
+     - Change
+   * - tt
+     - 0.8197 V
+     - 0.8192 V
+     - -0.50 mV
+   * - ss_hot
+     - 0.8225 V
+     - 0.8201 V
+     - -2.42 mV
+   * - ss_cold
+     - 0.8888 V
+     - 0.8860 V
+     - -2.85 mV
+   * - ff_cold
+     - 0.8209 V
+     - 0.8233 V
+     - +2.43 mV
+
+A test deck of lnta_bias and lnta alone (plain ngspice with the kit's corner files, schematic netlists, the sources of lnta on 1 nH to VSS, EN through 500 ohm with 1 ns edges) gives the LNTA current back at 90 percent of its Rx value 1.6 ns (ff_cold) to 3.4 ns (ss_hot) after EN starts to rise, and 41 ns at ss_cold, where the cascodes need most of VB_CAS. VB_CAS falls below 0.1 V within 2.4 ns after EN starts to fall at every corner. Through both edges VB_CG stays within 4.1 mV of its Rx value.
+
+The Rx figures did not move. rx_ac and rx_noise (``--at band=0,1``, extracted core) give the same gain, S11 and noise figure at tt and ss_hot as before the change, within 0.001 dB, and frontend gives rx_gain_db within 0.001 dB, settle_ns within 0.5 ns and the same rx_power_mw at every corner. The stability bench still passes, with the least common-mode input resistance at 20 GHz lowered from 7.555 to 7.244 ohm at tt and from 6.20 to 5.99 ohm at ss_hot (see the note below).
+
+Tx power
+--------
+
+frontend prints tx_power_uw, the power at the IP's own VDD18, VDD33 and IREF pins over the last 500 ns of its return to Tx (RXEN falls at 50 ns and the run ends at 4 us, well after the stack has settled). The DUT's VDD18 and IREF pins are fed through 0 V sources, so the bench's IREF mirror is not counted. The IREF pin's share is V(IREF) times the current into it. Figures from ``signoff sim signoff/ennix.toml frontend --corner tt,ss_hot,ss_cold,ff_cold`` on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD18
+     - VDD33
+     - IREF
+     - tx_power_uw
+   * - tt
+     - 18.67 uW
+     - 0.41 uW
+     - 40.53 uW
+     - 59.61
+   * - ss_hot
+     - 16.07 uW
+     - 2.01 uW
+     - 40.30 uW
+     - 58.39
+   * - ss_cold
+     - 16.71 uW
+     - 1.21 uW
+     - 43.39 uW
+     - 61.31
+   * - ff_cold
+     - 21.29 uW
+     - 0.05 uW
+     - 40.90 uW
+     - 62.24
+
+The VDD18 share is the hold branch. With the previous lnta_bias the same bench gives 2727 uW at tt (2865 uW with the bench mirror counted).
+
+Rx settling from cascodes off
+-----------------------------
+
+settle_ns is unchanged by the LNTA's return, because the switch core's DC-block discharge sets it: 385.7 ns at tt, 543.2 ns at ss_hot, 483.8 ns at ss_cold and 267.3 ns at ff_cold (frontend, extracted core), the same within 0.5 ns as with the LNTA biased through Tx. The project's 300 ns row is missed at tt, ss_hot and ss_cold until the core's VSD network is changed.
+
+Hold stack below the Rx cascode bias
+------------------------------------
+
+The first cut of the hold had 8 sink units and 8 diode units, which sets the diode stack's current density per device to that of M6 at IREF. In the test deck its cascode_diode sat 15 to 82 mV below the Rx value, and VB_CG in Tx moved by +1.1 mV (ss_cold) to +6.8 mV (ff_cold). The cause is M3's drain-induced barrier lowering. M3 sits at a VDS of 0.35 to 0.71 V, against about 0.28 V for M1, so the Rx current in M6 is 1.05 to 1.48 times IREF over the corners, while the sink stack tracks IREF alone. Fewer diode units made it worse, because a shorter stack needs less voltage for the same current. With 11 diode units the error is centred, and VB_CG moves by -2.85 to +2.43 mV over the corners. With 12 sink units and 16 diode units the hold draws 30 percent less, but the ff_cold error is +3.05 mV.
+
+VB_CAS pin decoupling
+---------------------
+
+With the transmission gate between C2 and the pin, the cascode gates see about 1 kohm before C2 at RF, and the stability bench's least common-mode input resistance (at 20 GHz) fell from 7.555 to 7.244 ohm at tt. A MIM at the pin restores it (7.452 ohm with 0.2 pF, 7.513 ohm with 0.5 pF), but the pin capacitor must be charged from C2 when EN rises, and the time for the LNTA current at ss_cold to reach 0.63 mA after EN rises grew from 44 ns to 89 and 137 ns in the test deck. No pin capacitor is used, because the row has a wide margin and the return time is part of the Rx settling.
+
+PA start after RXEN falls
+-------------------------
+
+tx_start starts ennix_rxfe from an operating point in Rx, checks VGSER, VSD and VGSH at 1 ns, and lets RXEN fall at 20 ns (1 ns edge through 500 ohm). The PA is a 100 ohm differential source throughout, silent until 120 ns, and then carries the 23 dBm 2.0 GHz tone for 300 ns, set from an AC run in Tx as in tx_tone. The off-PA load is not placed. Over the whole run it prints the device, MIM and well-junction margins, the largest excursion of LNA_P or LNA_N from VSS, and the least isolation over fifteen 20 ns windows from the tone's start (``signoff sim signoff/ennix.toml tx_start``, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - stress_margin_v
+     - mim_margin_v
+     - well_junction_margin_v
+     - lna_peak_v
+     - iso_min_db
+   * - tt
+     - 0.2456
+     - 1.6986
+     - 0.8913
+     - 0.1252
+     - 31.133
+   * - ss_hot
+     - 0.1758
+     - 2.0286
+     - 1.2023
+     - 0.1994
+     - 24.066
+   * - ss_cold
+     - 0.1410
+     - 2.0289
+     - 1.1893
+     - 0.1152
+     - 31.495
+   * - ff_cold
+     - 0.3183
+     - 1.3686
+     - 0.5576
+     - 0.1067
+     - 38.215
+
+The antenna carries 23.00 to 23.01 dBm over the tone's last 50 ns.
+
+* The device margin is set by the body-drain junction of an antenna-side series device (M1_N at tt and ss_cold, M1_P at ss_hot and ff_cold), forward biased by up to 0.36 V. At 100 ns after the edge the stack's sources and drains have reached only 0.40 to 0.81 V on their way to VDD33, so the tone takes the antenna-side node below its P-well.
+* The MIM margin is set by an M2 gate-source MIM and the well-junction margin by an M1 P-well to deep n-well junction.
+* The LNTA inputs peak in the tone's first cycles (120.3 ns on LNA_N at every corner).
+* The least isolation is in the first window at every corner. At ss_hot it is 24.07 dB over 0 to 20 ns and 28.84 dB over 20 to 40 ns after the tone's start, and reaches 31.6 dB by 60 ns.
+
+The tone starts 100 ns after the edge, so the isolation that the reference case showed with the tone on the edge (16.2 dB over 10 to 50 ns at ff_cold) is not seen here.
+
+Convergence of the new transient figures
+----------------------------------------
+
+A copy of each deck under build/ with ``tstep`` at 10 ps (and frontend's ``ready_step`` at 0.5 ns for tx_power_uw) was run through a copy of the configuration (extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figure
+     - At 20 ps
+     - At 10 ps
+   * - tx_start, tt
+     - stress, MIM, well junction, lna_peak_v
+     - 0.2456, 1.6986, 0.8913, 0.1252 V
+     - 0.2451, 1.6986, 0.8904, 0.1248 V
+   * - tx_start, tt
+     - iso_min_db
+     - 31.133 dB
+     - 31.134 dB
+   * - tx_start, ff_cold
+     - stress, MIM, well junction, lna_peak_v
+     - 0.3183, 1.3686, 0.5576, 0.1067 V
+     - 0.3187, 1.3686, 0.5573, 0.1071 V
+   * - tx_start, ff_cold
+     - iso_min_db
+     - 38.215 dB
+     - 38.247 dB
+   * - frontend, tt
+     - settle_ns, tx_power_uw
+     - 385.7 ns, 59.61 uW
+     - 386.2 ns, 59.61 uW
+   * - frontend, ff_cold
+     - settle_ns, tx_power_uw
+     - 267.3 ns, 62.24 uW
+     - 267.8 ns, 62.24 uW
+
+Every figure moves by less than its bound (50 mV for margins and peaks, 0.05 dB for isolation, 10 ns for settling). The largest move is 0.032 dB of isolation at ff_cold. tx_power_uw did not move at 0.01 uW resolution.
+
+Each run takes, at one corner on one thread: tx_start about 15 s (25 s at 10 ps), frontend about 60 s (about 2 minutes at 10 ps), tx_tone about 20 s a sample.
