@@ -239,8 +239,6 @@ In Tx (EN low, which is RX18 from trsw_bias) lnta_bias turns the LNTA's cascodes
 
 The reference branch keeps IREF in both modes. Its cascode M2 takes its gate from cascode_diode, and in Tx that node is held by a branch of its own at about 5 uA. A stack of 8 reference units on IREF sinks the current of a pfet mirror, whose output feeds a stack of 11 units of M6 diode-connected at cascode_diode, so that M1 keeps its Rx VDS. Both stacks and the mirror are off in Rx. The sizes and their reasons are given in the schematic.
 
-If you need the state with VDD18 absent, note that EN is then low and every device in the block is unpowered. A plain ngspice copy of frontend at ff_cold (extracted core) with VDD18 at 0 V and RXEN open, and again with RXEN driven to 1.98 V, gave 0 V on VB_CG, VB_CAS and both tank taps, and VGSH at 3.63 V. With VDD18 up and RXEN open, VB_CAS read 2 nV and the LNTA current was below 1 nA.
-
 VB_CG is printed by frontend as the mean over the last 100 ns in Rx and the last 500 ns after the return to Tx (``signoff sim signoff/ennix.toml frontend``, extracted core):
 
 .. list-table::
@@ -268,6 +266,8 @@ VB_CG is printed by frontend as the mean over the last 100 ns in Rx and the last
      - +2.43 mV
 
 A test deck of lnta_bias and lnta alone (plain ngspice with the kit's corner files, schematic netlists, the sources of lnta on 1 nH to VSS, EN through 500 ohm with 1 ns edges) gives the LNTA current back at 90 percent of its Rx value 1.6 ns (ff_cold) to 3.4 ns (ss_hot) after EN starts to rise, and 41 ns at ss_cold, where the cascodes need most of VB_CAS. VB_CAS falls below 0.1 V within 2.4 ns after EN starts to fall at every corner. Through both edges VB_CG stays within 4.1 mV of its Rx value.
+
+With VDD18 absent, EN is low and every device in the block is unpowered, so the LNTA stays off. A plain ngspice copy of frontend at ff_cold (extracted core) with VDD18 at 0 V and RXEN open, and again with RXEN driven to 1.98 V, gave 0 V on VB_CG, VB_CAS and both tank taps, and VGSH at 3.63 V. With VDD18 up and RXEN open, VB_CAS read 2 nV and the LNTA current was below 1 nA.
 
 The Rx figures did not move. rx_ac and rx_noise (``--at band=0,1``, extracted core) give the same gain, S11 and noise figure at tt and ss_hot as before the change, within 0.001 dB, and frontend gives rx_gain_db within 0.001 dB, settle_ns within 0.5 ns and the same rx_power_mw at every corner. The stability bench still passes, with the least common-mode input resistance at 20 GHz lowered from 7.555 to 7.244 ohm at tt and from 6.20 to 5.99 ohm at ss_hot (see the note below).
 
@@ -368,7 +368,7 @@ The antenna carries 23.00 to 23.01 dBm over the tone's last 50 ns.
 * The LNTA inputs peak in the tone's first cycles (120.3 ns on LNA_N at every corner).
 * The least isolation is in the first window at every corner. At ss_hot it is 24.07 dB over 0 to 20 ns and 28.84 dB over 20 to 40 ns after the tone's start, and reaches 31.6 dB by 60 ns.
 
-The tone starts 100 ns after the edge, so the isolation that the reference case showed with the tone on the edge (16.2 dB over 10 to 50 ns at ff_cold) is not seen here.
+With the tone on the RXEN edge, the isolation at ff_cold was 16.2 dB over 10 to 50 ns ("Ennix receive front end: architecture", Mode timing). Starting the tone 100 ns later gives at least 24 dB at every corner.
 
 Convergence of the new transient figures
 ----------------------------------------
