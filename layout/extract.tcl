@@ -5,8 +5,9 @@
 # Magic's extraction of the same GDS, flattened, with the fingers of each
 # device merged into one instance whose M is the finger count. Magic's own
 # merge keeps the first finger's junction areas, which doubles them where
-# that finger is an edge finger, so the merge is done here and spreads the
-# summed areas and perimeters evenly over the fingers and both terminals.
+# that finger is an edge finger, so the merge is done here. Each terminal
+# keeps the areas and perimeters summed over its own stripes, spread evenly
+# over the fingers, because a short device's outer stripes are larger.
 set gds trsw_core.gds
 set out trsw_core_merged.spice
 
@@ -56,11 +57,19 @@ foreach line $lines {
     set key [list {*}$ends $g $b $model [dict get $p w] [dict get $p l]]
     dict update groups $key group {
         if {![info exists group]} {
-            set group {count 0 area 0.0 perim 0.0}
+            set group [dict create count 0 area [dict create] perim [dict create]]
         }
         dict incr group count
-        dict set group area [expr {[dict get $group area] + [dict get $p ad] + [dict get $p as]}]
-        dict set group perim [expr {[dict get $group perim] + [dict get $p pd] + [dict get $p ps]}]
+        foreach node [list $d $s] node_area [list [dict get $p ad] [dict get $p as]] \
+                node_perim [list [dict get $p pd] [dict get $p ps]] {
+            foreach {field value} [list area $node_area perim $node_perim] {
+                set sum $value
+                if {[dict exists $group $field $node]} {
+                    set sum [expr {$sum + [dict get $group $field $node]}]
+                }
+                dict set group $field $node $sum
+            }
+        }
     }
 }
 
@@ -70,10 +79,12 @@ set index 0
 dict for {key group} $groups {
     lassign $key d s g b model w l
     set n [dict get $group count]
-    set area [expr {[dict get $group area] / (2.0 * $n)}]
-    set perim [expr {[dict get $group perim] / (2.0 * $n)}]
+    foreach end {d s} {
+        set area($end) [expr {[dict get $group area [set $end]] / $n}]
+        set perim($end) [expr {[dict get $group perim [set $end]] / $n}]
+    }
     lappend devices [format "XM%d %s %s %s %s %s ad=%.4g pd=%.4g as=%.4g ps=%.4g w=%s l=%s M=%d" \
-        $index $d $g $s $b $model $area $perim $area $perim $w $l $n]
+        $index $d $g $s $b $model $area(d) $perim(d) $area(s) $perim(s) $w $l $n]
     incr index
 }
 set file [open $out w]
