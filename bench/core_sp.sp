@@ -23,8 +23,8 @@ vs2n S2N 0 dc 0 ac 0
 rs2p S2P LNA_P 50
 rs2n S2N LNA_N 50
 
-xcore ANT_P ANT_N LNA_P LNA_N VGSER VSD VGSH VDD33 0 PW1_P PW2_P PW1_N PW2_N DNW_P DNW_N trsw_core
-xbias RXEN VGSER VSD VGSH RX18 VDD18 VDD33 0 trsw_bias
+xcore ANT_P ANT_N LNA_P LNA_N VGSER VSD VGSH VDD33 0 PW1_P PW2_P PW1_N PW2_N DNW_P DNW_N BYPASS trsw_core
+xbias RXEN VGSER VSD VGSH RX18 VDD18 VDD33 0 BYPASS trsw_bias
 
 .control
 set wr_singlescale

@@ -162,14 +162,16 @@ set ch3 {91.5 93.0}
 set res_bottom 96.0
 set top_route {117.2 119.3}
 set bus_vsd {160.0 161.2}
-set bus_vgser {162.0 163.2}
-set bus_vss {164.0 165.2}
+set bus_bypass {161.6 162.4}
+set bus_vgser {162.8 164.0}
+set bus_vss {164.4 165.6}
 set bus_vdd33 {166.0 167.2}
 set guard_y 169.0
 set guard_x1 -32.0
 set cant_x 0.0
 set cap_y1 8.0
 set rdnw_x 104.0
+set bypass_at {241.5 98.0}
 
 # MIM outline relative to its cell centre
 proc mim_half {w l} { list [expr {$w / 2.0 + 0.93}] [expr {$l / 2.0 + 0.2}] }
@@ -249,8 +251,8 @@ proc mim {name cx cy w l} {
 
 proc leg {suffix} {
     global sy dnw_x1 dnw_y1 dnw_x2 dnw_y2 cy cx1 cx2 div_x1 div_x2 ring
-    global a_bar mid_bar b_bar ch1 ch2 ch3 row1 row2 res_bottom top_route
-    global bus_vsd bus_vgser bus_vss bus_vdd33 cant_x clna_x cap_y1 rdnw_x
+    global a_bar mid_bar b_bar ch1 ch2 ch3 row1 row2 res_bottom top_route finger
+    global bus_vsd bus_vgser bus_vss bus_vdd33 bus_bypass bypass_at cant_x clna_x cap_y1 rdnw_x
 
     # deep n-well, n-well ring and divider
     rect dnwell $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2
@@ -431,6 +433,36 @@ proc leg {suffix} {
         to_bus $x $pad $bus
     }
 
+    # LNA-side bypass across RSDB, kept small because its capacitance on B
+    # detunes the input match
+    lassign $bypass_at bx by
+    device sky130_fd_pr__nfet_g5v0d10v5 MBYP_$suffix $bx $by w 2.5 l 0.5 nf 2 m 1 guard 0
+
+    # drain on the middle stripe, over to the bottom pad of RSDB
+    rect metal1 [expr {$bx - 0.16}] [expr {$by - 1.2}] [expr {$bx + 0.16}] [expr {$by - 0.2}]
+    cut via1 [expr {$bx - 0.13}] [expr {$by - 1.1}] [expr {$bx + 0.13}] [expr {$by - 0.3}]
+    rect metal2 [expr {$bx - 0.3}] [expr {$by - 1.3}] [expr {$bx1 + 0.3}] [expr {$by - 0.2}]
+
+    # source on the outer stripes, up and over to the top pad of RSDB
+    foreach sx [list [expr {$bx - $finger}] [expr {$bx + $finger}]] {
+        rect metal1 [expr {$sx - 0.16}] [expr {$by + 0.2}] [expr {$sx + 0.16}] [expr {$by + 1.2}]
+        cut via1 [expr {$sx - 0.13}] [expr {$by + 0.3}] [expr {$sx + 0.13}] [expr {$by + 1.1}]
+    }
+    rect metal2 [expr {$bx - 1.0}] [expr {$by + 0.2}] [expr {$bx + 1.0}] [expr {$by + 1.3}]
+    rect metal2 [expr {$bx + 0.4}] [expr {$by + 0.2}] [expr {$bx + 1.0}] [lindex $sdb_hi 1]
+    rect metal2 [expr {$bx + 0.4}] [lindex $sdb_hi 0] [expr {$bx1 + 0.3}] [lindex $sdb_hi 1]
+    stack [expr {$bx1 - 0.2}] [expr {[lindex $sdb_hi 0] + 0.1}] [expr {$bx1 + 0.2}] [expr {[lindex $sdb_hi 1] - 0.1}] 1 2
+
+    # gate straps and riser to the BYPASS bus
+    foreach {y1 y2} [list [expr {$by + 1.41}] [expr {$by + 1.64}] [expr {$by - 1.64}] [expr {$by - 1.41}]] {
+        rect metal1 [expr {$bx - 1.75}] $y1 [expr {$bx + 0.625}] $y2
+    }
+    to_bus [expr {$bx - 1.45}] [list [expr {$by - 1.64}] [expr {$by + 1.64}]] $bus_bypass
+
+    # substrate tap beside the bypass, up to the VSS bus
+    tap_bar psubdiff psubdiffcont [expr {$bx - 2.835}] [expr {$by - 2.0}] [expr {$bx - 1.935}] [expr {$by + 2.0}]
+    to_bus [expr {$bx - 2.385}] [list [expr {$by + 1.0}] [expr {$by + 1.9}]] $bus_vss
+
     # deep n-well feed: bottom pad to the ring, top pad to VDD33
     lassign [resistor RDNW_$suffix $rdnw_x [expr {$dnw_y1 + 1.0}] 100] dnw_lo dnw_hi
     rect metal1 [expr {$rdnw_x - 0.3}] [lindex $dnw_lo 0] [expr {$dnw_x1 + 1.4}] [lindex $dnw_lo 1]
@@ -446,7 +478,7 @@ set sy 1
 
 # Global buses joined on metal3 along the left side
 set vx 0
-foreach {net bus} [list VSD $bus_vsd VGSER $bus_vgser VSS $bus_vss VDD33 $bus_vdd33] {
+foreach {net bus} [list VSD $bus_vsd VGSER $bus_vgser VSS $bus_vss VDD33 $bus_vdd33 BYPASS $bus_bypass] {
     set x1 [expr {-28.0 + 3.0 * $vx}]
     set x2 [expr {$x1 + 2.0}]
     set top [lindex $bus 1]
@@ -515,7 +547,7 @@ paint_cuts
 
 # Port order of the schematic
 set index 1
-foreach port {ANT_P ANT_N LNA_P LNA_N VGSER VSD VGSH VDD33 VSS PW1_P PW2_P PW1_N PW2_N DNW_P DNW_N} {
+foreach port {ANT_P ANT_N LNA_P LNA_N VGSER VSD VGSH VDD33 VSS PW1_P PW2_P PW1_N PW2_N DNW_P DNW_N BYPASS} {
     select clear
     findlabel $port
     port make $index

@@ -20,6 +20,7 @@ C {devices/iopin.sym} -400 -350 0 0 {name=p12 lab=PW1_N}
 C {devices/iopin.sym} -400 -320 0 0 {name=p13 lab=PW2_N}
 C {devices/iopin.sym} -400 -290 0 0 {name=p14 lab=DNW_P}
 C {devices/iopin.sym} -400 -260 0 0 {name=p15 lab=DNW_N}
+C {devices/iopin.sym} -560 -260 0 0 {name=p16 lab=BYPASS}
 T {The P-well to deep n-well junctions are placed outside this cell on the PW and DNW ports.
 As drawn, each P-well is 64.11 x 26.21 um (1680.3 um2, 180.64 um perimeter)
 and each deep n-well 134.02 x 30.01 um (4021.9 um2, 328.06 um perimeter).} -400 -220 0 0 0.25 0.25 {}
@@ -121,7 +122,7 @@ C {devices/lab_pin.sym} 750 370 0 0 {name=l46 lab=MID_P}
 C {devices/lab_pin.sym} 750 430 0 0 {name=l47 lab=B_P}
 C {devices/lab_pin.sym} 730 400 0 0 {name=l48 lab=VSS}
 
-T {10 kohm to VSD, 0.3 us with the DC block} 860 330 0 0 0.2 0.2 {}
+T {10 kohm to VSD} 860 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 400 0 0 {name=RSDA_P W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 370 0 0 {name=l49 lab=VSD}
 C {devices/lab_pin.sym} 900 430 0 0 {name=l50 lab=A_P}
@@ -136,6 +137,17 @@ C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=RDNW_P W=0.35 L=100 model=re
 C {devices/lab_pin.sym} 1200 370 0 0 {name=l55 lab=VDD33}
 C {devices/lab_pin.sym} 1200 430 0 0 {name=l56 lab=DNW_P}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l57 lab=VSS}
+
+T {Bypass across RSDB_P, on only while BYPASS pulses after an RXEN edge.
+B_P swings little in Tx, so the device stays inside its rating.} 1360 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 400 0 0 {name=MBYP_P L=0.5 W=5 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 370 0 1 {name=l58 lab=B_P}
+C {devices/lab_pin.sym} 1380 400 0 0 {name=l59 lab=BYPASS}
+C {devices/lab_pin.sym} 1420 430 0 1 {name=l60 lab=VSD}
+C {devices/lab_pin.sym} 1420 400 0 1 {name=l61 lab=VSS}
 
 
 T {Leg N, a mirror of leg P with the same sizes} -100 880 0 0 0.4 0.4 {}
@@ -235,6 +247,15 @@ C {sky130_fd_pr/res_high_po.sym} 1200 1400 0 0 {name=RDNW_N W=0.35 L=100 model=r
 C {devices/lab_pin.sym} 1200 1370 0 0 {name=l155 lab=VDD33}
 C {devices/lab_pin.sym} 1200 1430 0 0 {name=l156 lab=DNW_N}
 C {devices/lab_pin.sym} 1180 1400 0 0 {name=l157 lab=VSS}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 1400 0 0 {name=MBYP_N L=0.5 W=5 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1370 0 1 {name=l158 lab=B_N}
+C {devices/lab_pin.sym} 1380 1400 0 0 {name=l159 lab=BYPASS}
+C {devices/lab_pin.sym} 1420 1430 0 1 {name=l160 lab=VSD}
+C {devices/lab_pin.sym} 1420 1400 0 1 {name=l161 lab=VSS}
 
 
 T {Shunt} -100 1880 0 0 0.4 0.4 {}
