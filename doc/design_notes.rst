@@ -150,14 +150,14 @@ Each transient deck takes its maximum step as the parameter ``tstep`` and echoes
      - 0.9492 V, 0.1510 dB
    * - frontend, tt
      - rx_gain_db, settle_ns
-     - 17.598 dB, 385.7 ns
-     - 17.620 dB, 386.8 ns
+     - 17.602 dB, 159.2 ns
+     - 17.624 dB, 159.2 ns
    * - frontend, ff_cold
      - rx_gain_db, settle_ns
-     - 18.635 dB, 267.8 ns
-     - 18.657 dB, 268.3 ns
+     - 18.635 dB, 115.2 ns
+     - 18.657 dB, 115.2 ns
 
-tx_ready_ns comes from a separate transient with a 1 ns step. Halving that step (``--at ready_step=0.5n``) moved it by 0.1 ns at tt and ff_cold on the schematic before the retune. On the extracted core each bench takes under a minute at a corner (tx_tone about 24 s, frontend about 46 s, the AC benches about 1 s).
+tx_ready_ns comes from a separate transient with a 1 ns step. Halving that step (``--at ready_step=0.5n``) moved it by 0.1 ns at tt and ff_cold on the schematic before the retune. On the extracted core each bench takes about a minute or less at a corner (tx_tone about 27 s, frontend 56 s at ss_hot and 60 s at ff_cold, the AC benches about 1 s). The frontend rows are from the design with the LNA-side bypass, and at 10 ps frontend takes about 1 min 55 s.
 
 The model bench has two transients of its own. Its third-order fit takes single tones on the whole path at five levels with the same ``tstep`` (20 ps), and halving it (``signoff sim signoff/ennix.toml model --corner C --at tstep=1e-11``) moved the fitted IIP3 by at most 0.028 dB at tt, 0.058 dB at ss_hot and 0.063 dB at ff_cold. The two-tone run on the model uses a 5 ps step, and a plain ngspice copy of the tt band 1 run at 2.5 ps moved the model's IIP3 from 2.487 to 2.459 dBm. The architecture states no bound for IIP3, so both are held to 0.2 dB, well inside the stretch row's margin.
 
@@ -222,7 +222,7 @@ The tank is now 1.92 nH a half. The extraction is capacitance only. A hand estim
 Finger-by-finger extraction too slow for the transients
 --------------------------------------------------------
 
-The sign-off extraction keeps each of the 650 fingers as its own device. With it, tx_tone took about 215 s a corner against 13 s on the schematic, and frontend did not finish within its 8 minute limit at any corner, so the whole run ended FAIL. The receive-path configuration now simulates build/layout/trsw_core_merged.spice, made by ``make extract`` (layout/extract.tcl) from the same GDS with Magic's flattened extraction, in which the fingers of each device are one instance with M set to the finger count. Magic's own merge keeps the first finger's junction areas, and where that finger is an edge finger it doubled the source area of M2_N alone (2.9 against 1.45 um^2 a finger), so the script merges the fingers itself and spreads the summed areas and perimeters evenly. The two netlists give the same figures: sp at ss_hot reads 1.7763 dB against 1.7764 dB, and rx_ac's S11 and gain at ss_hot agree to the last printed digit. frontend then takes 46 s and tx_tone 24 s at a corner. The drawn core's own configuration (signoff/trsw_core.toml) still checks DRC, LVS and core_sp on the sign-off extraction.
+The sign-off extraction keeps each of the 650 fingers as its own device. With it, tx_tone took about 215 s a corner against 13 s on the schematic, and frontend did not finish within its 8 minute limit at any corner, so the whole run ended FAIL. The receive-path configuration now simulates build/layout/trsw_core_merged.spice, made by ``make extract`` (layout/extract.tcl) from the same GDS with Magic's flattened extraction, in which the fingers of each device are one instance with M set to the finger count. Magic's own merge keeps the first finger's junction areas, and where that finger is an edge finger it doubled the source area of M2_N alone (2.9 against 1.45 um^2 a finger), so the script merges the fingers itself and gives each terminal the areas and perimeters summed over its own stripes, spread evenly over the fingers. The two netlists give the same figures: sp at ss_hot reads 1.7763 dB against 1.7764 dB, and rx_ac's S11 and gain at ss_hot agree to the last printed digit. frontend then takes 46 s and tx_tone 24 s at a corner. The drawn core's own configuration (signoff/trsw_core.toml) still checks DRC, LVS and core_sp on the sign-off extraction.
 
 Layout hazards
 --------------
@@ -231,3 +231,71 @@ Layout hazards
 * A MIM must be 1.34 um from any metal3 that is not its own bottom plate (capm.11), which set the position of the LNA-side DC block.
 * The P-well and n-well margins are at the rule minimum (tap gap 0.6 um, n-well gap 0.6 um, ring 1.9 um, divider 2.0 um), which cut the extracted well capacitors by 11 and 15 percent. Closer values fail diff/tap.19 and diff/tap.20.
 * The kit's MIM generator limits a side to 30 um unless its limits are raised, which the 100 by 150 um DC blocks need.
+
+Rx settling set by the DC-block resistors
+-----------------------------------------
+
+After RXEN rises, every stack node starts at VDD33 and must discharge to 0 V before the series devices conduct. A plain ngspice copy of frontend at tt on the extracted core, with the core nodes saved, showed that the gain stays 9 dB low until A_P and B_P fall to about 1.4 V. The series devices only conduct below that level, because their P-wells sit at 0 V and the gates at VDD33. A_P and B_P fell together with a time constant of about 390 ns, since each VSD resistor (res_high_po, W = 0.35 um, L = 9 um) reads 10.1 kohm at tt rather than the 8 kohm of the first estimate. That gave settle_ns of 386 ns at tt and 543 ns at ss_hot.
+
+The LNA-side nodes B_P and B_N now have a bypass across their VSD resistors, and the antenna side keeps its resistors alone. The bypass devices conduct while BYPASS pulses after each RXEN edge, and B then pulls the stack and A down through the series devices once their gates are up. In Tx, B sits at VDD33 with a small swing, so the bypass device stays inside its rating with its gate at 0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Block
+     - Size
+     - Reason
+   * - MBYP_P, MBYP_N
+     - trsw_core
+     - nfet_g5v0d10v5, W = 5 um, nf = 2, L = 0.5 um, drain on B, source on VSD, gate on BYPASS
+     - Its capacitance on B detunes the input match, so it is kept small.
+   * - Pulse logic
+     - trsw_bias
+     - Buffers on X, 150 kohm and 2 pF to a delayed copy of X, and NAND gates that raise BYPASS while X and its copy differ
+     - BYPASS is high for 322 ns after RXEN rises at ss_hot and low in steady Rx and Tx.
+   * - MND
+     - trsw_bias
+     - W = 100 um, nf = 10 (was 20 um)
+     - It sinks the charge of all four DC blocks while the bypass conducts.
+   * - MPG
+     - trsw_bias
+     - W = 24 um, nf = 3 (was 8 um)
+     - It recharges the series gates after the stack nodes drag them down.
+
+The figures below are from ``signoff sim signoff/ennix.toml`` on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - frontend settle_ns, tt / ss_hot / ss_cold / ff_cold
+     - 385.7 / 543.2 / 483.8 / 267.8 ns
+     - 159.2 / 219.3 / 189.8 / 115.2 ns
+   * - frontend tx_ready_ns, tt / ss_hot / ss_cold / ff_cold
+     - 994.9 / 1258.3 / 1165.7 / 765 ns
+     - 832.6 / 1082.2 / 1001.3 / 624.2 ns
+   * - sp il_db, tt / ss_hot
+     - 1.6648 / 1.7763 dB
+     - 1.6638 / 1.7757 dB
+   * - rx_ac s11_db at tt, band 0 / band 1
+     - -12.120 / -10.790 dB
+     - -12.084 / -10.753 dB
+   * - rx_ac s11_db at ss_hot, band 0 / band 1
+     - -10.856 / -10.197 dB
+     - -10.823 / -10.160 dB
+   * - tx_tone at ff_cold: stress, MIM and well junction margins, iso_shift_db
+     - 0.4665 V, 0.4508 V, 0.3961 V, 0.1491 dB
+     - 0.4665 V, 0.4508 V, 0.3961 V, 0.1491 dB
+
+The stress margin is set by MSH body-drain in both runs, and tx_tone at ss_hot is also unchanged (0.4304 V, 1.1433 V, 1.028 V, 0.3365 dB). tx_tone's device map does not hold the bypass devices yet, so a plain ngspice copy of its ff_cold run saved B_P, B_N, VSD and BYPASS. Under the 23 dBm tone the bypass device sees at most 3.71 V gate-drain and 3.71 V reverse body-drain, and 0.077 V drain-source with 3.63 V of reverse gate-source bias, so it stays off.
+
+The following levers were tried on the way. The first three are plain ngspice copies of the extracted frontend run at tt or ss_hot, with an ideal gate pulse on the bypass devices in place of the pulse logic.
+
+* A 20 um bypass with an 80 ns pulse and the old VSD driver gave 203 ns at tt. VSD rose to 1.2 V, because the 20 um pull-down could not sink the bypass current, and A_P was still at 2.5 V when the pulse ended. Its charge then flowed back onto B through the stack. With a 100 um pull-down and a 150 ns pulse the same bypass gave 153 ns at tt and 203 ns at ss_hot.
+* At ss_hot the series gates set the limit. When B falls, the gate and well MIMs drag G2_P down to about 0.2 V and the P-wells to -1 V, and both recover through 20 kohm. A wider VGSER pull-up gave 184 ns at ss_hot, and a 40 um bypass device gave nothing more.
+* With the old VSD driver and an 80 ns pulse, bypasses on both the antenna and LNA sides gave 143 ns at tt against 203 ns for the LNA side alone. The antenna-side device would see VDD33 plus the 3.16 V tone peak on A in Tx. With its gate at 0 V that is 6.8 V gate-drain at ff_cold, and with its gate at VDD33 it conducts on the negative half of the tone, so it would need its own floating P-well. The gain did not justify that.
+* The first drawn bypass (W = 20 um, nf = 4) moved rx_ac's worst S11 at ss_hot in band 1 from -10.197 to -9.975 dB. Deleting parts of the extracted netlist in copies of that run split the 0.22 dB into 0.10 dB from the device, 0.09 dB from the BYPASS bus, which ran beside the antenna DC blocks with 6.9 fF to each ANT pin, and 0.03 dB from coupling between B and VSD. The bus now runs between the VSD and VGSER buses, the device is 5 um wide with its drain on the middle stripe, and the drain reaches the bottom pad of RSDB in a few microns of metal2. The finger-merged extraction also gave both terminals the mean junction area, which overstated the drain of a two-finger device by half, so layout/extract.tcl now keeps each terminal's own area. The merged netlist then equals ``signoff extract signoff/trsw_core.toml trsw_core`` to 0.01 fF on every net and in every terminal's junction area.
+* Halving the antenna-side VSD resistors besides the bypass gave 207 ns at ss_hot against 219 ns, and sp's il_db at ss_hot rose from 1.7757 to 1.7897 dB (plain ngspice copies of the extracted frontend and sp runs). The settling already holds 250 ns at every corner, so the loss is not spent.
