@@ -253,7 +253,7 @@ The LNA-side nodes B_P and B_N now have a bypass across their VSD resistors, and
    * - Pulse logic
      - trsw_bias
      - Buffers on X, 150 kohm and 2 pF to a delayed copy of X, and NAND gates that raise BYPASS while X and its copy differ
-     - BYPASS is high for 322 ns after RXEN rises at ss_hot and low in steady Rx and Tx.
+     - BYPASS is high for 256 ns after RXEN rises at tt, 322 ns at ss_hot and 197 ns at ff_cold, and low in steady Rx and Tx.
    * - MND
      - trsw_bias
      - W = 100 um, nf = 10 (was 20 um)

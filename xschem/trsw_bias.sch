@@ -196,7 +196,7 @@ C {devices/capa.sym} 1400 400 0 0 {name=CL_VGSH m=1 value=30f}
 C {devices/lab_pin.sym} 1400 370 0 0 {name=l70 lab=VGSH}
 C {devices/lab_pin.sym} 1400 430 0 0 {name=l71 lab=VSS}
 
-T {Bypass pulse on VDD33. BYPASS is high for about 200 ns after each RXEN edge,
+T {Bypass pulse on VDD33. BYPASS is high for about 250 ns at tt after each RXEN edge,
 while X and its delayed copy XD differ, and low otherwise.} -400 560 0 0 0.3 0.3 {}
 
 T {Buffers on X} 0 640 0 0 0.2 0.2 {}
