@@ -290,7 +290,7 @@ The figures below are from ``signoff sim signoff/ennix.toml`` on the extracted c
      - 0.4665 V, 0.4508 V, 0.3961 V, 0.1491 dB
      - 0.4665 V, 0.4508 V, 0.3961 V, 0.1491 dB
 
-The stress margin is set by MSH body-drain in both runs, and tx_tone at ss_hot is also unchanged (0.4304 V, 1.1433 V, 1.028 V, 0.3365 dB). tx_tone's device map does not hold the bypass devices yet, so a plain ngspice copy of its ff_cold run saved B_P, B_N, VSD and BYPASS. Under the 23 dBm tone the bypass device sees at most 3.71 V gate-drain and 3.71 V reverse body-drain, and 0.077 V drain-source with 3.63 V of reverse gate-source bias, so it stays off.
+At ss_cold and ff_cold the worst S11 moved by at most 0.035 dB in either band, every rx_ac gain moved by at most 0.002 dB, and sp's iso_db reads 31.72 dB at tt and 28.71 dB at ss_hot as before. The stress margin is set by MSH body-drain in both runs, and tx_tone at ss_hot is also unchanged (0.4304 V, 1.1433 V, 1.028 V, 0.3365 dB). tx_tone's device map does not hold the bypass devices yet, so a plain ngspice copy of its ff_cold run saved B_P, B_N, VSD and BYPASS. Under the 23 dBm tone the bypass device sees at most 3.71 V gate-drain and 3.71 V reverse body-drain, and 0.077 V drain-source with 3.63 V of reverse gate-source bias, so it stays off.
 
 The following levers were tried on the way. The first three are plain ngspice copies of the extracted frontend run at tt or ss_hot, with an ideal gate pulse on the bypass devices in place of the pulse logic.
 
