@@ -161,6 +161,8 @@ set row2 79.1
 set ch3 {91.5 93.0}
 set res_bottom 96.0
 set top_route {117.2 119.3}
+# The BYPASS bus runs between VSD and VGSER, because beside the antenna DC
+# blocks it coupled 7 fF to each ANT pin and detuned the input match.
 set bus_vsd {160.0 161.2}
 set bus_bypass {161.6 162.4}
 set bus_vgser {162.8 164.0}
