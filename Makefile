@@ -26,7 +26,7 @@ build/layout/trsw_core.gds: layout/trsw_core.tcl
 extract: build/layout/trsw_core_merged.spice
 
 build/layout/trsw_core_merged.spice: build/layout/trsw_core.gds layout/extract.tcl
-	cd build/layout && rm -f *.ext && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
+	cd build/layout && rm -f *.ext trsw_core_merged.spice && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
 	@grep -qi '^\.subckt trsw_core ' $@ || { echo "extraction of trsw_core is incomplete"; exit 1; }
 
 # Behavioural model of the receive path

@@ -40,7 +40,7 @@ xmix OUT_P OUT_N 0 mixer_load
 + v(xdut.xfront.xcore.a_p) v(xdut.xfront.xcore.a_n) v(xdut.xfront.xcore.mid_p) v(xdut.xfront.xcore.mid_n)
 + v(xdut.xfront.xcore.b_p) v(xdut.xfront.xcore.b_n) v(xdut.xfront.xcore.g1_p) v(xdut.xfront.xcore.g1_n)
 + v(xdut.xfront.xcore.g2_p) v(xdut.xfront.xcore.g2_n) v(xdut.xfront.pw1_p) v(xdut.xfront.pw1_n)
-+ v(xdut.xfront.pw2_p) v(xdut.xfront.pw2_n) v(xdut.xfront.dnw_p) v(xdut.xfront.dnw_n) v(xdut.xfront.xcore.gsh)
++ v(xdut.xfront.pw2_p) v(xdut.xfront.pw2_n) v(xdut.xfront.dnw_p) v(xdut.xfront.dnw_n) v(xdut.xfront.xcore.gsh) v(xdut.xfront.bypass)
 
 .control
 set wr_singlescale
@@ -100,6 +100,8 @@ let pw2_n = v(xdut.xfront.pw2_n)
 let dnw_p = v(xdut.xfront.dnw_p)
 let dnw_n = v(xdut.xfront.dnw_n)
 let gsh = v(xdut.xfront.xcore.gsh)
-wrdata tx_start.txt vant vlna rxen vgsh ant_p ant_n lna_p lna_n a_p a_n mid_p mid_n b_p b_n g1_p g1_n g2_p g2_n pw1_p pw1_n pw2_p pw2_n dnw_p dnw_n gsh
+let vsd = v(xdut.xfront.vsd)
+let bypass = v(xdut.xfront.bypass)
+wrdata tx_start.txt vant vlna rxen vgsh ant_p ant_n lna_p lna_n a_p a_n mid_p mid_n b_p b_n g1_p g1_n g2_p g2_n pw1_p pw1_n pw2_p pw2_n dnw_p dnw_n gsh vsd bypass
 .endc
 .end

@@ -96,6 +96,8 @@ let pw2_n = v(xdut.xfront.pw2_n)
 let dnw_p = v(xdut.xfront.dnw_p)
 let dnw_n = v(xdut.xfront.dnw_n)
 let gsh = v(xdut.xfront.xcore.gsh)
-wrdata tx_tone.txt vant vlna ant_p ant_n lna_p lna_n a_p a_n mid_p mid_n b_p b_n g1_p g1_n g2_p g2_n pw1_p pw1_n pw2_p pw2_n dnw_p dnw_n gsh
+let vsd = v(xdut.xfront.vsd)
+let bypass = v(xdut.xfront.bypass)
+wrdata tx_tone.txt vant vlna ant_p ant_n lna_p lna_n a_p a_n mid_p mid_n b_p b_n g1_p g1_n g2_p g2_n pw1_p pw1_n pw2_p pw2_n dnw_p dnw_n gsh vsd bypass
 .endc
 .end

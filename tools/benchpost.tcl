@@ -67,6 +67,8 @@ proc benchpost_switch_devices {} {
         M1_N {a_n g1_n mid_n pw1_n}
         M2_N {mid_n g2_n b_n pw2_n}
         MSH  {lna_p gsh lna_n 0}
+        MBYP_P {b_p bypass vsd 0}
+        MBYP_N {b_n bypass vsd 0}
     }
 }
 
