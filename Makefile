@@ -7,7 +7,7 @@ CELLS := trsw_core trsw_bias band_cap lnta lnta_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout extract osdi typical test check crossings power_up unsafe datasheet model_records clean
+.PHONY: all netlists layout extract osdi typical test check crossings power_up unsafe tank_tolerance datasheet model_records clean
 
 all: typical
 
@@ -96,6 +96,19 @@ unsafe: netlists extract
 	  --at sequence=0,1 -j 2 --out build/unsafe > build/unsafe.log 2>&1 || status=$$?; \
 	for log in build/unsafe/spec/unsafe/*/post.log; do echo "== $$log"; cat $$log; done; \
 	if grep -q "exited with" build/unsafe.log; then cat build/unsafe.log; status=1; fi; \
+	exit $$status
+
+# Tank inductor at 5 percent either side of 1.92 nH and at Q = 8 and 10,
+# recorded outside CI
+TANK_SWEEP := --corner tt,ss_hot --at lhalf=1.824n,1.92n,2.016n --at q=8,10 -j 2
+
+tank_tolerance: netlists extract
+	@mkdir -p build
+	@status=0; \
+	signoff sim $(CONFIG) sp $(TANK_SWEEP) --out build/tank/sp > build/tank_sp.log 2>&1 || status=$$?; \
+	signoff sim $(CONFIG) rx_ac --at band=0,1 $(TANK_SWEEP) --out build/tank/rx_ac > build/tank_rx_ac.log 2>&1 || status=$$?; \
+	grep -h "^sp \|^rx_ac " build/tank_sp.log build/tank_rx_ac.log; \
+	if grep -q "exited with\|not measured" build/tank_sp.log build/tank_rx_ac.log; then status=1; fi; \
 	exit $$status
 
 # Datasheet plots from fresh runs

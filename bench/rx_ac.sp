@@ -4,6 +4,8 @@ rx_ac: whole receive path in Rx, antenna match and gain across the selected band
 .include $ROOT/spice/ennix_rxfe.spice
 .include $ROOT/bench/env.spice
 .param band=0
+.param lhalf=1.92n
+.param q=10
 .csparam band_sel={band}
 .csparam vdd_sel={vdd}
 
@@ -25,7 +27,7 @@ rsp SP ANT_P 50
 rsn SN ANT_N 50
 xpa ANT_P ANT_N off_pa
 
-xdut ANT_P ANT_N OUT_P OUT_N RXEN BAND IREF VDD18 VDD33 0 ennix_rxfe band={band}
+xdut ANT_P ANT_N OUT_P OUT_N RXEN BAND IREF VDD18 VDD33 0 ennix_rxfe band={band} lhalf={lhalf} q={q}
 xmix OUT_P OUT_N 0 mixer_load
 
 .control

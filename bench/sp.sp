@@ -3,6 +3,8 @@ sp: rx_front two-port between 100 ohm differential ports, Rx then Tx, band 0
 .include $ROOT/spice/rx_front.spice
 .include $ROOT/bench/env.spice
 .param band=0
+.param lhalf=1.92n
+.param q=10
 
 * supplies
 vdd18 VDD18 0 {vdd}
@@ -25,7 +27,7 @@ xpa ANT_P ANT_N off_pa
 rt2p LNA_P 0 50
 rt2n LNA_N 0 50
 
-xdut ANT_P ANT_N LNA_P LNA_N RXEN BAND RX18 VDD18 VDD33 0 rx_front band={band}
+xdut ANT_P ANT_N LNA_P LNA_N RXEN BAND RX18 VDD18 VDD33 0 rx_front band={band} lhalf={lhalf} q={q}
 
 .control
 set wr_singlescale
