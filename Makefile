@@ -99,14 +99,15 @@ unsafe: netlists extract
 	exit $$status
 
 # Tank inductor at 5 percent either side of 1.92 nH and at Q = 8 and 10,
-# recorded outside CI
+# recorded outside CI. A missed row is a result here, so only a run that
+# crashed or gave no value fails the target.
 TANK_SWEEP := --corner tt,ss_hot --at lhalf=1.824n,1.92n,2.016n --at q=8,10 -j 2
 
 tank_tolerance: netlists extract
 	@mkdir -p build
 	@status=0; \
-	signoff sim $(CONFIG) sp $(TANK_SWEEP) --out build/tank/sp > build/tank_sp.log 2>&1 || status=$$?; \
-	signoff sim $(CONFIG) rx_ac --at band=0,1 $(TANK_SWEEP) --out build/tank/rx_ac > build/tank_rx_ac.log 2>&1 || status=$$?; \
+	signoff sim $(CONFIG) sp $(TANK_SWEEP) --out build/tank/sp > build/tank_sp.log 2>&1; \
+	signoff sim $(CONFIG) rx_ac --at band=0,1 $(TANK_SWEEP) --out build/tank/rx_ac > build/tank_rx_ac.log 2>&1; \
 	grep -h "^sp \|^rx_ac " build/tank_sp.log build/tank_rx_ac.log; \
 	if grep -q "exited with\|not measured" build/tank_sp.log build/tank_rx_ac.log; then status=1; fi; \
 	exit $$status
