@@ -62,7 +62,11 @@ let vout = v(out_p) - v(out_n)
 let i18 = -i(vdd18)
 let i33 = -i(vdd33)
 let vb_cg = v(xdut.vb_cg)
-wrdata frontend.txt vant vout i18 i33 vb_cg
+let pin18 = i(vpin18)
+let pin33 = -i(vdd33)
+let piniref = i(vpiniref)
+let iref = v(iref)
+wrdata frontend.txt vant vout i18 i33 vb_cg pin18 pin33 piniref iref
 
 * return to Tx from Rx, RXEN falling at 50 ns with the tone off
 * No tone is needed for the bias lines, so the run can take 1 ns steps. It

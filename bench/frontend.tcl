@@ -35,6 +35,33 @@ proc supply_power {table time t0 t1} {
 }
 puts [format "rx_power_mw = %.4f" [expr {[supply_power $table $time $t_final $t_end] * 1e3}]]
 
+# Current and power at the IP's own pins, the bench's IREF mirror left out
+proc pin_power {table time t0 t1 mode} {
+    global env
+    set vdd18 [rfmeas::number $env(SIGNOFF_VDD) "VDD18"]
+    set vdd33 [rfmeas::number $env(SIGNOFF_VDD33) "VDD33"]
+    set iref_power {}
+    foreach voltage [rfmeas::column $table iref] current [rfmeas::column $table piniref] {
+        lappend iref_power [expr {$voltage * $current}]
+    }
+    set currents [dict create \
+        VDD18 [rfmeas::average $time [rfmeas::column $table pin18] $t0 $t1] \
+        VDD33 [rfmeas::average $time [rfmeas::column $table pin33] $t0 $t1] \
+        IREF [rfmeas::average $time [rfmeas::column $table piniref] $t0 $t1]]
+    set parts [dict create \
+        VDD18 [expr {$vdd18 * [dict get $currents VDD18]}] \
+        VDD33 [expr {$vdd33 * [dict get $currents VDD33]}] \
+        IREF [rfmeas::average $time $iref_power $t0 $t1]]
+    set power 0.0
+    dict for {pin part} $parts {
+        puts [format "%s at %s: %.3f uA, %.2f uW" $mode $pin \
+            [expr {[dict get $currents $pin] * 1e6}] [expr {$part * 1e6}]]
+        set power [expr {$power + $part}]
+    }
+    return $power
+}
+pin_power $table $time $t_final $t_end rx
+
 set vb_cg_rx [rfmeas::average $time [rfmeas::column $table vb_cg] $t_final $t_end]
 
 # Return to Tx
@@ -74,25 +101,12 @@ puts [format "tx_stack_settle_ns = %.1f" [expr {$ready * 1e9}]]
 puts "tx stack settle set by $label"
 
 # Power at the IP's own pins over the last 500 ns in Tx
-set vdd18 [rfmeas::number $env(SIGNOFF_VDD) "VDD18"]
 set t_end [lindex $time end]
 set t_start [expr {$t_end - 500e-9}]
 if {$t_start < $event + $ready} {
     error "tx_return: the stack settles inside the Tx power window"
 }
-set iref_power {}
-foreach voltage [rfmeas::column $table iref] current [rfmeas::column $table piniref] {
-    lappend iref_power [expr {$voltage * $current}]
-}
-set parts [dict create \
-    VDD18 [expr {$vdd18 * [rfmeas::average $time [rfmeas::column $table pin18] $t_start $t_end]}] \
-    VDD33 [expr {$vdd33 * [rfmeas::average $time [rfmeas::column $table pin33] $t_start $t_end]}] \
-    IREF [rfmeas::average $time $iref_power $t_start $t_end]]
-set power 0.0
-dict for {pin part} $parts {
-    puts [format "tx power at %s: %.2f uW" $pin [expr {$part * 1e6}]]
-    set power [expr {$power + $part}]
-}
+set power [pin_power $table $time $t_start $t_end tx]
 puts [format "tx_power_uw = %.2f" [expr {$power * 1e6}]]
 
 # Common-gate bias held through Tx
