@@ -43,6 +43,8 @@ let cas_margin = @m.xdut.xlnta.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlnta
 echo "cg_vds_margin_v = $&cg_margin"
 echo "cascode_vds_margin_v = $&cas_margin"
 echo "tank_r_ohm = $&@r.xdut.xfront.xtank.rp[resistance]"
+let out_dc = v(out_p)
+echo "out_dc_v = $&out_dc"
 
 * band sweep, 21 points with the centre in the middle
 let fstart = 1.8e9 + 0.4e9 * band_sel

@@ -196,3 +196,53 @@ The structure of the Verilog-A model, its fit from block runs, the model bench's
      - The mode-open-rxen and mode-unpowered cases of the model tests.
 
 Checked and found sound in that review: the voltage transfer of the terminated front network, the independence of the LNTA's voltage gain from its source, leaving the off PA out of the front's two-port, the closed form of the noise voltage, the common-mode input conductance of the cross-coupled LNTA, and the CPU time of every bench against its time-out. The review also estimated that the half-load fault lowers the model's gain by about 3.3 dB; the model bench gives 1.2 to 1.8 dB over the corners (15.90 to 14.70 dB at ss_hot), so the fault stays a listed miss on both rows.
+
+Review of the built design and of the mode change
+-------------------------------------------------
+
+The built design was reviewed from its netlists and from reruns of tx_tone, the mode edges with the 23 dBm tone on, the finger-merged extraction and the noise figure by hand ("Design review of the architecture", Review of the built design and of the mode change). No serious circuit fault was found in the steady modes. The plan's mode change (LNTA off in Tx, project rows on the turnaround) was reviewed from the specification and the plan alone before design work. Two more findings of that review, on the drawing of lnta and band_cap, concern blocks that are still simulated from their schematics and are not yet covered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR-28
+     - The stress margin compared the magnitude of each body-drain and body-source voltage with 5.5 V, so a junction forward biased by up to 5.5 V passed.
+     - moderate
+     - ``rfmeas::stress_margin`` takes a junction as anode, cathode, reverse rating and forward limit, and judges it signed: reverse up to 5.5 V, forward at most 0.5 V. tx_tone and tx_start build their items in one place (``benchpost_stress_items``), and the well and deep n-well junctions are signed too. The device margin now reads 0.42 to 0.46 V over the corners, set by the shunt device's body junctions, which are forward biased by up to 80 mV when LNA_P or LNA_N dips below VSS under the tone.
+     - The tcltest cases ``stress-junction-forward`` (0.6 V forward fails), ``stress-junction-reverse`` (5.0 V reverse passes), ``stress-junction-sign`` and ``stress-garbled``, each in both orders where it picks a worst, and tx_tone and tx_start at every corner.
+   * - DR-29
+     - At ff_cold with the 23 dBm tone held while RXEN rises, the LNTA's differential input reaches 2.0 V over 20 to 50 ns and 2.9 V after 200 ns, and its source junctions are forward by 0.83 to 0.95 V. With VDD33 absent, VDD18 up, RXEN low and the tone on, the shunt gate sits at 0 V and the LNTA's gate-source voltage reaches 3.1 V.
+     - serious
+     - The datasheet requires the PA to be off before RXEN rises and forbids transmitting without VDD33.
+     - ``make unsafe`` at ff_cold and ss_hot, recorded in doc/crossings.rst (Forbidden sequences).
+   * - DR-30
+     - Rx settling is each DC-block node's VSD resistor into its 30 pF block (10.1 kohm at tt, not 8 kohm), 386 ns at tt and 543 ns at ss_hot, and a stronger driver cannot shorten it.
+     - serious
+     - A bypass device (nfet_g5v0d10v5, 5 um) across each LNA-side VSD resistor, driven by a pulse from trsw_bias for 197 to 322 ns after each RXEN edge, with a stronger VSD pull-down and VGSER pull-up. The antenna side keeps its resistors alone, because a bypass there would see VDD33 plus the tone's peak. The project row rx_settling_tdd holds settle_ns to 300 ns.
+     - frontend at every corner (114 to 219 ns), and sp's il_db at ss_hot (1.7757 dB against 1.7763 dB before) and rx_ac's S11 (largest move 0.037 dB) at every corner (design notes, Rx settling set by the DC-block resistors).
+   * - DR-31
+     - A bias that restarts the LNTA from 0 V charges the common-gate gates through 20 kohm into 3.4 pF and misses the settling budget.
+     - serious
+     - In Tx lnta_bias pulls VB_CAS to VSS and stops the cascode branch, while VB_CG stays at its Rx value. The reference's cascode gate is held in Tx by a small branch of its own. The project row tx_power holds the Tx power at the IP's pins to 100 uW at tt.
+     - frontend at every corner: settle_ns with the cascodes starting from off, tx_power_uw (59.5 uW at tt) and VB_CG in Rx and Tx (within 2.9 mV).
+   * - DR-34
+     - With the tone on the RXEN edge at ff_cold the isolation was 16.2 dB over 10 to 50 ns, and the plan judged the PA wait by stress and LNTA peak alone and gave two PA waits.
+     - moderate
+     - The tx_start bench starts the 23 dBm tone 100 ns after RXEN falls and judges the least isolation over 20 ns windows against 20 dB beside the stress margins and the LNTA input peak. The datasheet gives one PA wait, 100 ns, and frontend's time for the stack to settle is named tx_stack_settle_ns and is not a PA wait.
+     - tx_start at every corner (least isolation 30.87 dB at ss_hot).
+   * - DR-35
+     - The model's IIP3 read 1.1 to 1.3 dB below a transient two-tone on transistors at the model's own set-up, its input P1dB was 1.7 dB optimistic at tt, and fifth order matters at ss_cold.
+     - moderate
+     - MODEL_FIX
+     - MODEL_RUN
+   * - DR-36
+     - The MIM and well-junction margins under the Tx tone (0.451 V and 0.396 V at ff_cold) were printed but not judged, although they are tighter than the device margin.
+     - moderate
+     - Project rows hold both at or above 0 V in tx_tone and in tx_start.
+     - tx_tone and tx_start at every corner (least 0.4505 V on a well MIM and 0.3977 V on a P-well junction, both tx_tone at ff_cold).
