@@ -258,3 +258,34 @@ Note that the power-up runs start from 0 V on every node, so the latch is not pr
 The same bench caught the level shifter's earlier fault. When the latch pull-down on the Tx side took its gate from the RXEN pin, VDD33 first with RXEN driven high gave VGSER at VDD33 and VSD and VGSH at 0 V at 4.9 us (Rx) at both corners, and the target failed.
 
 The power_up bench runs at a 1 ns maximum step. Rerun at 0.5 ns (``--at tstep=0.5n``, VDD33 first with RXEN open at both corners), tx_settle_ns did not move at 0.1 ns resolution.
+
+Forbidden sequences
+-------------------
+
+Two sequences can harm the LNTA, and the datasheet forbids both. ``make unsafe`` runs each through ``signoff sim crossings/ennix_unsafe.toml unsafe --corner ff_cold,ss_hot --at sequence=0,1 -j 2 --out build/unsafe`` and prints what the LNTA sees. Like the others, the configuration sits outside signoff/, and it judges nothing. The PA is set from an AC run in the starting state and corrected from a short first run, so that the antenna carries at least 23 dBm (23.06 to 23.14 dBm measured). In sequence 0 the tone is on in Tx and RXEN rises at 100 ns. In sequence 1 VDD33 is held at 0 V with VDD18 up and RXEN low, and the tone is on from the start. Each figure is the largest over its window, counted from 100 ns in both sequences.
+
+.. list-table:: Forbidden sequences (extracted core, tstep 20 ps)
+   :header-rows: 1
+
+   * - Corner and sequence
+     - LNTA differential input, 0 to 10 / 10 to 20 / 20 to 50 / 50 to 200 / 200 to 400 ns
+     - Source junction forward, same windows
+     - LNTA gate-source, largest
+   * - ff_cold, tone held while RXEN rises
+     - 0.08 / 0.14 / 1.89 / 2.84 / 2.88 V
+     - 0.05 / 0.07 / 0.80 / 0.95 / 0.95 V
+     - 3.49 V
+   * - ss_hot, tone held while RXEN rises
+     - 0.16 / 0.22 / 1.78 / 2.54 / 2.70 V
+     - 0.08 / 0.10 / 0.68 / 0.78 / 0.81 V
+     - 3.34 V
+   * - ff_cold, tone without VDD33
+     - 2.45 V in every window
+     - 0.89 V
+     - 3.13 V
+   * - ss_hot, tone without VDD33
+     - 2.33 V in every window
+     - 0.74 V
+     - 3.03 V
+
+Once RXEN rises under the tone, the stack conducts within about 20 ns and the LNTA inputs, whose shunt is now off, carry most of the tone. The source junctions of the common-gate devices are forward biased by up to 0.95 V and their gate-source voltage reaches 3.5 V, far beyond the 1.8 V devices' ratings. Without VDD33 the shunt's gate cannot be driven (VGSH ends at -0.1 V), so the LNTA inputs see 2.3 to 2.5 V differential from the first cycle, although the series devices are not driven on either. The PA must therefore be off before RXEN rises, and it must not transmit until VDD33 is up.
