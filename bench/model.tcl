@@ -64,13 +64,16 @@ foreach {band freq} $centres {
 }
 
 # LNTA alone, its DC current returned through the band's tank resistance
+# Enable low gives the Tx supply current, enable high the Rx one.
 set points {}
-set idd 0.0
+set idd_rx 0.0
+set idd_tx 0.0
 set vocm 0.0
 foreach {band freq} $centres {
     set folder [run_deck lnta_$band bench/model_lnta.sp [list rdc $tank_r($band)]]
-    set bias [modelfit::log_figures [file join $folder run.log] {idd_a vocm_v}]
-    set idd [expr {$idd + [dict get $bias idd_a] / 2.0}]
+    set bias [modelfit::log_figures [file join $folder run.log] {idd_a idd_tx_a vocm_v}]
+    set idd_rx [expr {$idd_rx + [dict get $bias idd_a] / 2.0}]
+    set idd_tx [expr {$idd_tx + [dict get $bias idd_tx_a] / 2.0}]
     set vocm [expr {$vocm + [dict get $bias vocm_v] / 2.0}]
     lassign [modelfit::table_at [file join $folder lnta_fwd.txt] $freq {vin iin vout}] vin iin vout
     set lnta_zin($band) [rfmeas::cdiv $vin $iin]
@@ -89,19 +92,31 @@ foreach {band freq} $centres {
     set fit_factor($band) [dict get $noise factor]
 }
 
-# Third order from single tones on the whole path
-# The window is 5 ns, a whole number of periods at both centres.
+# Odd-order transfer from single tones on the whole path
+# Each level is referred to the antenna amplitude that its EMF gives at small
+# signal. c3 and c5 come from the levels within 0.2 dB of compression and
+# psat from every level within 3 dB, so the weak curvature sets the intercept
+# and the output's saturation sets the compression point.
 foreach {band freq} $centres {
     set folder [run_deck tran_$band bench/model_tran.sp [list band $band tstep $tstep]]
+    set figures [rfmeas::read_print [file join $folder run.log]]
+    set window [expr {[rfmeas::figure $figures window_end_s] - [rfmeas::figure $figures window_start_s]}]
     set levels {}
-    foreach index {0 1 2 3 4} {
-        lappend levels [modelfit::tone_amplitudes [file join $folder tran_$index.txt] $freq 5e-9]
+    for {set index 0} {[dict exists $figures pin_dbm_$index]} {incr index} {
+        lassign [modelfit::tone_amplitudes [file join $folder tran_$index.txt] $freq $window] vant vout
+        lappend levels [list [modelsim::emf_peak [rfmeas::figure $figures pin_dbm_$index]] $vant $vout]
     }
-    lassign [modelfit::compression_fit $levels 5] a1 c3_path($band) c5_path($band)
+    set referred [modelfit::referred_levels $levels]
+    set weak [modelfit::weak_levels $referred 0.2]
+    if {[llength $weak] < 4} {
+        error "model: band $band has [llength $weak] levels within 0.2 dB of compression, four are needed"
+    }
+    lassign [modelfit::compression_fit $weak 5] a1 c3_path($band) c5_path($band)
     if {$c3_path($band) >= 0.0} {
-        error [format "model: band %d fitted c3 = %.4g is not compressive, and the model's cubic would grow without a hold" \
-            $band $c3_path($band)]
+        error [format "model: band %d fitted c3 = %.4g is not compressive" $band $c3_path($band)]
     }
+    set psat_path($band) [modelfit::saturation_fit $referred $a1 $c3_path($band) $c5_path($band)]
+    set weak_levels($band) [llength $weak]
 }
 
 # Whole-path gain on transistors, as rx_ac takes it
@@ -112,11 +127,11 @@ foreach {band freq} $centres {
 }
 
 # Fit each set
-# The Tx sets keep the LNTA's own cubic and noise at its input, referred to
+# The Tx sets keep the LNTA's own p(v) and noise at its input, referred to
 # the antenna through the Tx transfer, because the LNTA is the same in both
 # modes and only the switch changes.
 set parameters [dict create fc0 2.0e9 fc1 2.4e9 rout $rout cout $cout \
-    vocm $vocm idd $idd vsel 0.05]
+    vocm $vocm idd_rx $idd_rx idd_tx $idd_tx vsel 0.05]
 foreach {band freq} $centres {
     set zload [modelfit::output_load $rout $cout $freq]
     foreach mode {rx tx} {
@@ -132,6 +147,8 @@ foreach {band freq} $centres {
         dict set parameters xin_$mode$band $xin
         dict set parameters gm_$mode$band [modelfit::transconductance $gain $zload]
         dict set parameters c3_$mode$band [expr {$c3_path($band) * $ratio ** 2}]
+        dict set parameters c5_$mode$band [expr {$c5_path($band) * $ratio ** 4}]
+        dict set parameters psat_$mode$band [expr {$psat_path($band) / $ratio}]
         dict set parameters vn_$mode$band [expr {$vn_rx / $ratio}]
     }
     set fit_db($band) [rfmeas::db20 [rfmeas::cmul $transfer(rx$band) $lnta_gain($band)]]
@@ -174,6 +191,8 @@ foreach {band freq} $centres {
     puts [format "fit_nf_db_b%d = %.3f" $band [rfmeas::db10 $fit_factor($band)]]
     puts [format "fit_c3_b%d = %.4g" $band $c3_path($band)]
     puts [format "fit_c5_b%d = %.4g" $band $c5_path($band)]
+    puts [format "fit_psat_v_b%d = %.4g" $band $psat_path($band)]
+    puts [format "fit_weak_levels_b%d = %d" $band $weak_levels($band)]
     puts [format "fit_iip3_dbm_b%d = %.3f" $band [modelfit::iip3_available_dbm $c3_path($band) $zin(rx$band) $freq]]
     puts [format "model_gain_db_b%d = %.3f" $band $model_db($band)]
     puts [format "model_nf_db_b%d = %.3f" $band $model_nf($band)]
@@ -189,5 +208,7 @@ foreach band {0 1} {
 puts [format "gain_error_db = %.4f" [rfmeas::largest_magnitude $errors]]
 puts [format "gain_db = %.3f" [rfmeas::worst_min [list $model_db(0) $model_db(1)]]]
 puts [format "iip3_dbm = %.3f" [rfmeas::worst_min [list $model_iip3(0) $model_iip3(1)]]]
+puts [format "fit_idd_rx_a = %.4g" $idd_rx]
+puts [format "fit_idd_tx_a = %.4g" $idd_tx]
 puts [format "fit_max_step_s = %.3g" $tstep]
 puts [format "fit_seconds = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]

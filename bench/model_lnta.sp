@@ -1,11 +1,16 @@
 model_lnta: lnta with its bias alone, fed at LNA_P/LNA_N, into the mixer load, at both band centres
 .include $ROOT/bench/env.spice
 .param rdc=0
+.csparam vdd_sel={vdd}
 
 * LNTA supply, and the reference on its own supply so that idd is the LNTA's
 vdd18 VDD18 0 {vdd}
 vref18 VREF18 0 {vdd}
 xiref IREF VREF18 0 iref_source
+
+* enable through 500 ohm, high for Rx
+ven EN_DRV 0 {vdd}
+ren EN_DRV EN 500
 
 * input, 1 V differential EMF in two 50 ohm halves through DC blocks
 * The DC current returns through the chokes, open at RF, and the zero volt
@@ -26,7 +31,7 @@ vinp CHP LNA_P dc 0
 vinn CHN LNA_N dc 0
 
 xlnta LNA_P LNA_N OUT_P OUT_N VB_CG VB_CAS VDD18 0 lnta
-xlbias IREF VB_CG VB_CAS VDD18 VDD18 0 lnta_bias
+xlbias IREF VB_CG VB_CAS EN VDD18 0 lnta_bias
 xmix OUT_P OUT_N 0 mixer_load
 
 * differential test current into the outputs, off in the forward run
@@ -36,7 +41,14 @@ iout OUT_N OUT_P dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
-* supply current and output common mode
+* supply current in Tx, enable low
+alter ven dc = 0
+op
+let idd = -i(vdd18)
+echo "idd_tx_a = $&idd"
+
+* supply current and output common mode in Rx
+alter ven dc = $&vdd_sel
 op
 let idd = -i(vdd18)
 let vocm = (v(out_p) + v(out_n)) / 2

@@ -1,14 +1,16 @@
-model_tran: whole receive path in Rx, one tone at the band centre at five levels, for the third-order fit
+model_tran: whole receive path in Rx, one tone at the band centre at rising levels, for the fit of p(v)
 .include $ROOT/spice/tank_ind.spice
 .include $ROOT/spice/rx_front.spice
 .include $ROOT/spice/ennix_rxfe.spice
 .include $ROOT/bench/env.spice
 .param band=0
 .param tstep=20p
-.param tstop=12n
+.param settle=40n
+.param window=5n
 .csparam band_sel={band}
 .csparam tstep_sel={tstep}
-.csparam tstop_sel={tstop}
+.csparam settle_sel={settle}
+.csparam window_sel={window}
 
 * supplies and reference
 vdd18 VDD18 0 {vdd}
@@ -21,7 +23,7 @@ rrxen RXEN_DRV RXEN 500
 vband BAND_DRV 0 {band*vdd}
 rband BAND_DRV BAND 500
 
-* antenna tone in two 50 ohm halves, differential EMF amplitude set below
+* antenna tone in two 50 ohm halves, amplitude set below
 vsp SP 0 dc 0 sin(0 0 {2.0e9 + 0.4e9 * band})
 vsn SN 0 dc 0 sin(0 0 {2.0e9 + 0.4e9 * band})
 rsp SP ANT_P 50
@@ -35,24 +37,33 @@ xmix OUT_P OUT_N 0 mixer_load
 set wr_singlescale
 set wr_vecnames
 let fc = 2.0e9 + 0.4e9 * band_sel
+let t0 = settle_sel
+let t1 = settle_sel + window_sel
+echo "max_step_s = $&tstep_sel"
+echo "window_start_s = $&t0"
+echo "window_end_s = $&t1"
+
+* levels in dBm of available power from 100 ohm, from linear to about 4 dB
+* of compression, with the loop index kept in the constant plot
+compose levels values (-40) (-34) (-30) (-27) (-24) (-22) (-20) (-18) (-16) (-14) (-12) (-11) (-10) (-9) (-8) (-7) (-6) (-5) (-4) (-3) (-2)
+let k = 0
 save ant_p ant_n out_p out_n
 
-* tone levels, differential EMF in volts, from linear to about 0.1 dB of compression
-* A fifth-order term is fitted beside the cubic, because at ss_hot the
-* compression steepens faster than a cubic even at these levels, and higher
-* levels pull the fitted cubic away from its small-signal value.
-compose levels values 0.01 0.025 0.05 0.075 0.1
-echo "max_step_s = $&tstep_sel"
-foreach k 0 1 2 3 4
-  let half = levels[$k] / 2
-  let fc_now = fc
-  alter @vsp[sin] = [ 0 $&half $&fc_now ]
-  let half = -levels[$k] / 2
-  alter @vsn[sin] = [ 0 $&half $&fc_now ]
-  tran $&tstep_sel $&tstop_sel 0 $&tstep_sel
+* run each level, then resample the window on the step grid
+while k < length(levels)
+  set index = "$&k"
+  let pin = levels[k]
+  echo "pin_dbm_$index = $&pin"
+  let half = sqrt(0.8 * 10 ^ (pin / 10)) / 2
+  alter @vsp[sin] = [ 0 $&half $&fc ]
+  let half = -half
+  alter @vsn[sin] = [ 0 $&half $&fc ]
+  tran $&tstep_sel $&t1 $&t0 $&tstep_sel
   let vant = v(ant_p) - v(ant_n)
   let vout = v(out_p) - v(out_n)
-  wrdata tran_{$k}.txt vant vout
+  linearize vant vout
+  wrdata tran_{$index}.txt vant vout
+  let k = k + 1
 end
 .endc
 .end

@@ -17,6 +17,8 @@ module ennix_rxpath(ANT_P, ANT_N, OUT_P, OUT_N, RXEN, BAND, VDD18, VSS);
     parameter real xin_rx0 = 21.0;
     parameter real gm_rx0 = 8.5e-3;
     parameter real c3_rx0 = -4.6;
+    parameter real c5_rx0 = -41.0;
+    parameter real psat_rx0 = 0.12 from (0:inf);
     parameter real vn_rx0 = 0.83e-9 from [0:inf);
 
     // Rx, band 1
@@ -24,6 +26,8 @@ module ennix_rxpath(ANT_P, ANT_N, OUT_P, OUT_N, RXEN, BAND, VDD18, VSS);
     parameter real xin_rx1 = 18.5;
     parameter real gm_rx1 = 8.4e-3;
     parameter real c3_rx1 = -4.5;
+    parameter real c5_rx1 = -33.0;
+    parameter real psat_rx1 = 0.12 from (0:inf);
     parameter real vn_rx1 = 0.84e-9 from [0:inf);
 
     // Tx, band 0
@@ -31,6 +35,8 @@ module ennix_rxpath(ANT_P, ANT_N, OUT_P, OUT_N, RXEN, BAND, VDD18, VSS);
     parameter real xin_tx0 = -150.0;
     parameter real gm_tx0 = 0.13e-3;
     parameter real c3_tx0 = -1.0e-3;
+    parameter real c5_tx0 = 0.0;
+    parameter real psat_tx0 = 1.0e3 from (0:inf);
     parameter real vn_tx0 = 53.0e-9 from [0:inf);
 
     // Tx, band 1
@@ -38,6 +44,8 @@ module ennix_rxpath(ANT_P, ANT_N, OUT_P, OUT_N, RXEN, BAND, VDD18, VSS);
     parameter real xin_tx1 = -127.0;
     parameter real gm_tx1 = 0.16e-3;
     parameter real c3_tx1 = -1.6e-3;
+    parameter real c5_tx1 = 0.0;
+    parameter real psat_tx1 = 1.0e3 from (0:inf);
     parameter real vn_tx1 = 44.0e-9 from [0:inf);
 
     // Shared
@@ -46,27 +54,29 @@ module ennix_rxpath(ANT_P, ANT_N, OUT_P, OUT_N, RXEN, BAND, VDD18, VSS);
     parameter real rout = 2270.0 from (0:inf);
     parameter real cout = 23.0e-15 from [0:inf);
     parameter real vocm = 1.0;
-    parameter real idd = 1.5e-3;
+    parameter real idd_rx = 1.5e-3 from [0:inf);
+    parameter real idd_tx = 1.5e-3 from [0:inf);
     parameter real vsel = 0.05 from (0:inf);
     parameter real vdd_on = 1.0 from (0:inf);
-    parameter real rpull = 1.1e6 from (0:inf);
+    parameter real rpull = 200.0e3 from (0:inf);
 
     // The series capacitor's node leaks at 1/s so that it has a DC solution
     // when no set has a capacitive reactance. At 2 GHz this is 1e-10 of its
     // impedance.
     localparam real leak = 1.0;
 
-    real half, on, rx, band1;
+    real half, on, select_rx, rx, band1;
     real w_rx0, w_rx1, w_tx0, w_tx1;
-    real rin, inductance, elastance, gm, c3, vn;
-    real v, vpeak, u, p;
+    real rin, inductance, elastance, gm, c3, c5, psat, vn;
+    real v, slope, vpeak, u, p;
 
     analog begin
         // Select the set, Rx and band 1 when above mid-supply
         // Without VDD18 the level shifter holds Tx, so Rx and band 1 also need the supply.
         half = V(VDD18, VSS) / 2.0;
         on = 0.5 * (1.0 + tanh((V(VDD18, VSS) - vdd_on) / vsel));
-        rx = on * 0.5 * (1.0 + tanh((V(RXEN, VSS) - half) / vsel));
+        select_rx = 0.5 * (1.0 + tanh((V(RXEN, VSS) - half) / vsel));
+        rx = on * select_rx;
         band1 = on * 0.5 * (1.0 + tanh((V(BAND, VSS) - half) / vsel));
         w_rx0 = rx * (1.0 - band1);
         w_rx1 = rx * band1;
@@ -85,6 +95,8 @@ module ennix_rxpath(ANT_P, ANT_N, OUT_P, OUT_N, RXEN, BAND, VDD18, VSS);
                   + w_tx1 * max(-xin_tx1, 0.0) * 2.0 * `M_PI * fc1;
         gm = w_rx0 * gm_rx0 + w_rx1 * gm_rx1 + w_tx0 * gm_tx0 + w_tx1 * gm_tx1;
         c3 = w_rx0 * c3_rx0 + w_rx1 * c3_rx1 + w_tx0 * c3_tx0 + w_tx1 * c3_tx1;
+        c5 = w_rx0 * c5_rx0 + w_rx1 * c5_rx1 + w_tx0 * c5_tx0 + w_tx1 * c5_tx1;
+        psat = w_rx0 * psat_rx0 + w_rx1 * psat_rx1 + w_tx0 * psat_tx0 + w_tx1 * psat_tx1;
         vn = w_rx0 * vn_rx0 + w_rx1 * vn_rx1 + w_tx0 * vn_tx0 + w_tx1 * vn_tx1;
 
         // Input, rin in series with L = xin / w or C = 1 / (w |xin|)
@@ -97,15 +109,18 @@ module ennix_rxpath(ANT_P, ANT_N, OUT_P, OUT_N, RXEN, BAND, VDD18, VSS);
         I(VNOISE, VSS) <+ V(VNOISE, VSS);
         I(VNOISE, VSS) <+ white_noise(vn * vn, "vn");
 
-        // Hold the cubic at its peak, so that it saturates instead of folding back
+        // Hold the polynomial at its first peak, where 1 + 3 c3 v^2 + 5 c5 v^4
+        // reaches zero, so that it never folds back, then clamp it at psat
         v = V(ANT_P, ANT_N) + V(VNOISE, VSS);
-        if (c3 < 0.0) begin
-            vpeak = sqrt(-1.0 / (3.0 * c3));
+        slope = 9.0 * c3 * c3 - 20.0 * c5;
+        if (slope >= 0.0 && sqrt(slope) > 3.0 * c3) begin
+            vpeak = sqrt(2.0 / (sqrt(slope) - 3.0 * c3));
             u = min(max(v, -vpeak), vpeak);
         end else begin
             u = v;
         end
-        p = u + c3 * u * u * u;
+        p = u + c3 * u * u * u + c5 * u * u * u * u * u;
+        p = min(max(p, -psat), psat);
 
         // Output, gm p(v) into rout and cout about vocm
         I(OUT_N, OUT_P) <+ gm * p;
@@ -114,7 +129,7 @@ module ennix_rxpath(ANT_P, ANT_N, OUT_P, OUT_N, RXEN, BAND, VDD18, VSS);
         I(OUT_P, OUT_N) <+ cout * ddt(V(OUT_P, OUT_N));
 
         // Supply and the RXEN pull-down
-        I(VDD18, VSS) <+ on * idd;
+        I(VDD18, VSS) <+ on * (select_rx * idd_rx + (1.0 - select_rx) * idd_tx);
         I(RXEN, VSS) <+ V(RXEN, VSS) / rpull;
     end
 endmodule

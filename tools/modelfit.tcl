@@ -10,8 +10,8 @@ namespace eval modelfit {
 
     # Parameters of the ennix_rxpath card, per set and shared
     variable set_names {rx0 rx1 tx0 tx1}
-    variable set_parameters {rin xin gm c3 vn}
-    variable shared_parameters {fc0 fc1 rout cout vocm idd vsel}
+    variable set_parameters {rin xin gm c3 c5 psat vn}
+    variable shared_parameters {fc0 fc1 rout cout vocm idd_rx idd_tx vsel}
 }
 
 # Simulator output
@@ -151,7 +151,7 @@ proc modelfit::transconductance {gain zload} {
     return [expr {[rfmeas::cabs $gain] / $magnitude}]
 }
 
-# Third order
+# Odd-order nonlinearity
 
 # Least-squares fit of the fundamental's gain against the input amplitude A,
 # g(A) = a1 + 3/4 a3 A^2 + 5/8 a5 A^4 (order 5) or without a5 (order 3), from
@@ -206,6 +206,137 @@ proc modelfit::compression_fit {levels {order 5}} {
     }
     set c5 [expr {$terms == 3 ? $a5 / $a1 : 0.0}]
     return [list $a1 [expr {$a3 / $a1}] $c5]
+}
+
+# Refer each level's output to the antenna amplitude that the same EMF gives
+# at small signal, from {emf vant vout} triples in rising order. The whole
+# path's input impedance rises as the LNTA compresses, so the antenna voltage
+# expands and hides part of the compression. Referring to the EMF keeps that
+# in p(v), because the model's own input is linear.
+proc modelfit::referred_levels {levels} {
+    if {[llength $levels] < 2} {
+        error "modelfit: [llength $levels] levels, two or more are needed"
+    }
+    set result {}
+    set previous 0.0
+    foreach level $levels {
+        if {[llength $level] != 3} {
+            error "modelfit: level \"$level\" is not {emf vant vout}"
+        }
+        lassign [rfmeas::numbers $level "level"] emf vant vout
+        if {$emf <= $previous || $vant <= 0.0 || $vout <= 0.0} {
+            error "modelfit: levels must rise and amplitudes be positive ($emf, $vant, $vout)"
+        }
+        if {![llength $result]} {
+            set divider [expr {$vant / $emf}]
+        }
+        lappend result [list [expr {$emf * $divider}] $vout]
+        set previous $emf
+    }
+    return $result
+}
+
+# Levels whose gain is within limit_db of the first level's
+proc modelfit::weak_levels {levels limit_db} {
+    set result {}
+    foreach level $levels {
+        lassign $level input output
+        set gain [expr {$output / $input}]
+        if {![llength $result]} {
+            set reference $gain
+        }
+        if {20.0 * log10($gain / $reference) < -$limit_db} {
+            break
+        }
+        lappend result $level
+    }
+    return $result
+}
+
+# Amplitude beyond which v + c3 v^3 + c5 v^5 is held, its first peak, or Inf
+# when the slope 1 + 3 c3 v^2 + 5 c5 v^4 never reaches zero
+proc modelfit::hold_point {c3 c5} {
+    set b [expr {3.0 * $c3}]
+    set discriminant [expr {$b * $b - 20.0 * $c5}]
+    if {$discriminant < 0.0 || sqrt($discriminant) <= $b} {
+        return Inf
+    }
+    return [expr {sqrt(2.0 / (sqrt($discriminant) - $b))}]
+}
+
+# The model's p(v): the polynomial held at its first peak, clamped at psat
+proc modelfit::transfer {c3 c5 psat v} {
+    set peak [hold_point $c3 $c5]
+    set u [expr {min(max($v, -$peak), $peak)}]
+    set p [expr {$u + $c3 * $u ** 3 + $c5 * $u ** 5}]
+    return [expr {min(max($p, -$psat), $psat)}]
+}
+
+# Fundamental of p(A sin t) over A, by the midpoint rule on a quarter period
+proc modelfit::describing_gain {c3 c5 psat amplitude {points 64}} {
+    variable pi
+    set sum 0.0
+    for {set k 0} {$k < $points} {incr k} {
+        set angle [expr {($k + 0.5) * $pi / (2.0 * $points)}]
+        set sum [expr {$sum + [transfer $c3 $c5 $psat [expr {$amplitude * sin($angle)}]] * sin($angle)}]
+    }
+    return [expr {2.0 * $sum / $points / $amplitude}]
+}
+
+# Clamp psat that best fits the gain, in dB against a1, of every level
+# within limit_db of compression. The highest level must be compressed by
+# more than 1 dB, or the levels do not set the clamp.
+proc modelfit::saturation_fit {levels a1 c3 c5 {limit_db 3.0}} {
+    set points {}
+    set deepest 0.0
+    foreach level $levels {
+        lassign $level input output
+        set loss [expr {-20.0 * log10($output / $input / $a1)}]
+        set deepest [expr {max($deepest, $loss)}]
+        if {$loss <= $limit_db} {
+            lappend points [list $input $loss]
+        }
+    }
+    if {$deepest < 1.0} {
+        error [format "modelfit: the levels compress by %.3f dB at most, too little to set psat" $deepest]
+    }
+
+    # Coarse scan in logarithmic steps, then golden section about the best
+    set low [expr {0.2 * [lindex $points 0 0]}]
+    set high [expr {5.0 * [lindex $levels end 0]}]
+    set best {}
+    set steps 60
+    for {set k 0} {$k <= $steps} {incr k} {
+        set psat [expr {$low * ($high / $low) ** (double($k) / $steps)}]
+        set error [saturation_error $points $c3 $c5 $psat]
+        if {![llength $best] || $error < [lindex $best 1]} {
+            set best [list $k $error]
+        }
+    }
+    set ratio [expr {($high / $low) ** (1.0 / $steps)}]
+    set a [expr {$low * $ratio ** max([lindex $best 0] - 1, 0)}]
+    set b [expr {$low * $ratio ** min([lindex $best 0] + 1, $steps)}]
+    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set k 0} {$k < 40} {incr k} {
+        set x1 [expr {$b - $golden * ($b - $a)}]
+        set x2 [expr {$a + $golden * ($b - $a)}]
+        if {[saturation_error $points $c3 $c5 $x1] <= [saturation_error $points $c3 $c5 $x2]} {
+            set b $x2
+        } else {
+            set a $x1
+        }
+    }
+    return [expr {($a + $b) / 2.0}]
+}
+
+proc modelfit::saturation_error {points c3 c5 psat} {
+    set sum 0.0
+    foreach point $points {
+        lassign $point amplitude loss
+        set model [expr {-20.0 * log10([describing_gain $c3 $c5 $psat $amplitude])}]
+        set sum [expr {$sum + ($model - $loss) ** 2}]
+    }
+    return $sum
 }
 
 # Gaussian elimination with partial pivoting
