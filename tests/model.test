@@ -5,15 +5,18 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root tools modelsim.tcl]
+source [file join $root tools modelfit.tcl]
 set cases [file join $here cases]
 
 set pi [expr {acos(-1.0)}]
 set boltzmann 1.380649e-23
 set typical {vdd 1.8 vdd33 3.3 temp 27}
 
+# Every scratch folder sits under one folder, removed at the end
+set scratch_root [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+    model-test-[pid]]
 proc scratch_folder {name} {
-    set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
-        model-test-[pid]-$name]
+    set scratch [file join $::scratch_root $name]
     file delete -force $scratch
     file mkdir $scratch
     return $scratch
@@ -35,7 +38,7 @@ proc write_file {path text} {
 
 # Stage a deck beside the compiled model and the example parameters, and run it
 proc run_case {deck {params {}}} {
-    set folder [scratch_folder [file rootname [file tail $deck]]]
+    set folder [scratch_folder [join [list [file rootname [file tail $deck]] {*}$params] -]]
     file link -symbolic [file join $folder ennix_rxpath.osdi] $::osdi
     file copy [file join $::cases model_params_example.spice] [file join $folder model_params.spice]
     set log [modelsim::run_deck [modelsim::stage_deck $deck $folder $::typical $params]]
@@ -65,6 +68,8 @@ foreach {name deck params} [list \
         gain_log [file join $cases model_gain.sp] {} \
         hold_log [file join $cases model_hold.sp] {} \
         two_tone_log [file join $root bench model_two_tone.sp] {pin_dbm -30} \
+        small_log [file join $root bench model_compression.sp] {pin_dbm -40} \
+        compressed_log [file join $root bench model_compression.sp] {pin_dbm -8} \
         noise_log [file join $root bench model_noise.sp] {} \
         ac_log [file join $root bench model_ac.sp] {band 1}] {
     if {[catch {run_case $deck $params} $name]} {
@@ -91,12 +96,17 @@ test zin-reactance {a negative xin is a capacitor and a positive one an inductor
          [close_to [rfmeas::figure $figures rx1_half_im] [lindex [set_impedance 110 30 2.4e9 1.2e9] 1] 1e-6]
 } -result {ok ok}
 
-test mode-open-rxen {an open RXEN is pulled down and selects Tx} -body {
+test mode-open-rxen {an open RXEN is pulled down, selects Tx and draws the Tx current} -body {
     set figures [rfmeas::read_print $modes_log]
     list [expr {abs([rfmeas::figure $figures open_rxen]) < 1e-6}] \
         [close_to [rfmeas::figure $figures open_re] 1500 1e-6] \
-        [close_to [rfmeas::figure $figures idd_on] 1e-3 1e-9]
+        [close_to [rfmeas::figure $figures idd_on] 0.2e-3 1e-9]
 } -result {1 ok ok}
+
+test mode-rx-current {RXEN at VDD18 draws the Rx current and 1.8 V into the 200 kohm pull-down} -body {
+    set figures [rfmeas::read_print $modes_log]
+    close_to [rfmeas::figure $figures idd_rx] [expr {1e-3 + 1.8 / 200e3}] 1e-9
+} -result ok
 
 test mode-unpowered {without VDD18 the model is in Tx and draws no current} -body {
     set figures [rfmeas::read_print $modes_log]
@@ -167,6 +177,73 @@ test hold-linear {with c3 = 0 the transfer is linear to the sweep's end} -body {
     lassign [hold_rows [file join [file dirname $hold_log] hold_tx.txt]] sweep vout
     close_to [lindex $vout end] [expr {2e-3 * 1000.0 * 0.6}] 1e-6
 } -result ok
+
+# Quintic held at its first peak, and the clamp
+
+# First peak of v - 10 v^3 - 100 v^5, where 1 - 30 v^2 - 500 v^4 = 0
+set quintic_peak [expr {sqrt((-30.0 + sqrt(900.0 + 2000.0)) / 1000.0)}]
+proc quintic {v} {
+    return [expr {$v - 10.0 * $v ** 3 - 100.0 * $v ** 5}]
+}
+
+test quintic-peak {beyond its first peak, 0.1544 V, the quintic is held} -body {
+    lassign [hold_rows [file join [file dirname $hold_log] hold_quintic.txt]] sweep vout
+    set held [expr {10e-3 * 1000.0 * [quintic $quintic_peak]}]
+    set result [list [close_to $quintic_peak 0.15444 1e-5]]
+    foreach v {0.2 0.6 -0.2 -0.6} {
+        set index [lsearch -real $sweep $v]
+        lappend result [close_to [lindex $vout $index] [expr {$v > 0 ? $held : -$held}] 1e-6]
+    }
+    set result
+} -result {ok ok ok ok ok}
+
+test quintic-inside {inside the peak the output is gm rout (v + c3 v^3 + c5 v^5)} -body {
+    lassign [hold_rows [file join [file dirname $hold_log] hold_quintic.txt]] sweep vout
+    set index [lsearch -real $sweep 0.08]
+    close_to [lindex $vout $index] [expr {10e-3 * 1000.0 * [quintic 0.08]}] 1e-6
+} -result ok
+
+test clamp-level {with psat = 0.05 the output stops at gm rout psat, and follows p(v) below it} -body {
+    lassign [hold_rows [file join [file dirname $hold_log] hold_clamp.txt]] sweep vout
+    set result {}
+    foreach v {0.1 0.6 -0.1 -0.6} {
+        set index [lsearch -real $sweep $v]
+        lappend result [close_to [lindex $vout $index] [expr {$v > 0 ? 0.5 : -0.5}] 1e-6]
+    }
+    set index [lsearch -real $sweep 0.03]
+    lappend result [close_to [lindex $vout $index] [expr {10.0 * [quintic 0.03]}] 1e-6]
+} -result {ok ok ok ok ok}
+
+test clamp-monotonic {neither the held quintic nor the clamp folds back} -body {
+    set falls 0
+    foreach name {hold_quintic.txt hold_clamp.txt} {
+        lassign [hold_rows [file join [file dirname $hold_log] $name]] sweep vout
+        foreach previous [lrange $vout 0 end-1] next [lrange $vout 1 end] {
+            if {$next < $previous - 1e-9} {
+                incr falls
+            }
+        }
+    }
+    set falls
+} -result 0
+
+# One tone through the model_compression deck
+
+test compression-deck {the deck's gain drop at -8 dBm, past the clamp, is the fit's describing gain of the card's p(v)} -body {
+    set gains {}
+    set amplitudes {}
+    foreach log [list $small_log $compressed_log] {
+        set figures [rfmeas::read_print $log]
+        set table [rfmeas::read_wrdata [file join [file dirname $log] model_compression.txt]]
+        lassign [modelsim::waveform_window $figures] t0 t1
+        set time [rfmeas::column $table time]
+        lappend amplitudes [rfmeas::cabs [rfmeas::fourier $time [rfmeas::column $table vant] 2.0e9 $t0 $t1]]
+        lappend gains [dict get [modelsim::tone_gain $table $figures] gain_db]
+    }
+    set expected [rfmeas::db20 [modelfit::describing_gain -18.0 0.0 0.08 [lindex $amplitudes 1]]]
+    list [expr {[lindex $amplitudes 1] > 0.14}] \
+        [close_to [expr {[lindex $gains 1] - [lindex $gains 0]}] $expected 0.02]
+} -result {1 ok}
 
 # Two tones through the model_two_tone deck
 
@@ -332,4 +409,6 @@ test ac-figures-known {the worst S11 is taken off centre and the gain at the cen
          [close_to [dict get $figures gain_db] [expr {20.0 * log10(5.0)}] 1e-9]
 } -result {ok ok}
 
+file delete -force $scratch_root
+puts "    removed $scratch_root"
 cleanupTests

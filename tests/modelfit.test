@@ -11,9 +11,11 @@ set cases [file join $here cases]
 set pi [expr {acos(-1.0)}]
 set boltzmann 1.380649e-23
 
+# Every scratch folder sits under one folder, removed at the end
+set scratch_root [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+    modelfit-test-[pid]]
 proc scratch_folder {name} {
-    set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
-        modelfit-test-[pid]-$name]
+    set scratch [file join $::scratch_root $name]
     file delete -force $scratch
     file mkdir $scratch
     return $scratch
@@ -132,6 +134,104 @@ test cubic-too-few {two levels cannot fit three coefficients} -body {
 test cubic-bad-level {a negative amplitude fails} -body {
     modelfit::compression_fit {{0.01 0.06} {-0.05 0.29} {0.1 0.5}} 3
 } -returnCodes error -match glob -result {*must be positive*}
+
+# Levels referred to the source, and the held and clamped p(v)
+
+# {emf vant vout} of a path whose antenna voltage expands by half a percent a
+# step while its output is a1 (A + 3/4 c3 A^3 + 5/8 c5 A^5) of the referred
+# amplitude A = 0.45 emf
+proc path_levels {a1 c3 c5 emfs} {
+    set levels {}
+    set expansion 1.0
+    foreach emf $emfs {
+        set a [expr {0.45 * $emf}]
+        lappend levels [list $emf [expr {$a * $expansion}] \
+            [expr {$a1 * ($a + 0.75 * $c3 * $a ** 3 + 0.625 * $c5 * $a ** 5)}]]
+        set expansion [expr {$expansion * 1.005}]
+    }
+    return $levels
+}
+set path_emfs {0.01 0.02 0.04 0.06 0.08 0.1 0.12}
+
+test referred-divider {the first level sets the divider, so later antenna expansion is ignored} -body {
+    set referred [modelfit::referred_levels {{0.01 0.0045 0.03} {0.1 0.05 0.28}}]
+    list [close_to [lindex $referred 0 0] 0.0045 1e-12] [close_to [lindex $referred 1 0] 0.045 1e-12] \
+        [close_to [lindex $referred 1 1] 0.28 1e-12]
+} -result {ok ok ok}
+
+test quintic-recovered {c3 = -3.4 and c5 = -24 come back from the referred levels within 1 %} -body {
+    set referred [modelfit::referred_levels [path_levels 7.5 -3.4 -24.0 $path_emfs]]
+    lassign [modelfit::compression_fit $referred 5] a1 c3 c5
+    list [close_to $a1 7.5 1e-6] [close_to $c3 -3.4 0.034] [close_to $c5 -24.0 0.24]
+} -result {ok ok ok}
+
+test quintic-not-from-vant {fitted against the antenna voltage, the same path reads a c3 off by more than 5 %} -body {
+    set levels {}
+    foreach level [path_levels 7.5 -3.4 -24.0 $path_emfs] {
+        lappend levels [lrange $level 1 2]
+    }
+    lassign [modelfit::compression_fit $levels 5] a1 c3
+    expr {abs($c3 / -3.4 - 1.0) > 0.05}
+} -result 1
+
+test referred-garbled {a garbled amplitude fails} -body {
+    modelfit::referred_levels {{0.01 0.0045 0.03} {0.1 0.O5 0.28}}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test referred-truncated {a level cut short fails} -body {
+    modelfit::referred_levels {{0.01 0.0045 0.03} {0.1 0.05}}
+} -returnCodes error -match glob -result {*is not {emf vant vout}*}
+
+test referred-falling {levels out of order fail} -body {
+    modelfit::referred_levels {{0.1 0.045 0.3} {0.01 0.0045 0.03}}
+} -returnCodes error -match glob -result {*levels must rise*}
+
+test weak-levels {levels stop at the first whose gain is more than 0.2 dB down} -body {
+    set levels [list {0.01 0.1} {0.02 0.2} [list 0.03 [expr {0.3 * 10 ** (-0.19 / 20.0)}]] \
+        [list 0.04 [expr {0.4 * 10 ** (-0.21 / 20.0)}]] {0.05 0.5}]
+    llength [modelfit::weak_levels $levels 0.2]
+} -result 3
+
+test hold-point-known {first peaks of known polynomials} -body {
+    list [close_to [modelfit::hold_point -10.0 -100.0] 0.154440 1e-6] \
+        [close_to [modelfit::hold_point -3.0 0.0] [expr {1.0 / 3.0}] 1e-12] \
+        [close_to [modelfit::hold_point 0.0 -1.0] [expr {5.0 ** -0.25}] 1e-12] \
+        [modelfit::hold_point 1.0 1.0]
+} -result {ok ok ok Inf}
+
+test describing-cubic {below its peak a cubic's describing gain is 1 + 3/4 c3 A^2} -body {
+    close_to [modelfit::describing_gain -4.0 0.0 Inf 0.2] 0.88 1e-9
+} -result ok
+
+test describing-limiter {a bare clamp at L driven to 2 L reads (2 / pi)(pi / 6 + sqrt(3) / 4)} -body {
+    close_to [modelfit::describing_gain 0.0 0.0 0.1 0.2] [expr {2.0 / $pi * ($pi / 6.0 + sqrt(3.0) / 4.0)}] 1e-4
+} -result ok
+
+# Levels of a1 p(A) with the card's p(v), in {A output} pairs
+proc clamped_levels {a1 c3 c5 psat amplitudes} {
+    set levels {}
+    foreach a $amplitudes {
+        lappend levels [list $a [expr {$a1 * $a * [modelfit::describing_gain $c3 $c5 $psat $a]}]]
+    }
+    return $levels
+}
+set clamp_amplitudes {0.004 0.0125 0.025 0.04 0.06 0.08 0.1 0.115 0.13 0.15 0.17 0.2 0.23 0.27}
+
+test saturation-recovered {psat = 0.12 comes back within 0.5 % beside c3 = -3.4 and c5 = -24} -body {
+    set levels [clamped_levels 7.5 -3.4 -24.0 0.12 $clamp_amplitudes]
+    close_to [modelfit::saturation_fit $levels 7.5 -3.4 -24.0] 0.12 0.0006
+} -result ok
+
+test saturation-whole-fit {weak levels give c3 and c5, then all levels give psat} -body {
+    set levels [clamped_levels 7.5 -3.4 -24.0 0.12 $clamp_amplitudes]
+    lassign [modelfit::compression_fit [modelfit::weak_levels $levels 0.2] 5] a1 c3 c5
+    list [close_to $c3 -3.4 0.034] [close_to $c5 -24.0 2.4] \
+        [close_to [modelfit::saturation_fit $levels $a1 $c3 $c5] 0.12 0.0012]
+} -result {ok ok ok}
+
+test saturation-too-little {levels compressed by less than 1 dB fail} -body {
+    modelfit::saturation_fit [clamped_levels 7.5 -3.4 0.0 1e3 {0.01 0.05 0.1}] 7.5 -3.4 0.0
+} -returnCodes error -match glob -result {*too little to set psat*}
 
 # Two-ports
 
@@ -267,9 +367,10 @@ test read-log-figures {a clean log gives its figures} -body {
 # Model card
 
 proc full_parameters {} {
-    set parameters [dict create fc0 2e9 fc1 2.4e9 rout 2265 cout 22.8e-15 vocm 1.0 idd 1.5e-3 vsel 0.05]
+    set parameters [dict create fc0 2e9 fc1 2.4e9 rout 2265 cout 22.8e-15 vocm 1.0 \
+        idd_rx 1.5e-3 idd_tx 0.2e-3 vsel 0.05]
     foreach set {rx0 rx1 tx0 tx1} {
-        foreach name {rin xin gm c3 vn} value {80 20 8.6e-3 -4.5 8.3e-10} {
+        foreach name {rin xin gm c3 c5 psat vn} value {80 20 8.6e-3 -4.5 -40 0.12 8.3e-10} {
             dict set parameters ${name}_$set $value
         }
     }
@@ -279,7 +380,7 @@ proc full_parameters {} {
 test card-complete {a full set gives one card with every parameter} -body {
     set text [modelfit::card ennix_fit [full_parameters]]
     list [lindex [split $text \n] 0] [regexp -all -line {^\+ \w+=} $text] [string match "*+ vn_tx1=8.3e-10\n+ )\n" $text]
-} -result {{.model ennix_fit ennix_rxpath (} 27 1}
+} -result {{.model ennix_fit ennix_rxpath (} 36 1}
 
 test card-missing {a parameter without a value fails} -body {
     modelfit::card ennix_fit [dict remove [full_parameters] vn_rx1]
@@ -295,4 +396,6 @@ test card-nan {a NaN value fails} -body {
     modelfit::card ennix_fit $parameters
 } -returnCodes error -match glob -result {*c3_rx0*not a finite number*}
 
+file delete -force $scratch_root
+puts "    removed $scratch_root"
 cleanupTests
