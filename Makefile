@@ -7,7 +7,7 @@ CELLS := trsw_core trsw_bias band_cap lnta lnta_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout extract osdi typical test check crossings power_up datasheet model_records clean
+.PHONY: all netlists layout extract osdi typical test check crossings power_up datasheet model_records linearity_records clean
 
 all: typical
 
@@ -134,3 +134,20 @@ ifeq ($(MODEL_PARAMS),)
 else
 	tclsh tools/model_records.tcl --params $(MODEL_PARAMS) --corners $(MODEL_CORNERS) --out build/model_records
 endif
+
+# Two tones and compression of the whole path on transistors beside the
+# model fitted at the same corner, each transistor run also at half the step
+LINEARITY := build/linearity
+LINEARITY_CORNERS := tt,ss_cold
+
+linearity_records: netlists extract osdi
+	@rm -rf $(LINEARITY) && mkdir -p $(LINEARITY)
+	@status=0; \
+	signoff sim $(CONFIG) model --corner $(LINEARITY_CORNERS) -j 2 --out $(LINEARITY)/fit > $(LINEARITY)/fit.log 2>&1 || status=$$?; \
+	cat $(LINEARITY)/fit.log; \
+	if [ $$status -ne 0 ] || grep -q "exited with\|not measured" $(LINEARITY)/fit.log; then exit 1; fi; \
+	signoff sim model/linearity.toml path_two_tone path_compression --corner $(LINEARITY_CORNERS) \
+	  --at band=0,1 --at tstep=10p,5p -j 2 --out $(LINEARITY)/path > $(LINEARITY)/path.log 2>&1 || status=$$?; \
+	cat $(LINEARITY)/path.log; \
+	if [ $$status -ne 0 ] || grep -q "exited with\|ngspice: Error" $(LINEARITY)/path.log; then exit 1; fi
+	tclsh tools/model_linearity.tcl --fit $(LINEARITY)/fit --path $(LINEARITY)/path --out $(LINEARITY)/records
