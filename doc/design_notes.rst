@@ -231,3 +231,21 @@ Layout hazards
 * A MIM must be 1.34 um from any metal3 that is not its own bottom plate (capm.11), which set the position of the LNA-side DC block.
 * The P-well and n-well margins are at the rule minimum (tap gap 0.6 um, n-well gap 0.6 um, ring 1.9 um, divider 2.0 um), which cut the extracted well capacitors by 11 and 15 percent. Closer values fail diff/tap.19 and diff/tap.20.
 * The kit's MIM generator limits a side to 30 um unless its limits are raised, which the 100 by 150 um DC blocks need.
+
+Model linearity against the transistors
+---------------------------------------
+
+The model's cubic was fitted from five single tones of the whole path, with each output referred to its own antenna voltage. Against a two-tone run of the whole path on transistors (band 0, 1.99 and 2.01 GHz) its IIP3 read about 1 dB low and its input 1 dB compression point about 1.7 dB high. Two causes were found, each in ``signoff sim model/linearity.toml`` runs of the whole path at tt (extracted core):
+
+* The LNTA's input impedance rises as it compresses, so the antenna voltage expands with level (by 0.15 percent at -20 dBm, 1.7 percent at -10 dBm and 20 percent at -4 dBm). Gain taken against the antenna voltage hides that expansion, while the model's input impedance is linear. Referred to the antenna voltage, the small-signal cubic was -4.62 1/V^2. Referred to the amplitude that the same EMF gives at small signal, it is -3.38 1/V^2, and it gives the transistors' IIP3.
+* The transistors' gain falls slowly to about -11 dBm and then steeply, because the output saturates near 1.16 V differential peak. The held cubic put the input compression point at -7.12 dBm against the transistors' -8.82 dBm. A held polynomial fitted to both regions does not give both figures either. Fitted by least squares to the tt levels within 3 dB of compression, c3 and c5 came out at -1.43 1/V^2 and -315 1/V^4, whose IIP3 is 3.4 dB above the transistors'.
+
+The fit now refers every level to the source EMF, takes c3 and c5 from the levels within 0.2 dB of compression, and fits a separate clamp psat of p(v) to every level within 3 dB of compression. ``make linearity_records`` holds the result against the transistors (doc/model_records.rst).
+
+Two hazards of ngspice's control language were met in the linearity decks. ``compose levels values -30 -27.5`` is read as one expression, a difference, so each negative level must stand in parentheses. A vector made after the first analysis belongs to that analysis's plot and is lost to the next one, so the loop index and the levels are made before the first analysis. Either slip left a tone source with a garbage amplitude, and the run took minutes instead of seconds.
+
+A transient saved from ``tstart`` begins one internal step after it, so a Fourier window that starts at ``tstart`` lies outside the data. The decks resample each window onto the step grid with ``linearize``. On the unresampled steps the trapezoid rule read every tone amplitude about 0.6 percent low, equally in vant and vout, so no gain moved.
+
+At a 20 ps maximum step the transistors' IIP3 at -30 dBm per tone moved by up to 0.096 dB (tt, band 1) when the step was halved, because the third-order products sit about 67 dB below the tones. At 10 ps the largest move on halving is given in doc/model_records.rst. Tightening reltol to 1e-4 at 20 ps made the figures erratic (IIP3 from -0.4 to 4.8 dBm over the five levels), so the step alone is used.
+
+A DC sweep of the model at ngspice's default tolerances read p(v) 0.2 percent off near 0.03 V, within reltol but far outside the tests' 1e-6 V, so the hold test deck sets reltol to 1e-7.

@@ -1,7 +1,7 @@
 Receive-path model and its records
 ==================================
 
-The Verilog-A model model/ennix_rxpath.va stands in for the whole receive path (ennix_rxfe with its bias) in runs too long for CI. It is a transconductor with a third-order polynomial behind a linear input impedance, and it carries four parameter sets: Rx and Tx, each in band 0 and band 1. OpenVAF compiles it with ``make osdi`` into build/ennix_rxpath.osdi, and ngspice loads it with ``pre_osdi``. The model is continuous-time only.
+The Verilog-A model model/ennix_rxpath.va stands in for the whole receive path (ennix_rxfe with its bias) in runs too long for CI. It is a transconductor with an odd polynomial of fifth order, held at its peak and clamped, behind a linear input impedance, and it carries four parameter sets: Rx and Tx, each in band 0 and band 1. OpenVAF compiles it with ``make osdi`` into build/ennix_rxpath.osdi, and ngspice loads it with ``pre_osdi``. The model is continuous-time only.
 
 Model
 -----
@@ -20,9 +20,11 @@ Model
    * - BAND
      - Band 1 above V(VDD18, VSS)/2, band 0 below
    * - VDD18, VSS
-     - Supply, drawing idd. Below vdd_on the model is in Tx and band 0 and draws nothing, as the level shifter holds Tx without VDD18
+     - Supply, drawing idd_rx in Rx and idd_tx in Tx. Below vdd_on the model is in Tx and band 0 and draws nothing, as the level shifter holds Tx without VDD18
 
-The sensed input is v = V(ANT_P, ANT_N) plus the input-referred noise, and p(v) = v + c3 v^3. For c3 < 0 the polynomial is held at its peak beyond \|v\| = sqrt(-1 / (3 c3)), so the output saturates instead of folding back. The output is V(OUT_P, OUT_N) = gm p(v) times rout in parallel with cout and the external load. RXEN and BAND select the set through a tanh of width vsel, which gives one set exactly for pins at a rail. Only the noise voltage vn makes noise, and it does not appear at the antenna pins.
+The sensed input is v = V(ANT_P, ANT_N) plus the input-referred noise, and p(v) = v + c3 v^3 + c5 v^5. The polynomial is held at its first peak, where 1 + 3 c3 v^2 + 5 c5 v^4 reaches zero (\|v\| = sqrt(-1 / (3 c3)) when c5 = 0), and it is then clamped to \|p\| <= psat, so the output saturates instead of folding back. Where the slope never reaches zero, the clamp alone limits p. The output is V(OUT_P, OUT_N) = gm p(v) times rout in parallel with cout and the external load. RXEN and BAND select the set through a tanh of width vsel, which gives one set exactly for pins at a rail. Only the noise voltage vn makes noise, and it does not appear at the antenna pins.
+
+The RXEN pull-down of trsw_bias is a res_high_po of 0.35 by 200 um. A DC sweep of trsw_bias alone with the kit's typical models reads 199.95 kohm from RXEN to VSS at every level from 0.2 to 1.8 V, so rpull is 200 kohm. The model draws idd_rx in Rx and idd_tx in Tx, both from the lnta block run at the corner with lnta_bias's EN high and low. In the netlists of these records EN does not yet act inside lnta_bias, so idd_tx equals idd_rx (1.489 mA at tt).
 
 .. list-table:: Parameters (each set has its suffix _rx0, _rx1, _tx0 or _tx1)
    :header-rows: 1
@@ -39,6 +41,12 @@ The sensed input is v = V(ANT_P, ANT_N) plus the input-referred noise, and p(v) 
    * - c3
      - 1/V^2
      - Third-order coefficient. The two-tone intercept at the antenna is sqrt(4 / (3 \|c3\|)) V peak per tone.
+   * - c5
+     - 1/V^4
+     - Fifth-order coefficient, 0 by default
+   * - psat
+     - V
+     - Clamp of p(v), in volts of sensed input. The output current cannot exceed gm psat. The default of 1 kV is no clamp.
    * - vn
      - V/sqrt(Hz)
      - White input-referred noise voltage
@@ -48,12 +56,38 @@ The sensed input is v = V(ANT_P, ANT_N) plus the input-referred noise, and p(v) 
    * - rout, cout
      - ohm, F
      - Differential output resistance and capacitance
-   * - vocm, idd, vsel
-     - V, A, V
-     - Output common mode above VSS, supply current, selection width (0.05 V)
+   * - vocm, vsel
+     - V, V
+     - Output common mode above VSS, selection width (0.05 V)
+   * - idd_rx, idd_tx
+     - A
+     - Supply current in Rx and in Tx
    * - vdd_on, rpull
      - V, ohm
-     - VDD18 level above which Rx and band 1 can be selected (1.0 V), RXEN pull-down (1.1 Mohm, as in trsw_bias)
+     - VDD18 level above which Rx and band 1 can be selected (1.0 V), RXEN pull-down (200 kohm, as in trsw_bias)
+
+Fit
+---
+
+The model bench fits every parameter at the corner from its own runs, never from a run that it is compared with:
+
+.. list-table:: Sources of the parameters
+   :header-rows: 1
+
+   * - Parameters
+     - Run
+   * - rin, xin, and the front network's transfer in each mode
+     - rx_front alone as a two-port at the band centre, Rx and Tx (model_front.sp)
+   * - gm, rout, cout, vocm
+     - lnta with lnta_bias alone, fed at LNA_P/LNA_N, into the mixer load (model_lnta.sp), with the front network's transfer
+   * - idd_rx, idd_tx
+     - The same lnta run at its operating point with lnta_bias's EN high, then low
+   * - vn
+     - rx_noise at the band centre
+   * - c3, c5, psat
+     - The whole path on transistors, one tone at the band centre at 21 levels from -40 to -2 dBm (model_tran.sp, 40 ns to settle, 5 ns window)
+
+Each single-tone level is referred to the antenna amplitude that its EMF gives at small signal, not to the measured antenna voltage. The LNTA's input impedance rises as it compresses, so the antenna voltage expands with level, and the model's linear input would otherwise miss that part of the compression. c3 and c5 are a least-squares fit of the fundamental's gain, a1 (1 + 3/4 c3 A^2 + 5/8 c5 A^4), to the levels within 0.2 dB of compression, and the bench fails if c3 is not negative or fewer than four levels qualify. psat is then the clamp whose describing function best fits, in dB, every level within 3 dB of compression. The bench fails if no level is compressed by 1 dB. The Tx sets carry the same p(v) referred to the antenna through the Tx transfer: c3 scales by the square of the ratio of the Tx to the Rx transfer, c5 by its fourth power and psat by its inverse.
 
 Model decks
 -----------
@@ -73,10 +107,10 @@ The model bench of signoff/ennix.toml fits the parameters from block runs of rx_
      - .noise at the band centre from a noiseless 100 ohm source, off PA noisy, mixer load noiseless
      - model_noise_ac.txt (vout per volt of EMF), model_noise.txt (onoise_spectrum)
    * - model_two_tone.sp
-     - Tones at fc - 50 MHz and fc + 50 MHz, pin_dbm each (default -30 dBm), window 40 to 60 ns
+     - Tones at fc - df and fc + df (default 50 MHz), pin_dbm each (default -30 dBm), window from window_start to window_end (default 40 to 60 ns)
      - model_two_tone.txt (vant, vout)
    * - model_compression.sp
-     - One tone at fc of pin_dbm, window 40 to 60 ns
+     - One tone at fc of pin_dbm, window from window_start to window_end (default 40 to 60 ns)
      - model_compression.txt (vant, vout)
 
 Levels are available power from the 100 ohm differential source, P = EMF_peak^2 / (8 x 100 ohm). The noise figure is F = 1 + N / (4 k T0 R \|H\|^2), with T0 = 290 K, R = 100 ohm, H the transfer from the EMF to the output and N the output noise density of the run. IIP3 is Pin + (P1 - P3) / 2 on each side, and the lower of the two sides is reported. The window starts at 40 ns because a series input capacitor takes a few nanoseconds to settle, and its decay otherwise leaks into the third-order bins at low levels.
@@ -84,12 +118,145 @@ Levels are available power from the 100 ohm differential source, P = EMF_peak^2 
 Making the records
 ------------------
 
-``make model_records`` runs ``signoff sim signoff/ennix.toml model --corner tt,ss_hot --out build/model_fit`` and then tools/model_records.tcl on the cards that it leaves in build/model_fit/spec/model/CORNER/model_params.spice. The script runs every deck at each corner and band, one ngspice at a time, writes band.txt, ac.txt, compression.txt and iip3.txt under build/model_records/ and prints them. It stops with an error on any failed run. You can give one card for every corner with ``make model_records MODEL_PARAMS=FILE``. The whole target takes about 40 s.
+``make model_records`` runs ``signoff sim signoff/ennix.toml model --corner tt,ss_hot --out build/model_fit`` and then tools/model_records.tcl on the cards that it leaves in build/model_fit/spec/model/CORNER/model_params.spice. The script runs every deck at each corner and band, one ngspice at a time, writes band.txt, ac.txt, compression.txt and iip3.txt under build/model_records/ and prints them. It stops with an error on any failed run. You can give one card for every corner with ``make model_records MODEL_PARAMS=FILE``. The whole target takes about 1 minute.
+
+``make linearity_records`` holds the model's linearity against the transistors. It runs the model bench at tt and ss_cold into build/linearity/fit, then ``signoff sim model/linearity.toml path_two_tone path_compression --corner tt,ss_cold --at band=0,1 --at tstep=10p,5p -j 2`` into build/linearity/path, and then tools/model_linearity.tcl, which runs the model decks with the same tones, levels and windows on each corner's card and writes summary.txt, iip3.txt and compression.txt under build/linearity/records/. model/linearity.toml is kept outside signoff/, so CI leaves it out, and takes its corners from the locked limits. The two transistor decks run ennix_rxfe with its bias, the antenna source, the off PA and the mixer load, as the other benches do, on the extracted core:
+
+.. list-table:: Transistor decks of the linearity records
+   :header-rows: 1
+
+   * - Deck
+     - Run
+     - Writes
+   * - model_path_two_tone.sp
+     - Tones at fc - df and fc + df (df = 10 MHz, so 1.99 and 2.01 GHz in band 0), -30 to -20 dBm per tone in 2.5 dB steps, window 100 to 200 ns
+     - path_two_tone_K.txt (vant, vout) for level K
+   * - model_path_compression.sp
+     - One tone at fc, 16 levels from -40 to -4 dBm, window 100 to 120 ns
+     - path_compression_K.txt (vant, vout) for level K
+
+IIP3 is taken as in the model bench, Pin + (P1 - P3) / 2 at the output, the lower side. The input 1 dB compression point is where the transducer gain (vout over the source EMF) has fallen 1 dB below its value at -40 dBm, interpolated between the 1 dB steps of the levels, so the transistors' own input expansion is counted. Each transistor run is repeated at half the maximum step (5 ps), and the records give the move. The target took 9 min 13 s on this machine with two simulations at once.
+
+Linearity against the transistors
+---------------------------------
+
+Every figure below is from one ``make linearity_records``. Path figures are the transistors with the extracted core, and model figures are the model fitted by the model bench at the same corner. Levels are available power per tone from the 100 ohm source.
+
+.. list-table:: IIP3 and input 1 dB compression, model against extracted core (make linearity_records)
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - IIP3 at -30 dBm, extracted core
+     - IIP3 at -30 dBm, model
+     - Largest IIP3 difference, -30 to -20 dBm
+     - P1dB, extracted core
+     - P1dB, model
+     - P1dB difference
+   * - tt
+     - 0
+     - 3.76 dBm
+     - 3.96 dBm
+     - +0.22 dB
+     - -8.82 dBm
+     - -8.55 dBm
+     - +0.26 dB
+   * - tt
+     - 1
+     - 3.59 dBm
+     - 3.69 dBm
+     - +0.15 dB
+     - -8.82 dBm
+     - -8.61 dBm
+     - +0.21 dB
+   * - ss_cold
+     - 0
+     - 0.68 dBm
+     - 0.92 dBm
+     - +0.55 dB
+     - -11.29 dBm
+     - -10.84 dBm
+     - +0.45 dB
+   * - ss_cold
+     - 1
+     - 0.48 dBm
+     - 0.68 dBm
+     - +0.43 dB
+     - -11.26 dBm
+     - -10.88 dBm
+     - +0.38 dB
+
+The model agrees with the transistors within 0.55 dB on IIP3 at every level from -30 to -20 dBm and within 0.45 dB on the compression point, against the 1 dB that the design review set. The model reads high in every case. Its largest IIP3 difference is at -20 dBm per tone, where the transistors' intercept has fallen by 1.06 dB from its value at -30 dBm at ss_cold in band 0 and the model's by 0.76 dB.
+
+.. list-table:: IIP3 per tone against level, dBm, extracted core / model (make linearity_records)
+   :header-rows: 1
+
+   * - Pin per tone
+     - tt band 0
+     - tt band 1
+     - ss_cold band 0
+     - ss_cold band 1
+   * - -30 dBm
+     - 3.76 / 3.96
+     - 3.59 / 3.69
+     - 0.68 / 0.92
+     - 0.48 / 0.68
+   * - -25 dBm
+     - 3.79 / 3.91
+     - 3.55 / 3.63
+     - 0.55 / 0.73
+     - 0.37 / 0.51
+   * - -20 dBm
+     - 3.52 / 3.74
+     - 3.29 / 3.44
+     - -0.38 / 0.16
+     - -0.41 / 0.02
+
+.. list-table:: Transducer gain against its value at -40 dBm, dB, extracted core / model (make linearity_records)
+   :header-rows: 1
+
+   * - Pin
+     - tt band 0
+     - tt band 1
+     - ss_cold band 0
+     - ss_cold band 1
+   * - -20 dBm
+     - -0.04 / -0.04
+     - -0.04 / -0.04
+     - -0.07 / -0.07
+     - -0.07 / -0.08
+   * - -12 dBm
+     - -0.25 / -0.23
+     - -0.26 / -0.25
+     - -0.73 / -0.55
+     - -0.72 / -0.57
+   * - -10 dBm
+     - -0.56 / -0.39
+     - -0.56 / -0.42
+     - -1.61 / -1.53
+     - -1.61 / -1.56
+   * - -8 dBm
+     - -1.40 / -1.34
+     - -1.41 / -1.38
+     - -2.90 / -3.09
+     - -2.94 / -3.12
+   * - -6 dBm
+     - -2.73 / -2.89
+     - -2.78 / -2.93
+     - -4.48 / -4.85
+     - -4.56 / -4.88
+   * - -4 dBm
+     - -4.35 / -4.64
+     - -4.45 / -4.68
+     - -6.21 / -6.70
+     - -6.35 / -6.74
+
+Halving the maximum step from 10 ps to 5 ps moved the transistors' IIP3 by at most 0.044 dB (tt, band 0, -20 dBm) and their compression point by at most 0.018 dB (ss_cold, band 0), both within the 0.05 dB that the architecture sets for transient gains and shifts. At 20 ps the IIP3 at -30 dBm moved by up to 0.096 dB on halving, so the records run at 10 ps.
 
 Records
 -------
 
-Every figure below is from the model, made by ``make model_records`` with the parameters that the model bench fitted at tt and ss_hot from block runs of the schematics with the extracted switch core. The model bench printed a band-centre gain error of 0.0003 dB against the transistors at both corners.
+Every figure below is from the model, made by ``make model_records`` with the parameters that the model bench fitted at tt and ss_hot from block runs of the schematics with the extracted switch core. The model bench printed a band-centre gain error of 0.0003 dB against the transistors at both corners. The compression point here is interpolated between levels 2 dB apart, so it reads about 0.2 dB lower than in the linearity records, whose levels are 1 dB apart.
 
 .. list-table:: Band figures (model, make model_records)
    :header-rows: 1
@@ -106,29 +273,29 @@ Every figure below is from the model, made by ``make model_records`` with the pa
      - 17.64 dB
      - -17.37 dB
      - 5.13 dB
-     - -7.12 dBm
-     - 2.58 dBm
+     - -8.72 dBm
+     - 3.92 dBm
    * - tt
      - 1
      - 16.97 dB
      - -14.30 dB
      - 5.03 dB
-     - -7.21 dBm
-     - 2.49 dBm
+     - -8.79 dBm
+     - 3.65 dBm
    * - ss_hot
      - 0
      - 16.60 dB
      - -17.22 dB
      - 6.27 dB
-     - -8.85 dBm
-     - 0.83 dBm
+     - -11.43 dBm
+     - 1.46 dBm
    * - ss_hot
      - 1
      - 15.90 dB
      - -13.96 dB
      - 6.20 dB
-     - -9.01 dBm
-     - 0.67 dBm
+     - -11.61 dBm
+     - 1.26 dBm
 
 .. list-table:: Gain / S11 from 1.6 to 2.8 GHz, dB (model, make model_records)
    :header-rows: 1
@@ -173,25 +340,30 @@ Every figure below is from the model, made by ``make model_records`` with the pa
      - 16.60
      - 15.90
    * - -20 dBm
-     - 17.59
-     - 16.92
+     - 17.60
+     - 16.93
      - 16.53
      - 15.83
+   * - -12 dBm
+     - 17.40
+     - 16.71
+     - 15.85
+     - 15.12
    * - -8 dBm
-     - 16.85
-     - 16.16
-     - 15.40
-     - 14.66
+     - 16.29
+     - 15.58
+     - 13.46
+     - 12.38
    * - -4 dBm
-     - 15.51
-     - 14.79
-     - 13.28
-     - 12.46
+     - 13.00
+     - 12.28
+     - 9.87
+     - 8.73
    * - 0 dBm
-     - 12.40
-     - 11.64
-     - 9.78
-     - 8.92
+     - 9.23
+     - 8.51
+     - 6.01
+     - 4.85
 
 .. list-table:: IIP3 against input level per tone, dBm (model, make model_records)
    :header-rows: 1
@@ -202,31 +374,31 @@ Every figure below is from the model, made by ``make model_records`` with the pa
      - ss_hot band 0
      - ss_hot band 1
    * - -40 dBm
-     - 2.63
-     - 2.58
-     - 0.87
-     - 0.75
-   * - -30 dBm
-     - 2.58
-     - 2.49
-     - 0.83
-     - 0.67
-   * - -20 dBm
-     - 2.51
-     - 2.41
-     - 0.73
-     - 0.57
-   * - -10 dBm
+     - 4.00
+     - 3.79
      - 1.81
-     - 1.69
-     - -0.28
-     - -0.45
+     - 1.64
+   * - -30 dBm
+     - 3.92
+     - 3.65
+     - 1.46
+     - 1.26
+   * - -20 dBm
+     - 3.69
+     - 3.39
+     - -0.89
+     - -1.07
+   * - -10 dBm
+     - -2.33
+     - -2.35
+     - -3.37
+     - -3.59
 
-The model's IIP3 meets the specification's stretch row of -10 dBm or better by 10.7 dB at the worst case (ss_hot, band 1).
+The model's IIP3 meets the specification's stretch row of -10 dBm or better by 11.3 dB at the worst case of these records (ss_hot, band 1). Above about -20 dBm per tone the two tones reach the clamp, and the intercept read from them no longer extrapolates.
 
 Limits of the records
 ---------------------
 
 The model's input is rin in series with one inductance or capacitance sized at the band centre, so it does not follow the input tank away from the centre. Its worst S11 in band 0 reads -17.37 dB at tt, where the transistors read -12.12 dB (``signoff sim signoff/ennix.toml rx_ac --corner tt``, extracted core). Only the band-centre figures of the model are fitted, and the S11 and gain away from the centre are the model's own.
 
-The model's polynomial stops at the third order, while the fit also found a fifth-order term (-41 1/V^4 at tt and -538 1/V^4 at ss_hot in band 0). The compression record is therefore that of the fitted cubic held at its peak. No transistor compression or two-tone run was made to compare with these records.
+The model is memoryless. Its p(v) comes from single tones at the band centre, so it carries neither the LNTA's input expansion as an impedance nor any dependence of the products on the tone spacing. It was held to the transistors at tt and ss_cold only, with tones 10 MHz either side of each band centre. ss_hot and ff_cold were not run on transistors. At ff_cold the fitted c5 is positive (9.9 1/V^4 in band 0), so the polynomial has no peak there and the clamp alone limits p.
