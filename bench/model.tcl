@@ -15,7 +15,7 @@ set header $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 set temp_k [expr {$env(SIGNOFF_TEMP) + 273.15}]
 set vdd [rfmeas::number $env(SIGNOFF_VDD) "SIGNOFF_VDD"]
-set tstep [expr {[info exists env(SIGNOFF_TSTEP)] ? [rfmeas::number $env(SIGNOFF_TSTEP) "SIGNOFF_TSTEP"] : 20e-12}]
+set tstep [expr {[info exists env(SIGNOFF_TSTEP)] ? [rfmeas::number $env(SIGNOFF_TSTEP) "SIGNOFF_TSTEP"] : 10e-12}]
 set centres {0 2.0e9 1 2.4e9}
 set started [clock milliseconds]
 

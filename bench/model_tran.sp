@@ -4,8 +4,8 @@ model_tran: whole receive path in Rx, one tone at the band centre at rising leve
 .include $ROOT/spice/ennix_rxfe.spice
 .include $ROOT/bench/env.spice
 .param band=0
-.param tstep=20p
-.param settle=40n
+.param tstep=10p
+.param settle=30n
 .param window=5n
 .csparam band_sel={band}
 .csparam tstep_sel={tstep}
@@ -45,7 +45,7 @@ echo "window_end_s = $&t1"
 
 * levels in dBm of available power from 100 ohm, from linear to about 4 dB
 * of compression, with the loop index kept in the constant plot
-compose levels values (-40) (-34) (-30) (-27) (-24) (-22) (-20) (-18) (-16) (-14) (-12) (-11) (-10) (-9) (-8) (-7) (-6) (-5) (-4) (-3) (-2)
+compose levels values (-40) (-34) (-30) (-27) (-24) (-22) (-20) (-18) (-16) (-14) (-12) (-10) (-8) (-6) (-4) (-2)
 let k = 0
 save ant_p ant_n out_p out_n
 
