@@ -237,7 +237,7 @@ Model linearity against the transistors
 
 The model's cubic was fitted from five single tones of the whole path, with each output referred to its own antenna voltage. Against a two-tone run of the whole path on transistors (band 0, 1.99 and 2.01 GHz) its IIP3 read about 1 dB low and its input 1 dB compression point about 1.7 dB high. Two causes were found, each in ``signoff sim model/linearity.toml`` runs of the whole path at tt (extracted core):
 
-* The LNTA's input impedance rises as it compresses, so the antenna voltage expands with level (by 0.15 percent at -20 dBm, 1.7 percent at -10 dBm and 20 percent at -4 dBm). Gain taken against the antenna voltage hides that expansion, while the model's input impedance is linear. Referred to the antenna voltage, the small-signal cubic was -4.62 1/V^2. Referred to the amplitude that the same EMF gives at small signal, it is -3.38 1/V^2, and it gives the transistors' IIP3.
+* The LNTA's input impedance rises as it compresses, so the antenna voltage expands with level (by 0.15 percent at -20 dBm, 1.7 percent at -10 dBm and 20 percent at -4 dBm). Gain taken against the antenna voltage hides that expansion, while the model's input impedance is linear. Referred to the antenna voltage, the small-signal cubic was -4.62 1/V^2. Referred to the amplitude that the same EMF gives at small signal, it is -3.34 1/V^2 (band 0), and it gives the transistors' IIP3 within 0.25 dB.
 * The transistors' gain falls slowly to about -11 dBm and then steeply, because the output saturates near 1.16 V differential peak. The held cubic put the input compression point at -7.12 dBm against the transistors' -8.82 dBm. A held polynomial fitted to both regions does not give both figures either. Fitted by least squares to the tt levels within 3 dB of compression, c3 and c5 came out at -1.43 1/V^2 and -315 1/V^4, whose IIP3 is 3.4 dB above the transistors'.
 
 The fit now refers every level to the source EMF, takes c3 and c5 from the levels within 0.2 dB of compression, and fits a separate clamp psat of p(v) to every level within 3 dB of compression. ``make linearity_records`` holds the result against the transistors (doc/model_records.rst).
@@ -247,5 +247,7 @@ Two hazards of ngspice's control language were met in the linearity decks. ``com
 A transient saved from ``tstart`` begins one internal step after it, so a Fourier window that starts at ``tstart`` lies outside the data. The decks resample each window onto the step grid with ``linearize``. On the unresampled steps the trapezoid rule read every tone amplitude about 0.6 percent low, equally in vant and vout, so no gain moved.
 
 At a 20 ps maximum step the transistors' IIP3 at -30 dBm per tone moved by up to 0.096 dB (tt, band 1) when the step was halved, because the third-order products sit about 67 dB below the tones. At 10 ps the largest move on halving is given in doc/model_records.rst. Tightening reltol to 1e-4 at 20 ps made the figures erratic (IIP3 from -0.4 to 4.8 dBm over the five levels), so the step alone is used.
+
+The model bench's own single tones set c3 from compressions of a few hundredths of a dB, so their step matters as well. With 21 levels at 20 ps, halving the step moved the fitted model's IIP3 (two tones 50 MHz either side of the centre, -30 dBm) by up to 0.16 dB (ss_cold, band 1). The bench now runs 16 levels at 10 ps, about 40 s a corner, and halving that step moved the IIP3 by up to 0.10 dB (tt, band 0), in ``SIGNOFF_TSTEP=5e-12 signoff sim signoff/ennix.toml model --corner tt,ss_cold``. That is well inside the 1 dB agreement but not within 0.05 dB, so the fitted IIP3 carries about 0.1 dB of step error.
 
 A DC sweep of the model at ngspice's default tolerances read p(v) 0.2 percent off near 0.03 V, within reltol but far outside the tests' 1e-6 V, so the hold test deck sets reltol to 1e-7.

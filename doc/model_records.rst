@@ -85,7 +85,7 @@ The model bench fits every parameter at the corner from its own runs, never from
    * - vn
      - rx_noise at the band centre
    * - c3, c5, psat
-     - The whole path on transistors, one tone at the band centre at 21 levels from -40 to -2 dBm (model_tran.sp, 40 ns to settle, 5 ns window)
+     - The whole path on transistors, one tone at the band centre at 16 levels from -40 to -2 dBm (model_tran.sp, 10 ps maximum step, 30 ns to settle, 5 ns window)
 
 Each single-tone level is referred to the antenna amplitude that its EMF gives at small signal, not to the measured antenna voltage. The LNTA's input impedance rises as it compresses, so the antenna voltage expands with level, and the model's linear input would otherwise miss that part of the compression. c3 and c5 are a least-squares fit of the fundamental's gain, a1 (1 + 3/4 c3 A^2 + 5/8 c5 A^4), to the levels within 0.2 dB of compression, and the bench fails if c3 is not negative or fewer than four levels qualify. psat is then the clamp whose describing function best fits, in dB, every level within 3 dB of compression. The bench fails if no level is compressed by 1 dB. The Tx sets carry the same p(v) referred to the antenna through the Tx transfer: c3 scales by the square of the ratio of the Tx to the Rx transfer, c5 by its fourth power and psat by its inverse.
 
@@ -135,7 +135,7 @@ Making the records
      - One tone at fc, 16 levels from -40 to -4 dBm, window 100 to 120 ns
      - path_compression_K.txt (vant, vout) for level K
 
-IIP3 is taken as in the model bench, Pin + (P1 - P3) / 2 at the output, the lower side. The input 1 dB compression point is where the transducer gain (vout over the source EMF) has fallen 1 dB below its value at -40 dBm, interpolated between the 1 dB steps of the levels, so the transistors' own input expansion is counted. Each transistor run is repeated at half the maximum step (5 ps), and the records give the move. The target took 9 min 13 s on this machine with two simulations at once.
+IIP3 is taken as in the model bench, Pin + (P1 - P3) / 2 at the output, the lower side. The input 1 dB compression point is where the transducer gain (vout over the source EMF) has fallen 1 dB below its value at -40 dBm, interpolated between the 1 dB steps of the levels, so the transistors' own input expansion is counted. Each transistor run is repeated at half the maximum step (5 ps), and the records give the move. The target took 9 min 52 s on this machine with two simulations at once.
 
 Linearity against the transistors
 ---------------------------------
@@ -156,37 +156,37 @@ Every figure below is from one ``make linearity_records``. Path figures are the 
    * - tt
      - 0
      - 3.76 dBm
-     - 3.96 dBm
-     - +0.22 dB
+     - 4.01 dBm
+     - +0.25 dB
      - -8.82 dBm
-     - -8.55 dBm
-     - +0.26 dB
+     - -8.47 dBm
+     - +0.34 dB
    * - tt
      - 1
      - 3.59 dBm
-     - 3.69 dBm
-     - +0.15 dB
+     - 3.76 dBm
+     - +0.17 dB
      - -8.82 dBm
-     - -8.61 dBm
-     - +0.21 dB
+     - -8.52 dBm
+     - +0.29 dB
    * - ss_cold
      - 0
      - 0.68 dBm
-     - 0.92 dBm
-     - +0.55 dB
+     - 1.01 dBm
+     - +0.56 dB
      - -11.29 dBm
-     - -10.84 dBm
-     - +0.45 dB
+     - -10.76 dBm
+     - +0.53 dB
    * - ss_cold
      - 1
      - 0.48 dBm
-     - 0.68 dBm
-     - +0.43 dB
-     - -11.26 dBm
-     - -10.88 dBm
+     - 0.82 dBm
      - +0.38 dB
+     - -11.26 dBm
+     - -10.80 dBm
+     - +0.46 dB
 
-The model agrees with the transistors within 0.55 dB on IIP3 at every level from -30 to -20 dBm and within 0.45 dB on the compression point, against the 1 dB that the design review set. The model reads high in every case. Its largest IIP3 difference is at -20 dBm per tone, where the transistors' intercept has fallen by 1.06 dB from its value at -30 dBm at ss_cold in band 0 and the model's by 0.76 dB.
+The model agrees with the transistors within 0.56 dB on IIP3 at every level from -30 to -20 dBm and within 0.53 dB on the compression point, against the 1 dB that the design review set. The model reads high in every case. Its largest IIP3 difference is at -20 dBm per tone, where the transistors' intercept has fallen by 1.06 dB from its value at -30 dBm at ss_cold in band 0 and the model's by 0.83 dB.
 
 .. list-table:: IIP3 per tone against level, dBm, extracted core / model (make linearity_records)
    :header-rows: 1
@@ -197,20 +197,20 @@ The model agrees with the transistors within 0.55 dB on IIP3 at every level from
      - ss_cold band 0
      - ss_cold band 1
    * - -30 dBm
-     - 3.76 / 3.96
-     - 3.59 / 3.69
-     - 0.68 / 0.92
-     - 0.48 / 0.68
+     - 3.76 / 4.01
+     - 3.59 / 3.76
+     - 0.68 / 1.01
+     - 0.48 / 0.82
    * - -25 dBm
-     - 3.79 / 3.91
-     - 3.55 / 3.63
-     - 0.55 / 0.73
-     - 0.37 / 0.51
+     - 3.79 / 3.94
+     - 3.55 / 3.68
+     - 0.55 / 0.80
+     - 0.37 / 0.60
    * - -20 dBm
      - 3.52 / 3.74
-     - 3.29 / 3.44
-     - -0.38 / 0.16
-     - -0.41 / 0.02
+     - 3.29 / 3.46
+     - -0.38 / 0.18
+     - -0.41 / -0.03
 
 .. list-table:: Transducer gain against its value at -40 dBm, dB, extracted core / model (make linearity_records)
    :header-rows: 1
@@ -221,35 +221,35 @@ The model agrees with the transistors within 0.55 dB on IIP3 at every level from
      - ss_cold band 0
      - ss_cold band 1
    * - -20 dBm
-     - -0.04 / -0.04
+     - -0.04 / -0.03
      - -0.04 / -0.04
      - -0.07 / -0.07
-     - -0.07 / -0.08
+     - -0.07 / -0.07
    * - -12 dBm
-     - -0.25 / -0.23
+     - -0.25 / -0.24
      - -0.26 / -0.25
      - -0.73 / -0.55
-     - -0.72 / -0.57
+     - -0.72 / -0.58
    * - -10 dBm
      - -0.56 / -0.39
      - -0.56 / -0.42
-     - -1.61 / -1.53
-     - -1.61 / -1.56
+     - -1.61 / -1.47
+     - -1.61 / -1.49
    * - -8 dBm
-     - -1.40 / -1.34
-     - -1.41 / -1.38
-     - -2.90 / -3.09
-     - -2.94 / -3.12
+     - -1.40 / -1.29
+     - -1.41 / -1.32
+     - -2.90 / -3.01
+     - -2.94 / -3.03
    * - -6 dBm
-     - -2.73 / -2.89
-     - -2.78 / -2.93
-     - -4.48 / -4.85
-     - -4.56 / -4.88
+     - -2.73 / -2.82
+     - -2.78 / -2.85
+     - -4.48 / -4.75
+     - -4.56 / -4.78
    * - -4 dBm
-     - -4.35 / -4.64
-     - -4.45 / -4.68
-     - -6.21 / -6.70
-     - -6.35 / -6.74
+     - -4.35 / -4.57
+     - -4.45 / -4.60
+     - -6.21 / -6.61
+     - -6.35 / -6.63
 
 Halving the maximum step from 10 ps to 5 ps moved the transistors' IIP3 by at most 0.044 dB (tt, band 0, -20 dBm) and their compression point by at most 0.018 dB (ss_cold, band 0), both within the 0.05 dB that the architecture sets for transient gains and shifts. At 20 ps the IIP3 at -30 dBm moved by up to 0.096 dB on halving, so the records run at 10 ps.
 
@@ -273,29 +273,29 @@ Every figure below is from the model, made by ``make model_records`` with the pa
      - 17.64 dB
      - -17.37 dB
      - 5.13 dB
-     - -8.72 dBm
-     - 3.92 dBm
+     - -8.64 dBm
+     - 3.96 dBm
    * - tt
      - 1
      - 16.97 dB
      - -14.30 dB
      - 5.03 dB
-     - -8.79 dBm
-     - 3.65 dBm
+     - -8.71 dBm
+     - 3.72 dBm
    * - ss_hot
      - 0
      - 16.60 dB
      - -17.22 dB
      - 6.27 dB
-     - -11.43 dBm
-     - 1.46 dBm
+     - -11.29 dBm
+     - 1.41 dBm
    * - ss_hot
      - 1
      - 15.90 dB
      - -13.96 dB
      - 6.20 dB
-     - -11.61 dBm
-     - 1.26 dBm
+     - -11.59 dBm
+     - 1.28 dBm
 
 .. list-table:: Gain / S11 from 1.6 to 2.8 GHz, dB (model, make model_records)
    :header-rows: 1
@@ -347,23 +347,23 @@ Every figure below is from the model, made by ``make model_records`` with the pa
    * - -12 dBm
      - 17.40
      - 16.71
-     - 15.85
-     - 15.12
+     - 15.92
+     - 15.16
    * - -8 dBm
-     - 16.29
-     - 15.58
-     - 13.46
-     - 12.38
+     - 16.35
+     - 15.65
+     - 13.47
+     - 12.26
    * - -4 dBm
-     - 13.00
-     - 12.28
+     - 13.07
+     - 12.37
      - 9.87
-     - 8.73
+     - 8.58
    * - 0 dBm
-     - 9.23
-     - 8.51
+     - 9.31
+     - 8.61
      - 6.01
-     - 4.85
+     - 4.70
 
 .. list-table:: IIP3 against input level per tone, dBm (model, make model_records)
    :header-rows: 1
@@ -374,25 +374,25 @@ Every figure below is from the model, made by ``make model_records`` with the pa
      - ss_hot band 0
      - ss_hot band 1
    * - -40 dBm
-     - 4.00
-     - 3.79
-     - 1.81
-     - 1.64
+     - 4.05
+     - 3.87
+     - 1.69
+     - 1.62
    * - -30 dBm
-     - 3.92
-     - 3.65
-     - 1.46
-     - 1.26
+     - 3.96
+     - 3.72
+     - 1.41
+     - 1.28
    * - -20 dBm
      - 3.69
-     - 3.39
-     - -0.89
-     - -1.07
+     - 3.41
+     - -0.54
+     - -0.77
    * - -10 dBm
-     - -2.33
-     - -2.35
-     - -3.37
-     - -3.59
+     - -2.27
+     - -2.28
+     - -3.40
+     - -3.67
 
 The model's IIP3 meets the specification's stretch row of -10 dBm or better by 11.3 dB at the worst case of these records (ss_hot, band 1). Above about -20 dBm per tone the two tones reach the clamp, and the intercept read from them no longer extrapolates.
 
@@ -401,4 +401,4 @@ Limits of the records
 
 The model's input is rin in series with one inductance or capacitance sized at the band centre, so it does not follow the input tank away from the centre. Its worst S11 in band 0 reads -17.37 dB at tt, where the transistors read -12.12 dB (``signoff sim signoff/ennix.toml rx_ac --corner tt``, extracted core). Only the band-centre figures of the model are fitted, and the S11 and gain away from the centre are the model's own.
 
-The model is memoryless. Its p(v) comes from single tones at the band centre, so it carries neither the LNTA's input expansion as an impedance nor any dependence of the products on the tone spacing. It was held to the transistors at tt and ss_cold only, with tones 10 MHz either side of each band centre. ss_hot and ff_cold were not run on transistors. At ff_cold the fitted c5 is positive (9.9 1/V^4 in band 0), so the polynomial has no peak there and the clamp alone limits p.
+The model is memoryless. Its p(v) comes from single tones at the band centre, so it carries neither the LNTA's input expansion as an impedance nor any dependence of the products on the tone spacing. It was held to the transistors at tt and ss_cold only, with tones 10 MHz either side of each band centre. ss_hot and ff_cold were not run on transistors. At ff_cold the fitted c5 is positive (11.8 1/V^4 in band 0), so the polynomial has no peak there and the clamp alone limits p.
