@@ -115,7 +115,17 @@ foreach {band freq} $centres {
     if {$c3_path($band) >= 0.0} {
         error [format "model: band %d fitted c3 = %.4g is not compressive" $band $c3_path($band)]
     }
-    set psat_path($band) [modelfit::saturation_fit $referred $a1 $c3_path($band) $c5_path($band)]
+
+    # Put the clamp beyond the measured range when the levels never
+    # compress by 1 dB, because then no level shows where the path saturates
+    try {
+        set psat_path($band) [modelfit::saturation_fit $referred $a1 $c3_path($band) $c5_path($band)]
+        puts "fit_psat_from_levels_b$band = 1"
+    } trap {MODELFIT SHALLOW} {message} {
+        set psat_path($band) [modelfit::unclamped_psat $referred $c3_path($band) $c5_path($band)]
+        puts "fit_psat_from_levels_b$band = 0"
+        puts "band $band: $message, so psat is set beyond the largest level"
+    }
     set weak_levels($band) [llength $weak]
 }
 

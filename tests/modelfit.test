@@ -233,6 +233,23 @@ test saturation-too-little {levels compressed by less than 1 dB fail} -body {
     modelfit::saturation_fit [clamped_levels 7.5 -3.4 0.0 1e3 {0.01 0.05 0.1}] 7.5 -3.4 0.0
 } -returnCodes error -match glob -result {*too little to set psat*}
 
+test saturation-shallow-code {too little compression fails with its own error code} -body {
+    catch {modelfit::saturation_fit [clamped_levels 7.5 -3.4 0.0 1e3 {0.01 0.05 0.1}] 7.5 -3.4 0.0} message options
+    dict get $options -errorcode
+} -result {MODELFIT SHALLOW}
+
+test unclamped-psat-known {the clamp sits at p(2 A) by hand, or at the hold below it, in both orders} -body {
+    # c3 = -3: p(0.2) = 0.2 - 3 * 0.008 = 0.176, and the hold at 1/3 gives 2/9
+    list [close_to [modelfit::unclamped_psat {{0.1 0.7} {0.05 0.4}} -3.0 0.0] 0.176 1e-12] \
+        [close_to [modelfit::unclamped_psat {{0.05 0.4} {0.1 0.7}} -3.0 0.0] 0.176 1e-12] \
+        [close_to [modelfit::unclamped_psat {{0.25 1.0}} -3.0 0.0] [expr {2.0 / 9.0}] 1e-12] \
+        [close_to [modelfit::unclamped_psat {{0.5 1.0}} -0.69 1.06] 1.37 1e-12]
+} -result {ok ok ok ok}
+
+test unclamped-psat-empty {no levels fail} -body {
+    modelfit::unclamped_psat {} -3.0 0.0
+} -returnCodes error -match glob -result {*no levels*}
+
 # Two-ports
 
 test series-rc {series 50 ohm and 1 pF in 100 ohm, loaded in 100 ohm, by hand at 2 GHz} -body {

@@ -264,6 +264,19 @@ proc modelfit::hold_point {c3 c5} {
     return [expr {sqrt(2.0 / (sqrt($discriminant) - $b))}]
 }
 
+# Clamp for levels that show no saturation: the held polynomial at twice
+# the largest level, so that the clamp stays beyond the measured range
+proc modelfit::unclamped_psat {levels c3 c5} {
+    if {![llength $levels]} {
+        error "modelfit: no levels to place the clamp beyond"
+    }
+    set largest 0.0
+    foreach level $levels {
+        set largest [expr {max($largest, abs([lindex $level 0]))}]
+    }
+    return [transfer $c3 $c5 Inf [expr {2.0 * $largest}]]
+}
+
 # The model's p(v): the polynomial held at its first peak, clamped at psat
 proc modelfit::transfer {c3 c5 psat v} {
     set peak [hold_point $c3 $c5]
@@ -298,7 +311,8 @@ proc modelfit::saturation_fit {levels a1 c3 c5 {limit_db 3.0}} {
         }
     }
     if {$deepest < 1.0} {
-        error [format "modelfit: the levels compress by %.3f dB at most, too little to set psat" $deepest]
+        return -code error -errorcode {MODELFIT SHALLOW} \
+            [format "modelfit: the levels compress by %.3f dB at most, too little to set psat" $deepest]
     }
 
     # Coarse scan in logarithmic steps, then golden section about the best
