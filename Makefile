@@ -71,7 +71,7 @@ check: netlists layout extract osdi test
 crossings: netlists extract
 	@mkdir -p build
 	@status=0; \
-	signoff sim crossings/ennix_crossings.toml sp rx_ac rx_noise tx_tone frontend \
+	signoff sim crossings/ennix_crossings.toml sp rx_ac rx_noise tx_tone frontend tx_start \
 	  -j 2 --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
 	cat build/crossings.log; \
 	if grep -q "missed\|not measured\|exited with" build/crossings.log; then status=1; fi; \

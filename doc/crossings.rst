@@ -6,7 +6,7 @@ The locked corners pair slow transistors with low supplies and high passives, an
 Crossing corners
 ----------------
 
-``make crossings`` runs sp, rx_ac and rx_noise (both bands), tx_tone and frontend through ``signoff sim crossings/ennix_crossings.toml sp rx_ac rx_noise tx_tone frontend -j 2 --out build/crossings``. The configuration sits outside signoff/ so that CI, which runs every configuration in signoff/, leaves it out. Its rows carry the specification's limits unchanged. The target fails when a row is missed or a run gives no value, and build/crossings.log keeps the output.
+``make crossings`` runs sp, rx_ac and rx_noise (both bands), tx_tone, frontend and tx_start through ``signoff sim crossings/ennix_crossings.toml sp rx_ac rx_noise tx_tone frontend tx_start -j 2 --out build/crossings``. It took 5 min 24 s on this machine. The configuration sits outside signoff/ so that CI, which runs every configuration in signoff/, leaves it out. Its rows carry the specification's limits unchanged. The target fails when a row is missed or a run gives no value, and build/crossings.log keeps the output.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -44,7 +44,7 @@ Crossing corners
 
 ss_cold_split is the hardest case for the level shifter, whose pull-downs must flip the latch from 1.62 V against pull-ups on 3.63 V. It is also where the Tx stress is highest on slow devices. ff_hot_low runs fast, leaky devices hot on both low supplies. The last two set slow transistors against low passives and fast transistors against high passives.
 
-Every row was met on the drawn core's extraction with the 1.92 nH tank. The first table gives the worst value of each row and where it falls.
+Every row was met on the drawn core's extraction with the 1.92 nH tank, the LNA-side bypass in the switch core and the LNTA off in Tx. The crossings configuration also carries the project rows of the mode change. The first table gives the worst value of each row and where it falls.
 
 .. list-table:: Rows at the crossing corners (extracted core, make crossings)
    :header-rows: 1
@@ -55,15 +55,15 @@ Every row was met on the drawn core's extraction with the 1.92 nH tank. The firs
      - At
    * - Rx insertion loss
      - 2.0 dB or less
-     - 1.863 dB
+     - 1.862 dB
      - ss_hot_rc_low
    * - Tx isolation
      - 20 dB or more
-     - 29.80 dB
+     - 29.81 dB
      - ss_hot_rc_low
    * - S11 across the band
      - -8 dB or lower
-     - -10.26 dB
+     - -10.23 dB
      - ss_hot_rc_low, band 1
    * - Gain at the band centre
      - 12 dB or more
@@ -75,19 +75,43 @@ Every row was met on the drawn core's extraction with the 1.92 nH tank. The firs
      - ss_hot_rc_low, band 0
    * - Tx isolation shift at 23 dBm
      - 1 dB or less
-     - 0.248 dB
+     - 0.245 dB
      - ss_hot_rc_low
    * - Tx device stress margin
      - 0 V or more
-     - 0.981 V (M1_P body-drain)
+     - 0.432 V (MSH body-source)
+     - ss_hot_rc_low
+   * - MIM margin at 23 dBm (project row)
+     - 0 V or more
+     - 0.480 V (M1_P well to drain)
      - ff_cold_rc_high
+   * - Well-junction margin at 23 dBm (project row)
+     - 0 V or more
+     - 0.369 V (P-well 1 to deep n-well, leg P)
+     - ss_cold_split
    * - Rx settling
-     - 1000 ns or less
-     - 411.2 ns
+     - 1000 ns or less (300 ns project row)
+     - 162.2 ns
      - ss_cold_split
    * - Whole-circuit gain in transient
      - 12 dB or more
      - 16.10 dB
+     - ss_hot_rc_low
+   * - tx_start device margin (project row)
+     - 0 V or more
+     - 0.330 V (MSH body-source)
+     - ff_cold_rc_high
+   * - tx_start MIM and well-junction margins (project rows)
+     - 0 V or more
+     - 1.369 V, 0.550 V
+     - ss_cold_split, ff_cold_rc_high
+   * - tx_start LNTA input peak (project row)
+     - 0.5 V or less
+     - 0.192 V
+     - ff_cold_rc_high
+   * - tx_start least isolation (project row)
+     - 20 dB or more
+     - 33.18 dB
      - ss_hot_rc_low
 
 .. list-table:: Figures at each crossing corner (extracted core, make crossings)
@@ -99,22 +123,22 @@ Every row was met on the drawn core's extraction with the 1.92 nH tank. The firs
      - ss_hot_rc_low
      - ff_cold_rc_high
    * - Insertion loss (sp)
-     - 1.547 dB
-     - 1.807 dB
-     - 1.863 dB
-     - 1.513 dB
+     - 1.546 dB
+     - 1.806 dB
+     - 1.862 dB
+     - 1.512 dB
    * - Tx isolation (sp)
      - 33.17 dB
      - 30.58 dB
-     - 29.80 dB
+     - 29.81 dB
      - 33.72 dB
    * - S11, band 0 / band 1
-     - -11.10 / -10.68 dB
-     - -12.93 / -10.53 dB
-     - -12.85 / -10.26 dB
-     - -11.14 / -10.96 dB
+     - -11.07 / -10.65 dB
+     - -12.89 / -10.49 dB
+     - -12.81 / -10.23 dB
+     - -11.11 / -10.93 dB
    * - Gain, band 0 / band 1 (rx_ac)
-     - 18.42 / 17.75 dB
+     - 18.42 / 17.74 dB
      - 16.59 / 15.90 dB
      - 16.13 / 15.41 dB
      - 19.20 / 18.59 dB
@@ -129,42 +153,62 @@ Every row was met on the drawn core's extraction with the 1.92 nH tank. The firs
      - 23.015 dBm
      - 23.014 dBm
    * - Isolation shift (tx_tone)
-     - 0.200 dB
-     - 0.224 dB
-     - 0.248 dB
-     - 0.177 dB
+     - 0.195 dB
+     - 0.229 dB
+     - 0.245 dB
+     - 0.180 dB
    * - Stress margin (tx_tone)
-     - 0.983 V
-     - 1.611 V
-     - 1.614 V
-     - 0.981 V
-   * - MIM margin to 5.0 V (not judged)
+     - 0.454 V
+     - 0.438 V
+     - 0.432 V
+     - 0.457 V
+   * - MIM margin to 5.0 V (tx_tone)
      - 0.483 V
      - 1.111 V
-     - 1.114 V
-     - 0.481 V
+     - 1.115 V
+     - 0.480 V
+   * - Well-junction margin (tx_tone)
+     - 0.369 V
+     - 1.057 V
+     - 1.052 V
+     - 0.372 V
    * - Rx settling (frontend)
-     - 411.2 ns
-     - 352.8 ns
-     - 363.2 ns
-     - 407.2 ns
+     - 162.2 ns
+     - 152.8 ns
+     - 161.3 ns
+     - 159.8 ns
    * - Gain in transient (frontend)
-     - 18.37 dB
+     - 18.38 dB
      - 16.56 dB
      - 16.10 dB
-     - 19.16 dB
-   * - tx_ready_ns (frontend)
-     - 1154.7 ns
-     - 835.6 ns
-     - 794.6 ns
-     - 1225.2 ns
+     - 19.17 dB
+   * - tx_stack_settle_ns (frontend)
+     - 953.8 ns
+     - 710.9 ns
+     - 698.3 ns
+     - 974.5 ns
    * - Receive power (frontend)
-     - 2.54 mW
+     - 2.53 mW
      - 2.59 mW
      - 2.55 mW
-     - 3.29 mW
+     - 3.28 mW
+   * - Tx power at the IP's pins (frontend)
+     - 61.2 uW
+     - 54.6 uW
+     - 56.4 uW
+     - 63.7 uW
+   * - tx_start margins: device, MIM, well junction
+     - 0.383, 1.369, 0.556 V
+     - 0.408, 1.916, 1.164 V
+     - 0.420, 1.930, 1.165 V
+     - 0.330, 1.370, 0.550 V
+   * - tx_start LNTA input peak, least isolation
+     - 0.117 V, 36.55 dB
+     - 0.099 V, 34.04 dB
+     - 0.086 V, 33.18 dB
+     - 0.192 V, 37.10 dB
 
-The least LNTA headroom is at ss_cold_split, where the common-gate device keeps 0.117 V of VDS above VDSAT (rx_ac, band 0). The insertion loss comes within 0.14 dB of its limit and the noise figure within 0.59 dB, both at ss_hot_rc_low. The slowest return to Tx (tx_ready_ns) is 1225 ns at ff_cold_rc_high, set by the high resistors of the VSD network. The first-cut schematic (13 LNTA units and a 2.1 nH tank, before the layout was drawn) met every row at these corners too, with 1.804 dB of insertion loss and -9.66 dB of S11 at worst.
+The least LNTA headroom is at ss_cold_split, where the common-gate device keeps 0.117 V of VDS above VDSAT (rx_ac, band 0). The insertion loss comes within 0.14 dB of its limit and the noise figure within 0.59 dB, both at ss_hot_rc_low. The device stress margin is set at every crossing by the shunt device's body junctions, which are forward biased by 40 to 70 mV when an LNTA input dips below VSS under the tone. The first-cut schematic (13 LNTA units and a 2.1 nH tank, before the layout was drawn) met every row at these corners too, with 1.804 dB of insertion loss and -9.66 dB of S11 at worst.
 
 Power-up
 --------
