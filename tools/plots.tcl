@@ -129,32 +129,37 @@ proc plot_stress {} {
     }
     set margin [rfmeas::figure [rfmeas::read_print [file join $folder post.log]] stress_margin_v]
 
-    # Map the pair to nodes as tx_tone does
-    set devices [benchpost_switch_devices]
-    if {![dict exists $devices $device]} {
-        error "tx_tone names an unknown device $device"
-    }
-    lassign [dict get $devices $device] node(drain) node(gate) node(source) node(body)
-    foreach terminal [list $first $second] {
-        if {![info exists node($terminal)]} {
-            error "tx_tone names an unknown terminal $terminal"
+    # Take the pair's item as tx_tone judges it
+    set item {}
+    foreach candidate [dict get [benchpost_stress_items] device] {
+        if {[lindex $candidate 0] eq "$device $first-$second"} {
+            set item $candidate
         }
     }
-    set rating [expr {"$first-$second" eq "drain-source" ? 10.5 : 5.5}]
+    if {![llength $item]} {
+        error "tx_tone names an unknown pair $device $first-$second"
+    }
+    if {[llength $item] == 5} {
+        lassign $item label node_a node_b reverse forward
+        set upper $forward
+        set lower [expr {-$reverse}]
+    } else {
+        lassign $item label node_a node_b rating
+        set upper $rating
+        set lower [expr {-$rating}]
+    }
 
     set table [rfmeas::read_wrdata [file join $folder tx_tone.txt]]
-    set time [rfmeas::column $table time]
-    set a [rfmeas::column $table $node($first)]
-    set b [expr {$node($second) eq "0" ? [lrepeat [llength $a] 0.0] : [rfmeas::column $table $node($second)]}]
-    set rows {}
-    set peak 0.0
-    foreach t $time x $a y $b {
-        set v [expr {$x - $y}]
-        set peak [expr {max($peak, abs($v))}]
-        lappend rows [format "%.6f %.5f" [expr {$t * 1e9}] $v]
+    lassign [rfmeas::stress_margin $table [list $item]] check
+    if {abs($check - $margin) > 1e-3} {
+        error [format "tx_tone margin %.4f V does not match %.4f V on %s" $margin $check $label]
     }
-    if {abs($rating - $peak - $margin) > 1e-3} {
-        error [format "tx_tone margin %.4f V does not match the %s %s-%s peak %.4f V" $margin $device $first $second $peak]
+    set time [rfmeas::column $table time]
+    set a [expr {$node_a eq "0" ? [lrepeat [llength $time] 0.0] : [rfmeas::column $table $node_a]}]
+    set b [expr {$node_b eq "0" ? [lrepeat [llength $time] 0.0] : [rfmeas::column $table $node_b]}]
+    set rows {}
+    foreach t $time x $a y $b {
+        lappend rows [format "%.6f %.5f" [expr {$t * 1e9}] [expr {$x - $y}]]
     }
     set data [file join $work stress.dat]
     write_file $data "[join $rows \n]\n"
@@ -162,17 +167,17 @@ proc plot_stress {} {
     draw stress "set multiplot layout 1,2 title '$title'
 set grid
 set ylabel 'Voltage (V)'
-set yrange \[-[expr {$rating + 1}]:[expr {$rating + 1}]\]
+set yrange \[[expr {$lower - 1}]:[expr {$upper + 1}]\]
 set xlabel 'Time (ns)'
 set key off
 set xrange \[0:600\]
-plot '$data' using 1:2 with lines lc 'blue', $rating with lines dt 2 lw 2 lc 'red', -$rating with lines dt 2 lw 2 lc 'red'
+plot '$data' using 1:2 with lines lc 'blue', $upper with lines dt 2 lw 2 lc 'red', $lower with lines dt 2 lw 2 lc 'red'
 set xrange \[598:600\]
 set key right center
 set format y ''
 unset ylabel
 plot '$data' using 1:2 with lines lw 2 lc 'blue' title 'pair voltage', \\
-     $rating with lines dt 2 lw 2 lc 'red' title 'rating $rating V', -$rating with lines dt 2 lw 2 lc 'red' notitle
+     $upper with lines dt 2 lw 2 lc 'red' title 'limits $lower and $upper V', $lower with lines dt 2 lw 2 lc 'red' notitle
 unset multiplot"
 }
 
