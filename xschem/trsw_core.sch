@@ -21,7 +21,8 @@ C {devices/iopin.sym} -400 -320 0 0 {name=p13 lab=PW2_N}
 C {devices/iopin.sym} -400 -290 0 0 {name=p14 lab=DNW_P}
 C {devices/iopin.sym} -400 -260 0 0 {name=p15 lab=DNW_N}
 C {devices/iopin.sym} -560 -260 0 0 {name=p16 lab=BYPASS}
-T {The P-well to deep n-well junctions are placed outside this cell on the PW and DNW ports.
+T {The schematic holds no well junctions. The drawn core's extraction carries the P-well
+to deep n-well and deep n-well to substrate junctions as capacitors.
 As drawn, each P-well is 64.11 x 26.21 um (1680.3 um2, 180.64 um perimeter)
 and each deep n-well 134.02 x 30.01 um (4021.9 um2, 328.06 um perimeter).} -400 -220 0 0 0.25 0.25 {}
 
