@@ -217,7 +217,7 @@ Power-up
 
 The post-processor reads the bias lines just before the second supply ramps (4.9 us) and at the end. With VDD33 up alone the switch must be in Tx, which means VGSER below 10 percent of VDD33 and VSD and VGSH above 90 percent. With both supplies up the mode must follow RXEN. It prints tx_settle_ns, the time from the start of the VDD33 ramp until the gates and every stack node (A, MID and B of both legs) stay within 10 percent of their Tx levels, and it exits with an error when a check fails.
 
-Every case passed.
+Every case passed in the last run (28 s on this machine).
 
 .. list-table:: Power-up at 4.9 us and at 8 us (extracted core, make power_up)
    :header-rows: 1
@@ -234,24 +234,24 @@ Every case passed.
      - VDD33
      - open
      - 0.000, 3.630, 3.630 V
-     - 0.021 V
-     - 1396.7
+     - 0.026 V
+     - 1388.1
      - 0.000, 3.630, 3.630 V
      - Tx
    * - ff_cold
      - VDD33
      - high
      - 0.000, 3.630, 3.630 V
-     - 0.021 V
-     - 1396.7
+     - 0.027 V
+     - 1388.1
      - 3.630, 0.000, 0.000 V
      - Rx
    * - ff_cold
      - VDD18
      - open
-     - 0.001, 0.001, 0.001 V
-     - 0.001 V
-     - 1378.8
+     - 0.000, 0.000, 0.000 V
+     - 0.000 V
+     - 1375.2
      - 0.000, 3.630, 3.630 V
      - Tx
    * - ff_cold
@@ -266,24 +266,24 @@ Every case passed.
      - VDD33
      - open
      - 0.000, 2.970, 2.970 V
-     - 0.025 V
-     - 1907.6
+     - 0.029 V
+     - 1862.6
      - 0.000, 2.970, 2.970 V
      - Tx
    * - ss_hot
      - VDD33
      - high
      - 0.000, 2.970, 2.970 V
-     - 0.025 V
-     - 1907.4
-     - 2.969, 0.001, 0.000 V
+     - 0.029 V
+     - 1862.6
+     - 2.970, 0.000, 0.000 V
      - Rx
    * - ss_hot
      - VDD18
      - open
-     - 0.001, 0.001, 0.001 V
-     - 0.001 V
-     - 1845.2
+     - 0.000, 0.000, 0.000 V
+     - 0.000 V
+     - 1826.4
      - 0.000, 2.968, 2.970 V
      - Tx
    * - ss_hot
@@ -295,7 +295,7 @@ Every case passed.
      - 2.970, 0.000, 0.000 V
      - Rx
 
-With VDD33 first, VGSER never rises above 0.03 V (0.022 V at ff_cold, 0.025 V at ss_hot), so the series stack stays off from the start of the ramp, and the stack nodes follow VSD up with their 10 kohm and 30 pF time constant. The last node to settle is a MID node, 1.40 us after the ramp starts at ff_cold and 1.91 us at ss_hot, and both are well before VDD18 arrives. VB_CG stays at 0 V until VDD18 comes up and then settles at 0.821 V (ff_cold) and 0.823 V (ss_hot). With VDD18 first, the switch has no supply and every bias line and stack node stays within 1 mV of 0 V, so the switch is in neither mode and the PA must not transmit until VDD33 is up. Once VDD33 ramps, the switch goes to the mode that RXEN selects.
+With VDD33 first, VGSER never rises above 0.03 V (0.027 V at ff_cold, 0.029 V at ss_hot), so the series stack stays off from the start of the ramp, and the stack nodes follow VSD up with their 10 kohm and 30 pF time constant. The last node to settle is a MID node, 1.39 us after the ramp starts at ff_cold and 1.86 us at ss_hot, and both are well before VDD18 arrives. VB_CG stays at 0 V until VDD18 comes up. With VDD18 first it settles at 0.823 V (ff_cold) and 0.820 V (ss_hot) with RXEN open, where the LNTA's cascodes are off, and at 0.821 V and 0.823 V with RXEN high. With VDD18 first, the switch has no supply and every bias line and stack node stays within 1 mV of 0 V, so the switch is in neither mode and the PA must not transmit until VDD33 is up. Once VDD33 ramps, the switch goes to the mode that RXEN selects.
 
 Note that the power-up runs start from 0 V on every node, so the latch is not preset toward Rx. Without VDD18 both latch pull-downs are off whatever RXEN does, and the weak keepers set the latch to Tx.
 

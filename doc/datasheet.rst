@@ -1,14 +1,12 @@
 Ennix receive front end datasheet
 =================================
 
-Ennix is the two-band receive front end of a 2 GHz time-division-duplexing transceiver on SKY130. It shares one 100 ohm differential antenna with the power amplifier (PA) through a stacked series-shunt T/R switch. Each series leg is two nfet_g5v0d10v5 devices in floating P-wells inside one deep n-well, and MIM capacitors divide the transmit swing evenly across the stack. In Rx a capacitor cross-coupled common-gate LNTA amplifies the received signal into the mixer. The BAND pin retunes the input between 1.8 to 2.2 GHz and 2.2 to 2.6 GHz through a switched capacitor, and the RXEN pin selects Rx or Tx.
-
-The input tank is an off-core centre-tapped inductor of 1.92 nH a half with a Q of 10 at the selected band's centre. It also returns the LNTA's DC current to VSS.
+Ennix is the two-band receive front end of a 2 GHz time-division-duplexing transceiver on SKY130. It shares one 100 ohm differential antenna with the power amplifier (PA) through a stacked series-shunt T/R switch. Each series leg is two nfet_g5v0d10v5 devices in floating P-wells inside one deep n-well, and MIM capacitors divide the transmit swing evenly across the stack. In Rx a capacitor cross-coupled common-gate LNTA amplifies the received signal into your mixer. In Tx the LNTA's cascodes are off, so the IP draws little more than its reference current while your PA transmits. The BAND pin retunes the input between 1.8 to 2.2 GHz and 2.2 to 2.6 GHz through a switched capacitor, and the RXEN pin selects Rx or Tx.
 
 .. image:: plots/trsw_core.png
    :alt: Drawn switch core trsw_core
 
-The drawn switch core, 405 by 338 um, with leg P above the centre line and leg N its mirror image below. The four large plates are the 100 by 150 um DC blocks, antenna side on the left and LNA side on the right. The series devices and their MIMs lie between them, and the shunt device sits on the centre line between the LNA-side blocks. Colours: deep n-well grey, n-well light blue, diffusion green, tap pale green, poly red, li1 purple, met1 blue, met2 orange, met3 teal, met4 olive, MIM top plate dark red. Made by ``make datasheet`` (layout/plot_core.py) from build/layout/trsw_core.gds, which ``make layout`` draws.
+The drawn switch core is 404.9 by 338.3 um (0.137 mm^2), with leg P above the centre line and leg N its mirror image below. The four large plates are the 100 by 150 um DC blocks, antenna side on the left and LNA side on the right. The series devices and their MIMs lie between them, the shunt device sits on the centre line between the LNA-side blocks, and the two small bypass devices sit beside the LNA-side blocks. Colours: deep n-well grey, n-well light blue, diffusion green, tap pale green, poly red, li1 purple, met1 blue, met2 orange, met3 teal, met4 olive, MIM top plate dark red. Made by ``make datasheet`` (layout/plot_core.py) from build/layout/trsw_core.gds, which ``make layout`` draws. The other blocks (trsw_bias, band_cap, lnta and lnta_bias) are not drawn yet, so no area is given for them, and their figures come from their schematics with estimated wire loads.
 
 Pins
 ----
@@ -23,23 +21,23 @@ Pins
    * - ANT_P, ANT_N
      - in/out
      - RF
-     - Antenna, 100 ohm differential, shared with the PA through an external balun whose centre tap is grounded
+     - Antenna, 100 ohm differential, shared with the PA through an external balun whose centre tap you must ground. DC level 0 V
    * - OUT_P, OUT_N
      - out
      - RF, VDD18
-     - LNTA output into the mixer
+     - LNTA output into the mixer, 1.2 kohm load resistors to VDD18 on each side
    * - RXEN
      - in
-     - 1.8 V logic
-     - Mode select. A weak pull-down to VSS makes an open pin select Tx
+     - 1.8 V CMOS
+     - Mode select, high for Rx. A 200 kohm pull-down to VSS makes an open pin select Tx
    * - BAND
      - in
-     - 1.8 V logic
-     - Band select
+     - 1.8 V CMOS
+     - Band select, low for 1.8 to 2.2 GHz. It has no pull-down, so you must drive it
    * - IREF
      - in
      - analog, VDD18
-     - 50 uA reference current, sunk by the LNTA bias at about one VGS (0.81 to 0.90 V over the corners)
+     - 50 uA reference current, sunk by the LNTA bias at about one VGS (0.82 to 0.89 V over the corners), in both modes
    * - VDD18
      - supply
      - 1.8 V
@@ -52,6 +50,49 @@ Pins
      - ground
      -
      - Ground and substrate
+
+RXEN and BAND drive CMOS inverters on VDD18, whose switching point is near VDD18 / 2. Drive them rail to rail from VDD18 logic. The benches drive them through 500 ohm with 1 ns edges.
+
+The outputs sit at a DC level of 1.00 V at tt, and between 0.70 V (ss_hot) and 1.29 V (ff_cold) over the corners (``out_dc_v`` of rx_ac, band 0, extracted core). The LNTA's bias depends on its loads, so the mixer must not draw DC current from OUT_P or OUT_N. AC-couple the mixer unless its input takes that common-mode range with no DC current. Every bench loads the outputs with 2 kohm differential and 50 fF from each output to VSS, which draws no common-mode current.
+
+Input tank
+----------
+
+You must place the input tank outside the IP: a centre-tapped inductor from LNA_P to LNA_N, or two inductors from LNA_P and LNA_N to VSS, with the centre tap on VSS. The tank also returns the LNTA's DC current (about 0.7 mA a side at tt) to VSS. The design assumes 1.92 nH a half with a Q of 10 at the selected band's centre (2.0 or 2.4 GHz), and the LNA nodes are internal to rx_front in every bench. ``make tank_tolerance`` reruns sp and rx_ac with the inductance 5 percent either side of 1.92 nH and with Q = 8 and 10 at tt and ss_hot (extracted core):
+
+.. list-table:: Tank tolerance (make tank_tolerance, extracted core)
+   :header-rows: 1
+
+   * - Tank a half, Q
+     - Insertion loss, tt / ss_hot
+     - Worst S11, band 0 / band 1, ss_hot
+     - Gain, band 1, ss_hot
+   * - 1.824 nH, 10
+     - 1.764 / 1.865 dB
+     - -12.17 / -11.22 dB
+     - 15.95 dB
+   * - 1.92 nH, 10
+     - 1.664 / 1.776 dB
+     - -10.82 / -10.16 dB
+     - 15.90 dB
+   * - 2.016 nH, 10
+     - 1.591 / 1.713 dB
+     - -9.77 / -9.31 dB
+     - 15.85 dB
+   * - 1.824 nH, 8
+     - 1.965 / 2.067 dB
+     - -12.00 / -11.13 dB
+     - 15.89 dB
+   * - 1.92 nH, 8
+     - 1.860 / 1.973 dB
+     - -10.75 / -10.12 dB
+     - 15.84 dB
+   * - 2.016 nH, 8
+     - 1.782 / 1.905 dB
+     - -9.74 / -9.31 dB
+     - 15.79 dB
+
+The insertion loss, isolation, S11 and gain rows hold with the inductance within 5 percent of 1.92 nH and a Q of at least 10. The noise figure was not rerun with these tanks. A Q of 8 leaves the insertion loss within 2.0 dB only at or above the nominal inductance. A high inductance tunes both bands low and costs the S11 stretch row, not the -8 dB limit.
 
 Modes
 -----
@@ -74,26 +115,35 @@ Modes
    * - 0 or open
      - either
      - Tx
-     - The series legs are off and the shunt device clamps the LNTA inputs
+     - The series legs are off, the shunt device clamps the LNTA inputs and the LNTA's cascodes are off
 
-In Tx the stack's sources and drains are pulled to VDD33 while the gates and P-wells stay at 0 V, so every off device is held at about -VDD33 gate-source without a negative supply. The LNTA stays biased in Tx, so a change of mode only moves the switch's bias lines. With VDD18 absent the level shifter holds Tx.
+In Tx the stack's sources and drains are pulled to VDD33 while the gates and P-wells stay at 0 V, so every off device is held at about -VDD33 gate-source without a negative supply. lnta_bias pulls the cascode gates to VSS and holds the common-gate bias at its Rx value (within 2.9 mV over the corners, frontend), so the LNTA is ready as soon as the cascode bias returns. With VDD18 absent the level shifter holds Tx and the LNTA is unpowered.
+
+You must keep to two rules of sequence, because either breaks the LNTA's 1.8 V devices (doc/crossings.rst, Forbidden sequences):
+
+* The PA must be off before RXEN rises. With the 23 dBm tone held while RXEN rises, the LNTA's inputs reach 2.9 V differential within 200 ns and its source junctions are forward biased by up to 0.95 V (ff_cold).
+* The PA must not transmit until VDD33 is up. Without VDD33 the shunt cannot be driven, and the LNTA's inputs carry 2.3 to 2.5 V differential under the tone.
 
 Absolute maximum ratings
 ------------------------
 
-Each rating follows from the ratings of the devices on that pin. The IP contains no ESD protection. The g5v0d10v5 ratings are the ones that the specification's Tx device rating row names, and the MIM rating is the one that the architecture sets for tx_tone's MIM margin ("Ennix receive front end: architecture", Benches and figures).
+Each rating follows from the ratings of the devices on that pin. The IP contains no ESD protection. The device figures are the operating voltages over which the kit's SPICE models are valid ("SkyWater SKY130 PDK documentation", Device details: 5.0V/10.5V NMOS FET, 1.8V NMOS FET and MiM capacitors). The switch rows use the tighter 5.5 V gate and body figures with a 10.5 V drain-source figure, which the specification's Tx device rating row names, and hold each body junction to at most 0.5 V of forward bias.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
-     - Rating
+     - Rating used
+     - Kit figure
    * - nfet_g5v0d10v5 (switch core, level shifter, drivers)
-     - 5.5 V gate-source, gate-drain, gate-body and body junctions, 10.5 V drain-source
+     - 5.5 V gate-source, gate-drain and gate-body, body junctions reverse to 5.5 V and forward to 0.5 V, 10.5 V drain-source
+     - VDS 0 to 11.0 V, VGS 0 to 5.5 V, VBS 0 to -5.5 V
    * - cap_mim_m3_1 (DC blocks, stack and well MIMs, LNTA and band capacitors)
      - 5.0 V
+     - 0 to 5.0 V across the plates
    * - nfet_01v8 and pfet_01v8 (LNTA, its bias, band driver, level shifter inputs)
-     - 1.98 V, the top of the specification's VDD18 range. The kit files on this machine give no higher figure for these devices
+     - 1.98 V, the top of the VDD18 range
+     - VDS and VGS 0 to 1.95 V, VBS +0.3 to -1.95 V (NMOS)
 
 The pfet_g5v0d10v5 devices of the level shifter and drivers see at most VDD33 between any two terminals.
 
@@ -108,7 +158,7 @@ The pfet_g5v0d10v5 devices of the level shifter and drivers see at most VDD33 be
      - In Tx the DC blocks and the well MIMs carry VDD33 across them, so the MIM rating binds before the 5.5 V gate rating of the g5v0d10v5 devices
    * - VDD33 to VSS, PA transmitting
      - 3.63 V
-     - tx_tone shows every switch device within its rating under the 23 dBm tone at VDD33 = 3.63 V (ff_cold), with 0.95 V of margin. No higher supply was simulated with the tone
+     - tx_tone and tx_start show every switch device, MIM and well junction within its rating under the 23 dBm tone at VDD33 = 3.63 V (ff_cold). No higher supply was simulated with the tone
    * - VDD18 to VSS
      - 1.98 V
      - 1.8 V devices, see above
@@ -120,7 +170,7 @@ The pfet_g5v0d10v5 devices of the level shifter and drivers see at most VDD33 be
      - Drains and gates of nfet_01v8 devices, with the LNTA loads to VDD18
    * - ANT_P, ANT_N in Tx
      - 23 dBm differential at 2.0 GHz into 100 ohm (6.317 V peak differential), DC 0 V
-     - tx_tone at every corner. The least margins at 23 dBm are 0.95 V on the g5v0d10v5 pairs (M1_P body-drain), 0.45 V on the MIMs (M1 well to drain) and 0.40 V on the P-well to deep n-well junctions, all at ff_cold
+     - tx_tone at every corner. The least margins at 23 dBm are 0.420 V on the g5v0d10v5 pairs (MSH body junctions, ss_hot), 0.451 V on the MIMs (M1 well to drain, ff_cold) and 0.398 V on the P-well to deep n-well junctions (ff_cold)
    * - ANT_P, ANT_N in Rx
      - not rated
      - Only the -30 dBm tone of frontend has been simulated in Rx, where the antenna signal reaches the 1.8 V LNTA devices
@@ -128,7 +178,7 @@ The pfet_g5v0d10v5 devices of the level shifter and drivers see at most VDD33 be
 Recommended operating conditions
 --------------------------------
 
-The IP is specified at 1.8 V plus or minus 10 percent on VDD18, 3.3 V plus or minus 10 percent on VDD33, from -40 to 85 C, with IREF at 50 uA. Every figure in this datasheet comes from these four corners.
+The IP is specified at 1.8 V plus or minus 10 percent on VDD18, 3.3 V plus or minus 10 percent on VDD33, from -40 to 85 C, with IREF at 50 uA. The sign-off runs cover these four corners.
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +214,7 @@ The IP is specified at 1.8 V plus or minus 10 percent on VDD18, 3.3 V plus or mi
      - -40 C
      - low
 
-The crossings of these ranges (slow and cold with 3.63 V, fast and hot on low supplies, passives against transistors) and both power-up orders are recorded in doc/crossings.rst.
+The crossings of these ranges (slow and cold with 3.63 V, fast and hot on low supplies, passives against transistors), both power-up orders and the forbidden sequences are recorded in doc/crossings.rst.
 
 Test conditions
 ---------------
@@ -182,7 +232,7 @@ The switch core is simulated from its extraction (``make extract``, capacitance 
 Results
 -------
 
-The figures come from one whole ``signoff run signoff/ennix.toml`` over the four corners (extracted core). The behavioural model's figures from the same run are in the section on the model. It ended SIGNOFF OPEN, because the planted half-load fault is a listed miss on both of its rows in signoff/pending. sp, tx_tone and frontend run in band 0 only. ss_hot is the worst corner for every row of the table except the stress margin, whose worst corner is given.
+The figures come from one whole ``signoff run signoff/ennix.toml`` over the four corners (extracted core). The behavioural model's figures from the same run are in the section on the model. It ended SIGNOFF OPEN, because the planted half-load fault is a listed miss on both of its rows in signoff/pending. sp, tx_tone, tx_start and frontend run in band 0 only. ss_hot is the worst corner for every row of the table.
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +247,7 @@ The figures come from one whole ``signoff run signoff/ennix.toml`` over the four
    * - Rx insertion loss at 2.0 GHz
      - sp
      - at most 2.0 dB
-     - 1.665 dB
+     - 1.664 dB
      -
      - 1.776 dB
      -
@@ -211,10 +261,10 @@ The figures come from one whole ``signoff run signoff/ennix.toml`` over the four
    * - S11, worst across the band
      - rx_ac
      - at most -8 dB (-10 dB stretch)
-     - -12.12 dB
-     - -10.79 dB
-     - -10.86 dB
-     - -10.20 dB
+     - -12.08 dB
+     - -10.75 dB
+     - -10.82 dB
+     - -10.16 dB
    * - Gain, antenna node to mixer load, band centre
      - rx_ac
      - at least 12 dB
@@ -232,26 +282,26 @@ The figures come from one whole ``signoff run signoff/ennix.toml`` over the four
    * - Change of Tx isolation, 0 dBm to 23 dBm
      - tx_tone
      - at most 1 dB
-     - 0.209 dB
+     - 0.211 dB
      -
-     - 0.337 dB
+     - 0.287 dB
+     -
+   * - Device stress margin at 23 dBm
+     - tx_tone
+     - at least 0 V
+     - 0.445 V
+     -
+     - 0.420 V
      -
    * - Whole-circuit gain in transient, 2.0 GHz
      - frontend
      - at least 12 dB
      - 17.60 dB
      -
-     - 16.54 dB
-     -
-   * - Device stress margin at 23 dBm
-     - tx_tone
-     - at least 0 V
-     - 1.298 V
-     -
-     - 1.643 V
+     - 16.56 dB
      -
 
-The least stress margin is 0.951 V at ff_cold (M1_P body-drain), and 0.9507 V over eight fixed-seed mismatch samples there. At 23 dBm the antenna carries 23.01 to 23.02 dBm at every corner.
+The stress margin judges each body junction signed, reverse up to 5.5 V and forward at most 0.5 V. Its least value is set by the shunt device's body junctions, which are forward biased by a few tens of millivolts when an LNTA input dips below VSS under the tone. At ff_cold it is 0.463 V, and 0.4627 V at least over eight fixed-seed mismatch samples there. The MIMs keep at least 0.451 V to their 5.0 V rating and the well junctions at least 0.398 V, both at ff_cold, and project rows hold both at or above 0 V. At 23 dBm the antenna carries 23.01 to 23.02 dBm at every corner.
 
 .. image:: plots/s11.png
    :alt: S11 against frequency in both bands at tt and ss_hot
@@ -267,64 +317,112 @@ S11 and gain from the antenna node into the mixer load, 21 points across each ba
 Noise figure of switch plus LNTA at 2.0 and 2.4 GHz. Made by ``make datasheet`` (tools/plots.tcl) from ``signoff sim signoff/ennix.toml rx_noise --corner tt,ss_hot,ss_cold,ff_cold --at band=0,1 --out build/datasheet/rx_noise``, extracted core.
 
 .. image:: plots/stress.png
-   :alt: Body-drain voltage of M1_P under the 23 dBm tone at ff_cold
+   :alt: Voltage of the pair that sets the stress margin under the 23 dBm tone at ff_cold
 
-Voltage between the P-well and the drain of M1_P, the pair that sets the stress margin, against its 5.5 V rating. The tone steps from 0 dBm to 23 dBm at 300 ns, and the right panel shows the last 2 ns. The pair sits at -VDD33 in Tx and swings by about 0.9 V at 23 dBm. Made by ``make datasheet`` (tools/plots.tcl) from ``signoff sim signoff/ennix.toml tx_tone --corner ff_cold --samples 0 --out build/datasheet/tx_tone``, extracted core.
+Voltage of the pair that sets the stress margin at ff_cold, with its limits. The tone steps from 0 dBm to 23 dBm at 300 ns, and the right panel shows the last 2 ns. Made by ``make datasheet`` (tools/plots.tcl) from ``signoff sim signoff/ennix.toml tx_tone --corner ff_cold --samples 0 --out build/datasheet/tx_tone``, extracted core.
 
 Mode timing
 -----------
 
-RXEN rises at 200 ns with the switch in Tx and a -30 dBm 2.0 GHz tone at the antenna. settle_ns is the time until the 2.0 GHz gain stays within 1 dB of its final value. When RXEN falls, the PA must wait tx_ready_ns before it transmits. That is the time until VGSER is within 10 percent of 0 V, VGSH within 10 percent of VDD33, and VSD and every stack node within 10 percent of VSD's final value. A MID node of the stack is always the last to settle, because the stack nodes charge through their VSD resistors into the DC blocks. tx_ready_ns is printed, not judged.
+After RXEN rises, the receive gain is within 1 dB of its final value in at most 219 ns (ss_hot). After RXEN falls, you may start the PA 100 ns later. That is the only PA wait: with the 23 dBm tone starting 100 ns after the edge, every switch device, MIM and well junction stays within its rating, each LNTA input stays within 0.5 V of VSS, and the isolation over every 20 ns window of the tone is at least 20 dB (tx_start). Project rows hold the settling to 300 ns and each tx_start figure at every corner.
 
-.. list-table:: Mode timing (frontend, band 0, whole signoff run, extracted core)
+The Rx settling is fast because two bypass devices short the LNA-side VSD resistors for 200 to 320 ns after each RXEN edge, driven by a pulse from trsw_bias. frontend starts in Tx with the LNTA's cascodes off, raises RXEN at 200 ns with a -30 dBm 2.0 GHz tone at the antenna, and takes settle_ns as the time until the gain stays within 1 dB of its final value. tx_start starts in Rx, lets RXEN fall at 20 ns and starts the tone at 120 ns.
+
+.. list-table:: Mode timing and the PA start (frontend and tx_start, band 0, whole signoff run, extracted core)
    :header-rows: 1
 
    * - Corner
-     - Rx settling after RXEN rises (limit 1000 ns)
-     - PA wait after RXEN falls
+     - Rx settling (limit 1000 ns, project row 300 ns)
+     - Device margin, tx_start
+     - MIM / well-junction margin, tx_start
+     - LNTA input peak, tx_start (at most 0.5 V)
+     - Least isolation over the tone, tx_start (at least 20 dB)
    * - tt
-     - 385.7 ns
-     - 994.9 ns
+     - 158.3 ns
+     - 0.401 V
+     - 1.699 / 0.858 V
+     - 0.107 V
+     - 35.15 dB
    * - ss_hot
-     - 543.2 ns
-     - 1258.3 ns
+     - 218.8 ns
+     - 0.372 V
+     - 2.029 / 1.194 V
+     - 0.171 V
+     - 30.87 dB
    * - ss_cold
-     - 483.8 ns
-     - 1165.7 ns
+     - 189.3 ns
+     - 0.364 V
+     - 2.029 / 1.185 V
+     - 0.137 V
+     - 35.32 dB
    * - ff_cold
-     - 267.8 ns
-     - 764.7 ns
+     - 114.3 ns
+     - 0.463 V
+     - 1.273 / 0.511 V
+     - 0.039 V
+     - 38.69 dB
+
+frontend also prints tx_stack_settle_ns, the time until every stack node is within 10 percent of VSD after RXEN falls (624 ns at ff_cold to 1083 ns at ss_hot). It is not a PA wait, because the switch isolates and stays within its ratings long before the last MID node has charged.
 
 .. image:: plots/settling.png
    :alt: Gain envelope through the change from Tx to Rx at tt and ss_hot
 
 Gain from the antenna to the mixer load, one 2.0 GHz period at a time, as RXEN rises at 200 ns. The dashed lines mark where each corner settles. Made by ``make datasheet`` (tools/plots.tcl) from ``signoff sim signoff/ennix.toml frontend --corner tt,ss_hot --out build/datasheet/frontend``, extracted core.
 
-Power
------
+Supply current and power
+------------------------
 
-Power is drawn from VDD18 and VDD33 and includes the reference branch, averaged in the frontend transient. Rx power is taken over the last 100 ns of the Rx run and is specified at tt only. Tx power is taken over the 100 ns before RXEN rises, with the switch in Tx. It is close to the Rx power, because the LNTA stays biased in Tx and the switch draws no DC current.
+frontend measures the current into each of the IP's pins, averaged over the last 100 ns of the Rx run and over the last 500 ns of the return to Tx, well after the stack has settled. The IREF pin's power is its voltage times its current, and the bench's IREF mirror is not counted. The receive power row of the specification counts the supplies of the bench with its IREF mirror (rx_power_mw), and the Tx power row counts the IP's pins only (tx_power_uw).
 
-.. list-table::
+.. list-table:: Current and power at each pin, tt (frontend, whole signoff run, extracted core)
+   :header-rows: 1
+
+   * - Pin
+     - Rx current
+     - Rx power
+     - Tx current
+     - Tx power
+   * - VDD18
+     - 1497 uA
+     - 2695 uW
+     - 10.4 uA
+     - 18.7 uW
+   * - VDD33
+     - 6.6 uA
+     - 21.8 uW
+     - 0.08 uA
+     - 0.3 uW
+   * - IREF
+     - 49.5 uA
+     - 40.6 uW
+     - 49.5 uA
+     - 40.5 uW
+   * - Total at the IP's pins
+     - 
+     - 2757 uW
+     - 
+     - 59.5 uW
+
+.. list-table:: Power at every corner (frontend, whole signoff run, extracted core)
    :header-rows: 1
 
    * - Corner
-     - Rx power (limit 10 mW at tt)
-     - Tx power
+     - Rx power, supplies with the bench's IREF mirror (limit 10 mW at tt)
+     - Tx power at the IP's pins (project row 100 uW at tt)
    * - tt
-     - 2.900 mW
-     - 2.865 mW
+     - 2.896 mW
+     - 59.5 uW
    * - ss_hot
-     - 2.538 mW
-     - 2.514 mW
+     - 2.531 mW
+     - 57.8 uW
    * - ss_cold
-     - 2.517 mW
-     -
+     - 2.511 mW
+     - 61.0 uW
    * - ff_cold
-     - 3.319 mW
-     -
+     - 3.317 mW
+     - 62.2 uW
 
-Rx power is from the whole signoff run. Tx power (``tx_power_mw``) is from ``signoff sim signoff/ennix.toml frontend --corner tt,ss_hot --out build/datasheet/frontend``, which ``make datasheet`` runs. Both are extracted.
+In Tx most of the power is the reference current at IREF (about 40 uW). The VDD18 share is the branch that holds the reference's cascode gate while the cascode bias is off.
 
 Stability
 ---------
@@ -345,30 +443,30 @@ The cross-coupled LNTA closes a loop through its source impedance, so its stabil
      - Least mu, both bands (limit 1)
    * - tt
      - 29.02 ohm
-     - 7.56 ohm
+     - 7.24 ohm
      - 64.5 at 2.87 GHz, abs(delta) 0.559
      - 62.7 at 3.64 GHz, abs(delta) 0.616
      - 1.091
    * - ss_hot
      - 27.31 ohm
-     - 6.20 ohm
+     - 5.99 ohm
      - 66.8 at 2.70 GHz, abs(delta) 0.540
      - 64.3 at 3.45 GHz, abs(delta) 0.607
      - 1.078
    * - ss_cold
      - 28.17 ohm
-     - 8.14 ohm
+     - 7.83 ohm
      - 52.7 at 2.77 GHz, abs(delta) 0.541
      - 51.6 at 3.51 GHz, abs(delta) 0.588
      - 1.082
    * - ff_cold
      - 30.37 ohm
-     - 9.68 ohm
-     - 61.7 at 3.10 GHz, abs(delta) 0.578
+     - 9.20 ohm
+     - 61.8 at 3.10 GHz, abs(delta) 0.578
      - 60.7 at 3.90 GHz, abs(delta) 0.630
      - 1.109
 
-Both input resistances fall steadily with frequency as the input capacitance shunts them, and their least values are at 20 GHz, the end of the sweep, at every corner. No dip was found inside the sweep. A run at 1600 points a decade (``--at points=1600``, tt and ss_cold, both bands) gives the same least resistances and K to the printed digits. The differential input resistance is about 117 ohm at 0.1 GHz at tt and the common-mode one about 220 ohm. The largest abs(delta) over the sweep is 0.854 to 0.870 over the corners and bands, so with K > 1 the receive path is unconditionally stable in differential mode from 0.1 to 20 GHz. mu, which shows this alone, is lowest near 1.9 GHz and is at least 1.078 at every corner. With the output isolated from the antenna, mu is close to 1 / abs(s22), so its margin is set by the output's 100 ohm mismatch, not by a loop. K covers the differential mode only. In the common mode the LNTA's input resistance stays positive, as the table shows. K is large because the cascode isolates the output from the antenna.
+Both input resistances fall steadily with frequency as the input capacitance shunts them, and their least values are at 20 GHz, the end of the sweep, at every corner. No dip was found inside the sweep. A run at 1600 points a decade (``--at points=1600``, tt and ss_cold, both bands, before the LNTA could be turned off) gave the same least resistances and K to the printed digits. The differential input resistance is about 117 ohm at 0.1 GHz at tt and the common-mode one about 220 ohm. The common-mode figures are 0.2 to 0.5 ohm lower than before the LNTA could be turned off, because the switch that isolates the VB_CAS filter capacitor in Tx adds about 1 kohm between the cascode gates and that capacitor. The largest abs(delta) over the sweep is 0.854 to 0.870 over the corners and bands, so with K > 1 the receive path is unconditionally stable in differential mode from 0.1 to 20 GHz. mu, which shows this alone, is lowest near 1.9 GHz and is at least 1.078 at every corner. With the output isolated from the antenna, mu is close to 1 / abs(s22), so its margin is set by the output's 100 ohm mismatch, not by a loop. K covers the differential mode only. In the common mode the LNTA's input resistance stays positive, as the table shows. K is large because the cascode isolates the output from the antenna.
 
 Behavioural model
 -----------------

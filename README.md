@@ -1,6 +1,6 @@
 # Ennix
 
-Ennix is the two-band receive front end of a 2 GHz time-division-duplexing transceiver on SKY130. It shares one 100 ohm differential antenna with the chip's power amplifier through a stacked series-shunt T/R switch, whose series legs are two nfet_g5v0d10v5 devices in floating P-wells inside one deep n-well a leg, with MIM capacitors that divide the transmit swing evenly across the stack. A capacitor cross-coupled common-gate LNTA amplifies the received signal into the mixer. The BAND pin selects 1.8 to 2.2 GHz or 2.2 to 2.6 GHz through a switched input capacitor, and RXEN selects Rx or Tx. The main figure is receive insertion loss at the worst corner after extraction.
+Ennix is the two-band receive front end of a 2 GHz time-division-duplexing transceiver on SKY130. It shares one 100 ohm differential antenna with the chip's power amplifier through a stacked series-shunt T/R switch, whose series legs are two nfet_g5v0d10v5 devices in floating P-wells inside one deep n-well a leg, with MIM capacitors that divide the transmit swing evenly across the stack. A capacitor cross-coupled common-gate LNTA amplifies the received signal into the mixer, and its cascodes are off in Tx. The BAND pin selects 1.8 to 2.2 GHz or 2.2 to 2.6 GHz through a switched input capacitor, and RXEN selects Rx or Tx. The main figure is receive insertion loss at the worst corner after extraction.
 
 ```
         100 ohm diff            rx_front                                   ennix_rxfe
@@ -11,46 +11,54 @@ ANT_P ---||---+--[M1]--x--[M2]--||---+------+--------+------------+
               |                              |        |            |       ^
 ANT_N ---||---+--[M1]--x--[M2]--||---+------+--------+------------+       | VB_CG, VB_CAS
                                      LNA_P/LNA_N: tank_ind to VSS,    lnta_bias <--- IREF
-RXEN --> trsw_bias (1.8->3.3 V level shifter, drivers) --> VGSER, VSD, VGSH
+RXEN --> trsw_bias (1.8->3.3 V level shifter, drivers, bypass pulse) --> VGSER, VSD, VGSH, BYPASS
+                  \--> RX18 (RXEN buffered on VDD18) --> lnta_bias EN
 BAND --> band_cap (1.8 V inverter and switch)
 ```
 
 ## Results
 
-Every figure below is from one whole `signoff run signoff/ennix.toml` over the locked corners tt, ss_hot, ss_cold and ff_cold. The switch core trsw_core is drawn, and every bench simulates its extraction (capacitance only, fingers merged by `make extract`). The other blocks are simulated from their schematics with estimated wire loads, so each transistor figure is tagged extracted core. The Verilog-A model is fitted at each corner from block runs of the same netlists, and its figures are tagged model. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives both bands at every corner, the mode timing, the power in Rx and Tx, the stability sweep and the plots, and [doc/model_records.rst](doc/model_records.rst) the model's long records.
+Every figure below is from one whole `signoff run signoff/ennix.toml` over the locked corners tt, ss_hot, ss_cold and ff_cold. The switch core trsw_core is drawn, and every bench simulates its extraction (capacitance only, fingers merged by `make extract`). The other blocks are simulated from their schematics with estimated wire loads, so each transistor figure is tagged extracted core. The Verilog-A model is fitted at each corner from block runs of the same netlists, and its figures are tagged model. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives both bands at tt and at ss_hot (the worst corner of every locked row), the mode timing and power at every corner, the stability sweep and the plots, and [doc/model_records.rst](doc/model_records.rst) the model's long records and its linearity beside the transistors.
 
 | Figure | Bench | Limit | tt | Worst | Worst at | Source |
 |---|---|---|---|---|---|---|
-| Rx insertion loss at 2.0 GHz | sp | at most 2.0 dB | 1.665 dB | 1.776 dB | ss_hot | extracted core |
+| Rx insertion loss at 2.0 GHz | sp | at most 2.0 dB | 1.664 dB | 1.776 dB | ss_hot | extracted core |
 | Tx isolation at 2.0 GHz | sp | at least 20 dB | 31.72 dB | 28.71 dB | ss_hot | extracted core |
-| S11 across the band, band 0 / band 1 | rx_ac | at most -8 dB | -12.12 / -10.79 dB | -10.20 dB | ss_hot, band 1 | extracted core |
+| S11 across the band, band 0 / band 1 | rx_ac | at most -8 dB | -12.08 / -10.75 dB | -10.16 dB | ss_hot, band 1 | extracted core |
 | Gain, antenna node to mixer load, band 0 / band 1 | rx_ac | at least 12 dB | 17.64 / 16.97 dB | 15.90 dB | ss_hot, band 1 | extracted core |
 | Noise figure, switch plus LNTA, band 0 / band 1 | rx_noise | at most 7 dB | 5.13 / 5.03 dB | 6.27 dB | ss_hot, band 0 | extracted core |
-| Change of Tx isolation, 0 dBm to 23 dBm | tx_tone | at most 1 dB | 0.209 dB | 0.337 dB | ss_hot | extracted core |
-| Device stress margin at 23 dBm | tx_tone | at least 0 V | 1.298 V | 0.951 V | ff_cold, M1_P body-drain | extracted core |
-| Device stress margin, 8 mismatch samples | tx_tone | at least 0 V | | 0.951 V | ff_cold | extracted core |
-| Rx settling after RXEN rises | frontend | at most 1000 ns | 386 ns | 543 ns | ss_hot | extracted core |
+| Change of Tx isolation, 0 dBm to 23 dBm | tx_tone | at most 1 dB | 0.211 dB | 0.287 dB | ss_hot | extracted core |
+| Device stress margin at 23 dBm, body junctions signed | tx_tone | at least 0 V | 0.445 V | 0.420 V | ss_hot, MSH body junction | extracted core |
+| Device stress margin, 8 mismatch samples | tx_tone | at least 0 V | | 0.4627 V | ff_cold | extracted core |
+| MIM margin to 5.0 V at 23 dBm (project row) | tx_tone | at least 0 V | 0.797 V | 0.451 V | ff_cold, M1_P well to drain | extracted core |
+| Well-junction margin at 23 dBm (project row) | tx_tone | at least 0 V | 0.713 V | 0.398 V | ff_cold, P-well to deep n-well | extracted core |
+| Rx settling after RXEN rises, cascodes from off | frontend | at most 1000 ns, 300 ns by a project row | 158.3 ns | 218.8 ns | ss_hot | extracted core |
 | Receive power | frontend | at most 10 mW | 2.90 mW | | tt only | extracted core |
-| Whole-circuit gain in transient | frontend | at least 12 dB | 17.60 dB | 16.54 dB | ss_hot | extracted core |
-| S11 stretch row, both bands | rx_ac | at most -10 dB | -10.79 dB | -10.20 dB | ss_hot, band 1 | extracted core |
-| Least LNTA input resistance, differential / common mode, 0.1 to 20 GHz | stability | at least 0 ohm | 29.02 / 7.56 ohm | 27.31 / 6.20 ohm | ss_hot | extracted core |
+| Tx power at the IP's pins (project row) | frontend | at most 100 uW | 59.5 uW | | tt only | extracted core |
+| Whole-circuit gain in transient | frontend | at least 12 dB | 17.60 dB | 16.56 dB | ss_hot | extracted core |
+| Device margin, RXEN falling and 23 dBm from 100 ns later (project row) | tx_start | at least 0 V | 0.401 V | 0.364 V | ss_cold | extracted core |
+| MIM / well-junction margin over the same run (project rows) | tx_start | at least 0 V | 1.699 / 0.858 V | 1.273 / 0.511 V | ff_cold | extracted core |
+| LNTA input peak over the same run (project row) | tx_start | at most 0.5 V | 0.107 V | 0.171 V | ss_hot | extracted core |
+| Least isolation over the tone, 20 ns windows (project row) | tx_start | at least 20 dB | 35.15 dB | 30.87 dB | ss_hot | extracted core |
+| S11 stretch row, both bands | rx_ac | at most -10 dB | -10.75 dB | -10.16 dB | ss_hot, band 1 | extracted core |
+| Least LNTA input resistance, differential / common mode, 0.1 to 20 GHz | stability | at least 0 ohm | 29.02 / 7.24 ohm | 27.31 / 5.99 ohm | ss_hot | extracted core |
 | Least Rollett factor K of the receive path, 0.1 to 20 GHz | stability | at least 1 | 62.7 | 51.6 | ss_cold, band 1 | extracted core |
 | Least Edwards-Sinsky factor mu of the receive path, 0.1 to 20 GHz | stability | at least 1 | 1.091 | 1.078 | ss_hot, band 0 | extracted core |
-| Model minus transistors, band-centre gain, both bands | model | at most 1 dB | 0.0003 dB | 0.0003 dB | tt, ss_hot | model against extracted core |
+| Model minus transistors, band-centre gain, both bands | model | at most 1 dB | 0.0002 dB | 0.0003 dB | ss_hot | model against extracted core |
 | Model's own band-centre gain, least of both bands | model | at least 12 dB | 16.97 dB | 15.90 dB | ss_hot, band 1 | model |
-| IIP3 stretch row, two tones on the model, lower band | model | at least -10 dBm | 2.49 dBm | -0.89 dBm | ss_cold, band 1 | model |
+| IIP3 stretch row, two tones on the model, lower of both bands | model | at least -10 dBm | 3.55 dBm | 0.56 dBm | ss_cold, band 1 | model |
 
-The same run prints figures that are not judged. The antenna carries 23.01 to 23.02 dBm during the Tx tone at every corner. The least MIM margin against 5.0 V is 0.45 V and the least well junction margin 0.40 V, both at ff_cold. The PA must wait tx_ready_ns after RXEN falls before it transmits: 995 ns at tt, 765 ns at ff_cold, 1166 ns at ss_cold and 1258 ns at ss_hot. The drawn core's own run, `signoff run signoff/trsw_core.toml`, is DRC and LVS clean and gives a dissipative core loss (`core_sp.loss_db`, by maximum available gain) of 0.292 dB at tt and 0.320 dB at ss_hot against its 0.7 dB row, on the sign-off extraction.
+The same run prints figures that are not judged. The antenna carries 23.01 to 23.02 dBm during the Tx tone at every corner. The PA may start 100 ns after RXEN falls, which tx_start judges, and it must be off before RXEN rises and must not transmit without VDD33 (doc/crossings.rst, Forbidden sequences). frontend also prints tx_stack_settle_ns, the time until every stack node has charged to within 10 percent of VSD after RXEN falls (624 ns at ff_cold to 1083 ns at ss_hot), which is not a PA wait. The drawn core's own run, `signoff run signoff/trsw_core.toml`, is DRC and LVS clean and gives a dissipative core loss (`core_sp.loss_db`, by maximum available gain) of 0.292 dB at tt and 0.320 dB at ss_hot against its 0.7 dB row, on the sign-off extraction.
 
-The crossings of the specified ranges and both power-up orders are recorded in doc/crossings.rst, and the design failures met on the way, with their causes and fixes, in doc/design_notes.rst.
+The crossings of the specified ranges, both power-up orders and the two forbidden sequences are recorded in doc/crossings.rst, and the design failures met on the way, with their causes and fixes, in doc/design_notes.rst.
 
 What is not built yet, and every row or fault that is not met, stands in `signoff/pending` with its reason. The planted faults are patches that signoff applies to a copy: VGSH taken from the Rx driver (caught by the insertion-loss row), the LNTA's cross-coupling wired straight (caught by the gain row), the LNTA's coupling capacitors drawn at a hundredth of their area (caught by the model's own gain row, 9.27 dB at ss_hot) and a missing gate via in the drawn core (caught by LVS). Halving the LNTA loads is a listed miss on both the gain row and the model's own gain row, because the gain falls only to 14.70 dB.
 
 ## Using it
 
-You need the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, Magic, ngspice 45, OpenVAF, Tcl 8.6 and GNU make. `make datasheet` also needs gnuplot (Debian package gnuplot-nox) and KLayout's Python module. The project also needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, Magic, ngspice 45, OpenVAF, Tcl 8.6 and GNU make. `make datasheet` also needs gnuplot (Debian package gnuplot-nox) and a Python with KLayout's module, which it takes from `PYTHON_EXE`, or else the `python3` on your PATH. Set it on the command line when another Python has the module, for example `make datasheet PYTHON_EXE=/path/to/python3`. The project also needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-To netlist the leaf cells and run the receive path at the typical corner, printing its main figures:
+To netlist the leaf cells, draw and extract the switch core, compile the Verilog-A model and run the receive path at the typical corner, printing its main figures:
 
     make
 
@@ -62,16 +70,18 @@ To run the tcltest suite, then `signoff run` on every configuration in `signoff/
 
     make check
 
-The crossing corners and the power-up orders run outside CI, and print their results:
+The crossing corners, the power-up orders, the two forbidden sequences and the tank tolerance run outside CI, and print their results:
 
     make crossings
     make power_up
+    make unsafe
+    make tank_tolerance
 
-To rerun the benches behind the datasheet's plots into build/datasheet and redraw the plots in doc/plots (gnuplot and KLayout's Python module in `PYTHON_EXE`, about 2 minutes):
+To rerun the benches behind the datasheet's plots into build/datasheet and redraw the plots in doc/plots (about 2 minutes):
 
     make datasheet
 
-The Verilog-A model of the receive path is compiled by `make osdi`. Its long records (gain and S11 from 1.6 to 2.8 GHz, compression and IIP3 against level at tt and ss_hot) are made by `make model_records` and kept in doc/model_records.rst.
+The Verilog-A model of the receive path is compiled by `make osdi`. Its long records (gain and S11 from 1.6 to 2.8 GHz, compression and IIP3 against level at tt and ss_hot) are made by `make model_records`, and its linearity beside two-tone and compression runs of the whole path on transistors at tt and ss_cold by `make linearity_records` (about 10 minutes). Both are kept in doc/model_records.rst.
 
 One bench at one corner can be run while designing with `signoff sim signoff/ennix.toml BENCH --corner tt`.
 
@@ -82,17 +92,17 @@ One bench at one corner can be run while designing with `signoff sim signoff/enn
 | `xschem/` | Leaf schematics: trsw_core, trsw_bias, band_cap, lnta, lnta_bias |
 | `layout/` | trsw_core.tcl (Magic script that draws the switch core), extract.tcl (its finger-merged extraction) and plot_core.py (its picture for the datasheet) |
 | `spice/` | Hand-written levels above them: rx_front, ennix_rxfe, and the tank inductor model tank_ind |
-| `model/` | ennix_rxpath.va, the Verilog-A model of the receive path |
-| `bench/` | ngspice decks sp, rx_ac, rx_noise, tx_tone, frontend, stability, core_sp and power_up, each with its Tcl post-processor, the bench environment, the model bench model.tcl with its block decks (model_front, model_lnta, model_tran) and the model decks |
-| `tools/` | rfmeas.tcl (S-parameters, noise figure, Fourier component, envelope settling, stress margin), runlog.tcl (operating-point screen of ngspice logs), benchpost.tcl (the common start of every post-processor), plots.tcl (the datasheet's plots), modelfit.tcl (the model's fit from block runs), modelsim.tcl (model deck runs and their figures) and model_records.tcl (the long model records) |
+| `model/` | ennix_rxpath.va, the Verilog-A model of the receive path, and linearity.toml, the configuration of its linearity records (outside `signoff/`, so that CI leaves it out) |
+| `bench/` | ngspice decks sp, rx_ac, rx_noise, tx_tone, frontend, tx_start, stability, core_sp, power_up and unsafe, each with its Tcl post-processor, the bench environment, the model bench model.tcl with its block decks (model_front, model_lnta, model_tran), the model decks and the whole-path linearity decks (model_path_two_tone, model_path_compression) |
+| `tools/` | rfmeas.tcl (S-parameters, noise figure, Fourier component, envelope settling, stress margin), runlog.tcl (operating-point screen of ngspice logs), benchpost.tcl (the common start of every post-processor), plots.tcl (the datasheet's plots), modelfit.tcl (the model's fit from block runs), modelsim.tcl (model deck runs and their figures), model_records.tcl (the long model records) and model_linearity.tcl (the model's linearity beside the transistors) |
 | `tests/` | tcltest suite, run by `tclsh tests/all.tcl`, with its inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations (ennix, kind models, and trsw_core, kind analog), the locked limits and the pending list |
-| `crossings/` | Configurations of the crossing corners and the power-up run, kept outside `signoff/` so that CI leaves them out |
+| `crossings/` | Configurations of the crossing corners, the power-up run and the forbidden sequences, kept outside `signoff/` so that CI leaves them out |
 | `doc/` | Datasheet with its plots in `doc/plots/`, design review table, design notes and crossings |
 
 ## Logic
 
-Ennix has no synthesised logic. The level shifter, the switch drivers and the band inverter are transistor circuits in trsw_bias and band_cap, simulated in every bench, so the project has no SystemVerilog, no logic testbench and no OpenROAD flow.
+Ennix has no synthesised logic. The level shifter, the switch drivers, the bypass pulse after each RXEN edge, the LNTA enable and the band inverter are transistor circuits in trsw_bias, lnta_bias and band_cap, simulated in every bench, so the project has no SystemVerilog, no logic testbench and no OpenROAD flow.
 
 ## Bench environment
 
