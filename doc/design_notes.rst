@@ -232,6 +232,11 @@ Layout hazards
 * The P-well and n-well margins are at the rule minimum (tap gap 0.6 um, n-well gap 0.6 um, ring 1.9 um, divider 2.0 um), which cut the extracted well capacitors by 11 and 15 percent. Closer values fail diff/tap.19 and diff/tap.20.
 * The kit's MIM generator limits a side to 30 um unless its limits are raised, which the 100 by 150 um DC blocks need.
 
+Body junctions judged by magnitude
+----------------------------------
+
+tx_tone compared the magnitude of every body-drain and body-source voltage with 5.5 V, so a junction forward biased by up to 5.5 V would have passed. The stress margin now takes each junction as anode and cathode, reverse up to 5.5 V and forward at most 0.5 V, and the well and deep n-well junctions are judged the same way. With the signed rule the least device margin at ff_cold fell from 0.951 V (M1_P body-drain, by magnitude) to 0.4665 V, set by the shunt device's body-drain junction. LNA_P dips 33 mV below VSS under the 23 dBm tone, which forward biases that junction slightly. Nothing in the design changed, and the MIM and well-junction margins read as before (0.4508 V and 0.3961 V). Run: ``signoff sim signoff/ennix.toml tx_tone --corner ff_cold --samples 0``, extracted core, before the LNTA could be turned off. The whole run now gives 0.420 to 0.463 V over the corners, always on the shunt's body junctions.
+
 LNTA off in Tx
 --------------
 
@@ -368,7 +373,7 @@ The antenna carries 23.00 to 23.01 dBm over the tone's last 50 ns.
 * The LNTA inputs peak in the tone's first cycles (120.3 ns on LNA_N at every corner).
 * The least isolation is in the first window at every corner. At ss_hot it is 24.07 dB over 0 to 20 ns and 28.84 dB over 20 to 40 ns after the tone's start, and reaches 31.6 dB by 60 ns.
 
-With the tone on the RXEN edge, the isolation at ff_cold was 16.2 dB over 10 to 50 ns ("Ennix receive front end: architecture", Mode timing). Starting the tone 100 ns later gives at least 24 dB at every corner.
+The table above predates the LNA-side bypass in the switch core. With the bypass the stack charges faster after RXEN falls, and the whole signoff run gives a device margin of 0.364 to 0.463 V (set by the shunt's body junctions), MIM margins of 1.273 to 2.029 V, well-junction margins of 0.511 to 1.194 V, LNTA input peaks of 0.039 to 0.171 V and a least isolation of 30.87 to 38.69 dB over the corners. With the tone on the RXEN edge, the isolation at ff_cold was 16.2 dB over 10 to 50 ns ("Ennix receive front end: architecture", Mode timing). Starting the tone 100 ns later gives at least 24 dB at every corner.
 
 Convergence of the new transient figures
 ----------------------------------------
@@ -410,6 +415,32 @@ A copy of each deck under build/ with ``tstep`` at 10 ps (and frontend's ``ready
 Every figure moves by less than its bound (50 mV for margins and peaks, 0.05 dB for isolation, 10 ns for settling). The largest move is 0.032 dB of isolation at ff_cold. tx_power_uw did not move at 0.01 uW resolution.
 
 Each run takes, at one corner on one thread: tx_start about 15 s (25 s at 10 ps), frontend about 60 s (about 2 minutes at 10 ps), tx_tone about 20 s a sample.
+
+Convergence on the integrated design
+------------------------------------
+
+With the LNA-side bypass, the LNTA off in Tx and the signed junctions all in place, tx_tone and tx_start were rerun at 20 ps and 10 ps (``signoff sim signoff/ennix.toml tx_tone tx_start --corner tt,ff_cold --samples 0 --at tstep=20p,10p``, extracted core). Every figure moves by less than its bound (50 mV for margins and peaks, 0.05 dB for isolation and shifts):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figures at 20 ps
+     - Figures at 10 ps
+   * - tx_tone, tt: stress, MIM, well junction, iso_shift_db
+     - 0.4454, 0.7973, 0.7127 V, 0.2112 dB
+     - 0.4455, 0.7949, 0.7096 V, 0.2124 dB
+   * - tx_tone, ff_cold: stress, MIM, well junction, iso_shift_db
+     - 0.4628, 0.4505, 0.3977 V, 0.1537 dB
+     - 0.4628, 0.4494, 0.3938 V, 0.1553 dB
+   * - tx_start, tt: stress, MIM, well junction, lna_peak_v, iso_min_db
+     - 0.4007, 1.6993, 0.8579, 0.1065 V, 35.150 dB
+     - 0.3986, 1.6993, 0.8598, 0.1081 V, 35.186 dB
+   * - tx_start, ff_cold: stress, MIM, well junction, lna_peak_v, iso_min_db
+     - 0.4628, 1.2733, 0.5111, 0.0389 V, 38.691 dB
+     - 0.4629, 1.2733, 0.5120, 0.0388 V, 38.726 dB
+
+frontend's settle_ns was 159.2 ns at tt and 115.2 ns at ff_cold at both steps with the bypass (see the next section), and its tx_power_uw does not move with the step.
 
 Rx settling set by the DC-block resistors
 -----------------------------------------
