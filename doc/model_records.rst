@@ -24,7 +24,7 @@ Model
 
 The sensed input is v = V(ANT_P, ANT_N) plus the input-referred noise, and p(v) = v + c3 v^3 + c5 v^5. The polynomial is held at its first peak, where 1 + 3 c3 v^2 + 5 c5 v^4 reaches zero (\|v\| = sqrt(-1 / (3 c3)) when c5 = 0), and it is then clamped to \|p\| <= psat, so the output saturates instead of folding back. Where the slope never reaches zero, the clamp alone limits p. The output is V(OUT_P, OUT_N) = gm p(v) times rout in parallel with cout and the external load. RXEN and BAND select the set through a tanh of width vsel, which gives one set exactly for pins at a rail. Only the noise voltage vn makes noise, and it does not appear at the antenna pins.
 
-The RXEN pull-down of trsw_bias is a res_high_po of 0.35 by 200 um. A DC sweep of trsw_bias alone with the kit's typical models reads 199.95 kohm from RXEN to VSS at every level from 0.2 to 1.8 V, so rpull is 200 kohm. The model draws idd_rx in Rx and idd_tx in Tx, both from the lnta block run at the corner with lnta_bias's EN high and low. In the netlists of these records EN does not yet act inside lnta_bias, so idd_tx equals idd_rx (1.489 mA at tt).
+The RXEN pull-down of trsw_bias is a res_high_po of 0.35 by 200 um. A DC sweep of trsw_bias alone with the kit's typical models reads 199.95 kohm from RXEN to VSS at every level from 0.2 to 1.8 V, so rpull is 200 kohm. The model draws idd_rx in Rx and idd_tx in Tx, both from the lnta block run at the corner with lnta_bias's EN high and low. With EN low the LNTA's cascodes are off, so idd_tx is 10.4 uA at tt against 1.489 mA for idd_rx (model bench, whole signoff run).
 
 .. list-table:: Parameters (each set has its suffix _rx0, _rx1, _tx0 or _tx1)
    :header-rows: 1
@@ -256,7 +256,7 @@ Halving the maximum step from 10 ps to 5 ps moved the transistors' IIP3 by at mo
 Records
 -------
 
-Every figure below is from the model, made by ``make model_records`` with the parameters that the model bench fitted at tt and ss_hot from block runs of the schematics with the extracted switch core. The model bench printed a band-centre gain error of 0.0003 dB against the transistors at both corners. The compression point here is interpolated between levels 2 dB apart, so it reads about 0.2 dB lower than in the linearity records, whose levels are 1 dB apart.
+Every figure below is from the model, made by ``make model_records`` with the parameters that the model bench fitted at tt and ss_hot from block runs of the schematics with the extracted switch core. The model bench printed a band-centre gain error of 0.0003 dB (ss_hot) and 0.0002 dB (tt) against the transistors. The compression point here is interpolated between levels 2 dB apart, so it reads about 0.2 dB lower than in the linearity records, whose levels are 1 dB apart.
 
 .. list-table:: Band figures (model, make model_records)
    :header-rows: 1
@@ -271,31 +271,31 @@ Every figure below is from the model, made by ``make model_records`` with the pa
    * - tt
      - 0
      - 17.64 dB
-     - -17.37 dB
+     - -17.33 dB
      - 5.13 dB
-     - -8.64 dBm
-     - 3.96 dBm
+     - -8.67 dBm
+     - 3.78 dBm
    * - tt
      - 1
-     - 16.97 dB
-     - -14.30 dB
+     - 16.96 dB
+     - -14.25 dB
      - 5.03 dB
-     - -8.71 dBm
-     - 3.72 dBm
+     - -8.73 dBm
+     - 3.55 dBm
    * - ss_hot
      - 0
      - 16.60 dB
-     - -17.22 dB
+     - -17.16 dB
      - 6.27 dB
-     - -11.29 dBm
-     - 1.41 dBm
+     - -11.30 dBm
+     - 1.33 dBm
    * - ss_hot
      - 1
      - 15.90 dB
-     - -13.96 dB
+     - -13.91 dB
      - 6.20 dB
-     - -11.59 dBm
-     - 1.28 dBm
+     - -11.57 dBm
+     - 1.26 dBm
 
 .. list-table:: Gain / S11 from 1.6 to 2.8 GHz, dB (model, make model_records)
    :header-rows: 1
@@ -306,25 +306,25 @@ Every figure below is from the model, made by ``make model_records`` with the pa
      - ss_hot band 0
      - ss_hot band 1
    * - 1.6
-     - 18.11 / -17.41
-     - 17.96 / -17.10
-     - 17.17 / -19.26
-     - 17.07 / -18.01
+     - 18.11 / -17.40
+     - 17.96 / -17.08
+     - 17.16 / -19.22
+     - 17.07 / -17.96
    * - 2.0
-     - 17.64 / -17.44
-     - 17.49 / -15.98
-     - 16.60 / -17.92
-     - 16.50 / -16.23
+     - 17.64 / -17.42
+     - 17.48 / -15.94
+     - 16.60 / -17.86
+     - 16.50 / -16.17
    * - 2.4
-     - 17.12 / -17.21
-     - 16.97 / -14.86
-     - 16.00 / -16.51
-     - 15.90 / -14.67
+     - 17.12 / -17.15
+     - 16.96 / -14.81
+     - 16.00 / -16.44
+     - 15.90 / -14.61
    * - 2.8
-     - 16.57 / -16.59
-     - 16.42 / -13.76
-     - 15.38 / -15.08
-     - 15.28 / -13.30
+     - 16.57 / -16.53
+     - 16.42 / -13.70
+     - 15.38 / -15.02
+     - 15.28 / -13.24
 
 .. list-table:: Gain against input level, dB (model, make model_records)
    :header-rows: 1
@@ -335,35 +335,35 @@ Every figure below is from the model, made by ``make model_records`` with the pa
      - ss_hot band 0
      - ss_hot band 1
    * - -40 dBm
-     - 17.64
+     - 17.63
      - 16.96
      - 16.60
      - 15.90
    * - -20 dBm
      - 17.60
-     - 16.93
+     - 16.92
      - 16.53
      - 15.83
    * - -12 dBm
-     - 17.40
-     - 16.71
-     - 15.92
-     - 15.16
+     - 17.39
+     - 16.70
+     - 15.91
+     - 15.14
    * - -8 dBm
-     - 16.35
-     - 15.65
-     - 13.47
-     - 12.26
+     - 16.34
+     - 15.64
+     - 13.48
+     - 12.41
    * - -4 dBm
-     - 13.07
+     - 13.08
      - 12.37
-     - 9.87
-     - 8.58
+     - 9.88
+     - 8.76
    * - 0 dBm
-     - 9.31
+     - 9.32
      - 8.61
-     - 6.01
-     - 4.70
+     - 6.02
+     - 4.88
 
 .. list-table:: IIP3 against input level per tone, dBm (model, make model_records)
    :header-rows: 1
@@ -374,27 +374,27 @@ Every figure below is from the model, made by ``make model_records`` with the pa
      - ss_hot band 0
      - ss_hot band 1
    * - -40 dBm
-     - 4.05
      - 3.87
-     - 1.69
-     - 1.62
+     - 3.70
+     - 1.61
+     - 1.63
    * - -30 dBm
-     - 3.96
-     - 3.72
-     - 1.41
-     - 1.28
+     - 3.78
+     - 3.55
+     - 1.33
+     - 1.26
    * - -20 dBm
-     - 3.69
-     - 3.41
-     - -0.54
-     - -0.77
+     - 3.45
+     - 3.20
+     - -0.59
+     - -0.99
    * - -10 dBm
-     - -2.27
-     - -2.28
-     - -3.40
-     - -3.67
+     - -2.24
+     - -2.26
+     - -3.39
+     - -3.58
 
-The model's IIP3 meets the specification's stretch row of -10 dBm or better by 11.3 dB at the worst case of these records (ss_hot, band 1). Above about -20 dBm per tone the two tones reach the clamp, and the intercept read from them no longer extrapolates.
+At -30 dBm per tone the model's IIP3 meets the specification's stretch row of -10 dBm or better by 11.26 dB at the worst case of these records (ss_hot, band 1, 1.26 dBm). Over the whole signoff run the worst corner is ss_cold, whose band 1 gives 0.56 dBm, 10.56 dB above the row (model bench, whole signoff run). Above about -20 dBm per tone the two tones reach the clamp, and the intercept read from them no longer extrapolates.
 
 Limits of the records
 ---------------------
