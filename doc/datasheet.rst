@@ -471,7 +471,7 @@ Both input resistances fall steadily with frequency as the input capacitance shu
 Behavioural model
 -----------------
 
-The Verilog-A model ``model/ennix_rxpath.va`` stands in for the receive path in runs too long for CI. It has an input impedance, a transconductance, an odd fifth-order polynomial held at its peak and clamped, and an input-referred noise voltage for each mode and band, and an output resistance and capacitance. doc/model_records.rst gives its pins and parameters. The model bench fits it at each corner from block runs of rx_front (S-parameters in Rx and Tx) and of the lnta alone (input impedance, voltage gain, output impedance), the noise figure by the rx_noise method and a single-tone transient of the whole path at 16 levels from -40 to -2 dBm, each referred to the source EMF. It then compares the model with an AC run of the whole path on transistors in rx_ac's environment. The figures below are from the same whole ``signoff run signoff/ennix.toml`` as the results above, except the IIP3 column, which is from ``signoff sim signoff/ennix.toml model --corner tt,ss_hot,ss_cold,ff_cold`` with the present fit of p(v). That run gives the same gains and noise figures to the printed digit. Transistor figures are extracted and fitted or model figures are model.
+The Verilog-A model ``model/ennix_rxpath.va`` stands in for the receive path in runs too long for CI. It has an input impedance, a transconductance, an odd fifth-order polynomial held at its peak and clamped, and an input-referred noise voltage for each mode and band, and an output resistance and capacitance. doc/model_records.rst gives its pins and parameters. The model bench fits it at each corner from block runs of rx_front (S-parameters in Rx and Tx) and of the lnta alone (input impedance, voltage gain, output impedance), the noise figure by the rx_noise method and a single-tone transient of the whole path at 16 levels from -40 to -2 dBm, each referred to the source EMF. It then compares the model with an AC run of the whole path on transistors in rx_ac's environment. The figures below are from the same whole ``signoff run signoff/ennix.toml`` as the results above. Transistor figures are extracted, and fitted or model figures are model.
 
 .. list-table:: Model against transistors at the band centre (model bench, whole signoff run)
    :header-rows: 1
@@ -483,30 +483,30 @@ The Verilog-A model ``model/ennix_rxpath.va`` stands in for the receive path in 
      - Noise figure, band 0 / band 1, model
      - IIP3, band 0 / band 1, model (stretch -10 dBm)
    * - tt
-     - 17.637 / 16.966 dB
-     - 17.637 / 16.965 dB
-     - 0.0003 dB
+     - 17.636 / 16.965 dB
+     - 17.636 / 16.965 dB
+     - 0.0002 dB
      - 5.13 / 5.03 dB
-     - 3.96 / 3.72 dBm
+     - 3.78 / 3.55 dBm
    * - ss_hot
-     - 16.601 / 15.901 dB
-     - 16.601 / 15.901 dB
+     - 16.600 / 15.900 dB
+     - 16.600 / 15.900 dB
      - 0.0003 dB
      - 6.27 / 6.20 dB
-     - 1.41 / 1.28 dBm
+     - 1.33 / 1.26 dBm
    * - ss_cold
-     - 18.356 / 17.686 dB
-     - 18.356 / 17.686 dB
+     - 18.355 / 17.685 dB
+     - 18.355 / 17.685 dB
      - 0.0001 dB
      - 4.14 / 4.06 dB
-     - 0.96 / 0.77 dBm
+     - 0.80 / 0.56 dBm
    * - ff_cold
-     - 18.669 / 18.021 dB
-     - 18.669 / 18.021 dB
+     - 18.668 / 18.020 dB
+     - 18.668 / 18.020 dB
      - 0.0001 dB
      - 3.91 / 3.78 dB
-     - 5.38 / 5.06 dBm
+     - 5.05 / 4.69 dBm
 
-The model's least gain, 15.90 dB at ss_hot in band 1, is held by its own row at 12 dB. The gain error is small because the model's gain is the fitted product of exactly the block transfers that make up the whole path's AC gain, so it shows that the blocks compose as the path does. It is not a test of the model away from the band centre. The model's noise figure is checked against the fitted one in every bench run, and the bench fails if they differ by more than 0.05 dB. IIP3 is in available power per tone of the 100 ohm source, from a two-tone run at fc plus and minus 50 MHz, -30 dBm per tone, and the lower band gives the row's figure. ss_cold has the lowest intercept, because its fitted cubic is about twice as large as at tt.
+The model's least gain, 15.90 dB at ss_hot in band 1, is held by its own row at 12 dB. The gain error is small because the model's gain is the fitted product of exactly the block transfers that make up the whole path's AC gain, so it shows that the blocks compose as the path does. It is not a test of the model away from the band centre. The model's noise figure is checked against the fitted one in every bench run, and the bench fails if they differ by more than 0.05 dB. IIP3 is in available power per tone of the 100 ohm source, from a two-tone run at fc plus and minus 50 MHz, -30 dBm per tone, and the lower of the two bands gives the row's figure. ss_cold has the lowest intercept, because its fitted cubic is about twice as large as at tt.
 
 The model's linearity is held to two-tone and compression runs of the whole path on transistors by ``make linearity_records`` (doc/model_records.rst). In band 0 the input 1 dB compression point is -8.47 dBm at tt and -10.76 dBm at ss_cold on the model, against -8.82 dBm and -11.29 dBm on the extracted core. IIP3 at -30 dBm per tone, with tones 10 MHz either side of the centre, is 4.01 dBm at tt and 1.01 dBm at ss_cold on the model, against 3.76 dBm and 0.68 dBm on the extracted core. From ``make model_records`` (model), the compression point is -11.6 dBm at ss_hot in band 1. The model's S11 away from the centre does not follow the input tank, so the S11 figures of this datasheet are the transistors'.

@@ -177,8 +177,8 @@ The structure of the Verilog-A model, its fit from block runs, the model bench's
    * - DR-24
      - A cubic fitted at 0.1 dB of compression is ill-conditioned, so a 0.05 dB gain error moves IIP3 by 3 dB, and a fitted c3 of zero or above switches the hold off and lets the model expand without limit.
      - moderate
-     - The fit takes five levels up to about 0.1 dB of compression and fits a fifth-order term beside the cubic, the amplitude is the fundamental of V(ANT_P, ANT_N), and a fitted c3 of zero or above fails the bench.
-     - The model bench at every corner, and its convergence by halving the step (largest IIP3 move 0.063 dB, ff_cold).
+     - The fit first took five levels up to about 0.1 dB of compression with a fifth-order term beside the cubic. It now takes 16 levels, fits c3 and c5 within 0.2 dB of compression and a clamp above them (DR-35), and a fitted c3 of zero or above still fails the bench.
+     - The model bench at every corner, and its convergence by halving the step (design notes).
    * - DR-25
      - With the Rx cubic in the Tx sets, the 23 dBm Tx tone would clip the model's Tx leakage by about 37 dB.
      - moderate
@@ -192,7 +192,7 @@ The structure of the Verilog-A model, its fit from block runs, the model bench's
    * - DR-27
      - Without VDD18 the model's threshold falls to 0 V and it sits halfway between Rx and Tx, and an open RXEN floats.
      - minor
-     - The Rx and band weights are multiplied by a VDD18-present term, and RXEN has a 1.1 Mohm pull-down inside the model, as trsw_bias has.
+     - The Rx and band weights are multiplied by a VDD18-present term, and RXEN has a pull-down inside the model, 200 kohm as a DC run of trsw_bias reads.
      - The mode-open-rxen and mode-unpowered cases of the model tests.
 
 Checked and found sound in that review: the voltage transfer of the terminated front network, the independence of the LNTA's voltage gain from its source, leaving the off PA out of the front's two-port, the closed form of the noise voltage, the common-mode input conductance of the cross-coupled LNTA, and the CPU time of every bench against its time-out. The review also estimated that the half-load fault lowers the model's gain by about 3.3 dB; the model bench gives 1.2 to 1.8 dB over the corners (15.90 to 14.70 dB at ss_hot), so the fault stays a listed miss on both rows.
@@ -239,8 +239,8 @@ The built design was reviewed from its netlists and from reruns of tx_tone, the 
    * - DR-35
      - The model's IIP3 read 1.1 to 1.3 dB below a transient two-tone on transistors at the model's own set-up, its input P1dB was 1.7 dB optimistic at tt, and fifth order matters at ss_cold.
      - moderate
-     - MODEL_FIX
-     - MODEL_RUN
+     - The model's p(v) is an odd fifth-order polynomial, held at its first peak and clamped at psat. c3 and c5 are fitted from 16 single tones of the whole path (-40 to -2 dBm, 10 ps step) within 0.2 dB of compression, each referred to the antenna amplitude that its source EMF gives at small signal, and psat from every level within 3 dB of compression. Where the levels never compress by 1 dB, the clamp is put beyond the largest level.
+     - ``make linearity_records``, which runs the whole path's two-tone and compression on transistors at tt and ss_cold in both bands beside the model's own, recorded in doc/model_records.rst (model within 1 dB of the extracted core on IIP3 from -30 to -20 dBm per tone and on input P1dB), and the model bench at every corner of the signoff run.
    * - DR-36
      - The MIM and well-junction margins under the Tx tone (0.451 V and 0.396 V at ff_cold) were printed but not judged, although they are tighter than the device margin.
      - moderate

@@ -118,7 +118,7 @@ Levels are available power from the 100 ohm differential source, P = EMF_peak^2 
 Making the records
 ------------------
 
-``make model_records`` runs ``signoff sim signoff/ennix.toml model --corner tt,ss_hot --out build/model_fit`` and then tools/model_records.tcl on the cards that it leaves in build/model_fit/spec/model/CORNER/model_params.spice. The script runs every deck at each corner and band, one ngspice at a time, writes band.txt, ac.txt, compression.txt and iip3.txt under build/model_records/ and prints them. It stops with an error on any failed run. You can give one card for every corner with ``make model_records MODEL_PARAMS=FILE``. The whole target takes about 1 minute.
+``make model_records`` runs ``signoff sim signoff/ennix.toml model --corner tt,ss_hot --out build/model_fit`` and then tools/model_records.tcl on the cards that it leaves in build/model_fit/spec/model/CORNER/model_params.spice. The script runs every deck at each corner and band, one ngspice at a time, writes band.txt, ac.txt, compression.txt and iip3.txt under build/model_records/ and prints them. It stops with an error on any failed run. You can give one card for every corner with ``make model_records MODEL_PARAMS=FILE``. The whole target takes about 2 minutes.
 
 ``make linearity_records`` holds the model's linearity against the transistors. It runs the model bench at tt and ss_cold into build/linearity/fit, then ``signoff sim model/linearity.toml path_two_tone path_compression --corner tt,ss_cold --at band=0,1 --at tstep=10p,5p -j 2`` into build/linearity/path, and then tools/model_linearity.tcl, which runs the model decks with the same tones, levels and windows on each corner's card and writes summary.txt, iip3.txt and compression.txt under build/linearity/records/. model/linearity.toml is kept outside signoff/, so CI leaves it out, and takes its corners from the locked limits. The two transistor decks run ennix_rxfe with its bias, the antenna source, the off PA and the mixer load, as the other benches do, on the extracted core:
 
