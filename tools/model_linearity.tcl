@@ -117,20 +117,6 @@ proc run_model {deck corner band name settings params} {
     return [list $folder [rfmeas::read_print $log]]
 }
 
-proc write_table {name title header rows} {
-    set file [file join $::out $name.txt]
-    set lines [list $title [join $header "  "]]
-    foreach row $rows {
-        lappend lines [join $row "  "]
-    }
-    set channel [open $file w]
-    puts $channel [join $lines \n]
-    close $channel
-    puts "== $name ($file)"
-    puts [join $lines \n]
-    flush stdout
-}
-
 if {![file isfile $osdi]} {
     puts stderr "model_linearity: $osdi is not built (make osdi)"
     exit 1
@@ -246,12 +232,12 @@ foreach key [lsort [dict keys $runs]] {
     }
 }
 
-write_table summary "transistors: extracted core, $path; model: cards in $fit" \
+modelsim::write_table $out summary "transistors: extracted core, $path; model: cards in $fit" \
     {corner band path_iip3_dbm_lowest model_iip3_dbm_lowest worst_model_minus_path_db path_iip3_step_move_db \
      path_p1db_dbm model_p1db_dbm model_minus_path_db path_p1db_step_move_db max_step_s} $summary_rows
-write_table iip3 "IIP3 per tone against level, dBm" \
+modelsim::write_table $out iip3 "IIP3 per tone against level, dBm" \
     {corner band pin_dbm path model model_minus_path path_half_step_move} $iip3_rows
-write_table compression "transducer gain against its first level, dB" \
+modelsim::write_table $out compression "transducer gain against its first level, dB" \
     {corner band pin_dbm path model} $compression_rows
 
 puts "model_linearity: model runs took [expr {[clock seconds] - $started}] s"

@@ -64,20 +64,6 @@ proc run {deck corner band folder params} {
     return [list $folder [rfmeas::read_print $log]]
 }
 
-proc write_table {name title header rows} {
-    set path [file join $::out $name.txt]
-    set channel [open $path w]
-    set lines [list $title [join $header "  "]]
-    foreach row $rows {
-        lappend lines [join $row "  "]
-    }
-    puts $channel [join $lines \n]
-    close $channel
-    puts "== $name ($path)"
-    puts [join $lines \n]
-    flush stdout
-}
-
 # Find the parameter file of each corner
 if {![file isfile $osdi]} {
     puts stderr "model_records: $osdi is not built (make osdi)"
@@ -174,13 +160,13 @@ foreach corner $corners {
 
 # Print and keep the tables
 set source_line "parameters: [join [lmap corner $corners {list $corner [dict get $sources $corner]}] {, }]"
-write_table band "model, $source_line" \
+modelsim::write_table $out band "model, $source_line" \
     {corner band gain_db s11_worst_db nf_db p1db_in_dbm} $band_rows
-write_table ac "model, $source_line" \
+modelsim::write_table $out ac "model, $source_line" \
     {corner band freq_ghz gain_db s11_db} $ac_rows
-write_table compression "model, $source_line" \
+modelsim::write_table $out compression "model, $source_line" \
     {corner band pin_dbm gain_db} $compression_rows
-write_table iip3 "model, $source_line" \
+modelsim::write_table $out iip3 "model, $source_line" \
     {corner band pin_dbm iip3_dbm} $iip3_rows
 
 if {$failed} {

@@ -176,3 +176,18 @@ proc modelsim::compression_point {levels gains} {
     }
     error "modelsim: gain never falls 1 dB below [lindex $gains 0] dB up to [lindex $levels end] dBm"
 }
+
+# Write a table of records to folder/name.txt and print it
+proc modelsim::write_table {folder name title header rows} {
+    set path [file join $folder $name.txt]
+    set lines [list $title [join $header "  "]]
+    foreach row $rows {
+        lappend lines [join $row "  "]
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    puts "== $name ($path)"
+    puts [join $lines \n]
+    flush stdout
+}
