@@ -529,3 +529,8 @@ At a 20 ps maximum step the transistors' IIP3 at -30 dBm per tone moved by up to
 The model bench's own single tones set c3 from compressions of a few hundredths of a dB, so their step matters as well. With 21 levels at 20 ps, halving the step moved the fitted model's IIP3 (two tones 50 MHz either side of the centre, -30 dBm) by up to 0.16 dB (ss_cold, band 1). The bench now runs 16 levels at 10 ps, about 40 s a corner, and halving that step moved the IIP3 by up to 0.10 dB (tt, band 0), in ``SIGNOFF_TSTEP=5e-12 signoff sim signoff/ennix.toml model --corner tt,ss_cold``. That is well inside the 1 dB agreement but not within 0.05 dB, so the fitted IIP3 carries about 0.1 dB of step error.
 
 A DC sweep of the model at ngspice's default tolerances read p(v) 0.2 percent off near 0.03 V, within reltol but far outside the tests' 1e-6 V, so the hold test deck sets reltol to 1e-7.
+
+Model fit lost under the small coupling-capacitor fault
+-------------------------------------------------------
+
+The planted fault that draws the LNTA's coupling capacitors at a hundredth of their area must fail the model's own gain row at some corner, and every corner must give a value. With the clamp fit, the faults check of ``signoff run signoff/ennix.toml`` failed: at ff_cold the weakened path compressed by less than 1 dB up to -2 dBm, so the fit could not set psat and the model bench exited, and a crash is no catch. A fit of c3 = -0.69 and c5 = +1.06 also has no peak to hold. The bench now puts the clamp beyond the measured range when the levels never compress by 1 dB, at the held polynomial's value at twice the largest level, and prints ``fit_psat_from_levels_b0`` and ``_b1`` as 0 for such a band. On a patched copy the model bench then gives 10.68 dB at ff_cold and 9.94 dB at tt (``signoff sim signoff/ennix.toml model --corner ff_cold,tt``, extracted core), so the fault fails the row, and every corner of the clean design still sets psat from its levels.
