@@ -484,7 +484,7 @@ The figures below are from ``signoff sim signoff/ennix.toml`` on the extracted c
    * - frontend settle_ns, tt / ss_hot / ss_cold / ff_cold
      - 385.7 / 543.2 / 483.8 / 267.8 ns
      - 159.2 / 219.3 / 189.8 / 115.2 ns
-   * - frontend tx_ready_ns, tt / ss_hot / ss_cold / ff_cold
+   * - frontend tx_ready_ns (now tx_stack_settle_ns), tt / ss_hot / ss_cold / ff_cold
      - 994.9 / 1258.3 / 1165.7 / 765 ns
      - 832.6 / 1082.2 / 1001.3 / 624.2 ns
    * - sp il_db, tt / ss_hot

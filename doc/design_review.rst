@@ -136,11 +136,11 @@ The retuned band capacitor (source and drain held at VDD18 through a second inve
      - The plan's 2.2 us frontend run has no room to measure the return to Tx after the Rx settling window.
      - moderate
      - frontend measures the return to Tx in a second transient after the Rx run, with the tone off and a 1 ns step, which adds about 2 s a corner.
-     - frontend at every corner (tx_ready_ns).
+     - frontend at every corner (tx_ready_ns, now named tx_stack_settle_ns).
    * - DR-20
      - The wait for the PA depends on the threshold of "in Tx", which was not stated.
      - minor
-     - tx_ready_ns is measured to VGSER within 10 percent of 0 V, VGSH within 10 percent of VDD33, and VSD and every stack node within 10 percent of VSD's final value. The worst corner is ss_hot.
+     - tx_ready_ns (now tx_stack_settle_ns, and no longer the PA wait, see DR-34) is measured to VGSER within 10 percent of 0 V, VGSH within 10 percent of VDD33, and VSD and every stack node within 10 percent of VSD's final value. The worst corner is ss_hot.
      - frontend at every corner, and the datasheet's mode timing.
 
 Checked and found sound in that review: the band switch's on resistance, off capacitance and gate rating, the loading of its bias resistors, the level shifter at ss and -40 C with 1.62 V against 3.63 V, the LNTA output headroom at ss_hot and ss_cold, and the receive power.
