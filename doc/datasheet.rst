@@ -509,4 +509,4 @@ The Verilog-A model ``model/ennix_rxpath.va`` stands in for the receive path in 
 
 The model's least gain, 15.90 dB at ss_hot in band 1, is held by its own row at 12 dB. The gain error is small because the model's gain is the fitted product of exactly the block transfers that make up the whole path's AC gain, so it shows that the blocks compose as the path does. It is not a test of the model away from the band centre. The model's noise figure is checked against the fitted one in every bench run, and the bench fails if they differ by more than 0.05 dB. IIP3 is in available power per tone of the 100 ohm source, from a two-tone run at fc plus and minus 50 MHz, -30 dBm per tone, and the lower of the two bands gives the row's figure. ss_cold has the lowest intercept, because its fitted cubic is about twice as large as at tt.
 
-The model's linearity is held to two-tone and compression runs of the whole path on transistors by ``make linearity_records`` (doc/model_records.rst). In band 0 the input 1 dB compression point is -8.47 dBm at tt and -10.76 dBm at ss_cold on the model, against -8.82 dBm and -11.29 dBm on the extracted core. IIP3 at -30 dBm per tone, with tones 10 MHz either side of the centre, is 4.01 dBm at tt and 1.01 dBm at ss_cold on the model, against 3.76 dBm and 0.68 dBm on the extracted core. From ``make model_records`` (model), the compression point is -11.6 dBm at ss_hot in band 1. The model's S11 away from the centre does not follow the input tank, so the S11 figures of this datasheet are the transistors'.
+The model's linearity is held to two-tone and compression runs of the whole path on transistors by ``make linearity_records`` (doc/model_records.rst). In band 0 the input 1 dB compression point is -8.48 dBm at tt and -10.78 dBm at ss_cold on the model, against -8.80 dBm and -11.28 dBm on the extracted core. IIP3 at -30 dBm per tone, with tones 10 MHz either side of the centre, is 3.83 dBm at tt and 0.85 dBm at ss_cold on the model, against 3.48 dBm and 0.38 dBm on the extracted core. The model reads up to 0.67 dB high on IIP3 and 0.50 dB high on the compression point, in both bands, so use the transistor figures where the margin is thin. From ``make model_records`` (model), the compression point is -11.57 dBm at ss_hot in band 1. The model's S11 away from the centre does not follow the input tank, so the S11 figures of this datasheet are the transistors'.

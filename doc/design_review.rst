@@ -240,7 +240,7 @@ The built design was reviewed from its netlists and from reruns of tx_tone, the 
      - The model's IIP3 read 1.1 to 1.3 dB below a transient two-tone on transistors at the model's own set-up, its input P1dB was 1.7 dB optimistic at tt, and fifth order matters at ss_cold.
      - moderate
      - The model's p(v) is an odd fifth-order polynomial, held at its first peak and clamped at psat. c3 and c5 are fitted from 16 single tones of the whole path (-40 to -2 dBm, 10 ps step) within 0.2 dB of compression, each referred to the antenna amplitude that its source EMF gives at small signal, and psat from every level within 3 dB of compression. Where the levels never compress by 1 dB, the clamp is put beyond the largest level.
-     - ``make linearity_records``, which runs the whole path's two-tone and compression on transistors at tt and ss_cold in both bands beside the model's own, recorded in doc/model_records.rst (model within 1 dB of the extracted core on IIP3 from -30 to -20 dBm per tone and on input P1dB), and the model bench at every corner of the signoff run.
+     - ``make linearity_records``, which runs the whole path's two-tone and compression on transistors at tt and ss_cold in both bands beside the model's own, recorded in doc/model_records.rst (the model within 0.67 dB of the extracted core on IIP3 from -30 to -20 dBm per tone and within 0.50 dB on input P1dB), and the model bench at every corner of the signoff run.
    * - DR-36
      - The MIM and well-junction margins under the Tx tone (0.451 V and 0.396 V at ff_cold) were printed but not judged, although they are tighter than the device margin.
      - moderate
