@@ -155,8 +155,8 @@ proc plot_stress {} {
         error [format "tx_tone margin %.4f V does not match %.4f V on %s" $margin $check $label]
     }
     set time [rfmeas::column $table time]
-    set a [expr {$node_a eq "0" ? [lrepeat [llength $time] 0.0] : [rfmeas::column $table $node_a]}]
-    set b [expr {$node_b eq "0" ? [lrepeat [llength $time] 0.0] : [rfmeas::column $table $node_b]}]
+    set a [rfmeas::node_column $table $node_a $node_b]
+    set b [rfmeas::node_column $table $node_b $node_a]
     set rows {}
     foreach t $time x $a y $b {
         lappend rows [format "%.6f %.5f" [expr {$t * 1e9}] [expr {$x - $y}]]
