@@ -16,16 +16,21 @@ if {$level < 23.0} {
     exit 1
 }
 
-# Largest of a list of waveform expressions over a window
-proc window_peak {table time t0 t1 script} {
+# Waveforms that the LNTA sees
+set lna_p [rfmeas::column $table lna_p]
+set lna_n [rfmeas::column $table lna_n]
+set waves [dict create lna_diff_peak_v {} source_forward_v {} lnta_vgs_peak_v {}]
+foreach p $lna_p n $lna_n gp [rfmeas::column $table gate_p] gn [rfmeas::column $table gate_n] {
+    dict lappend waves lna_diff_peak_v [expr {abs($p - $n)}]
+    dict lappend waves source_forward_v [expr {max(-$p, -$n)}]
+    dict lappend waves lnta_vgs_peak_v [expr {max(abs($gp - $p), abs($gn - $n))}]
+}
+
+# Largest value of a waveform over a window
+proc window_peak {time values t0 t1} {
     set peak {}
-    for {set index 0} {$index < [llength $time]} {incr index} {
-        set t [lindex $time $index]
-        if {$t < $t0 || $t > $t1} {
-            continue
-        }
-        set value [apply [list {table index} $script] $table $index]
-        if {$peak eq "" || $value > $peak} {
+    foreach t $time value $values {
+        if {$t >= $t0 && $t <= $t1 && ($peak eq "" || $value > $peak)} {
             set peak $value
         }
     }
@@ -35,31 +40,15 @@ proc window_peak {table time t0 t1 script} {
     return $peak
 }
 
-set columns {}
-foreach name {lna_p lna_n gate_p gate_n vgser vgsh vsd} {
-    dict set columns $name [rfmeas::column $table $name]
-}
-proc at {name index} {
-    global columns
-    return [lindex [dict get $columns $name] $index]
-}
-
-# LNTA input, source junctions and gate-source over windows after the edge
+# Peaks over windows after the edge
 foreach {label t0 t1} {0_10 0 10e-9 10_20 10e-9 20e-9 20_50 20e-9 50e-9 50_200 50e-9 200e-9 200_400 200e-9 400e-9} {
-    set from [expr {$edge + $t0}]
-    set to [expr {$edge + $t1}]
-    puts [format "lna_diff_peak_v_%s = %.3f" $label [window_peak $table $time $from $to {
-        expr {abs([at lna_p $index] - [at lna_n $index])}
-    }]]
-    puts [format "source_forward_v_%s = %.3f" $label [window_peak $table $time $from $to {
-        expr {max(-[at lna_p $index], -[at lna_n $index])}
-    }]]
-    puts [format "lnta_vgs_peak_v_%s = %.3f" $label [window_peak $table $time $from $to {
-        expr {max(abs([at gate_p $index] - [at lna_p $index]), abs([at gate_n $index] - [at lna_n $index]))}
-    }]]
+    dict for {name values} $waves {
+        puts [format "%s_%s = %.3f" $name $label \
+            [window_peak $time $values [expr {$edge + $t0}] [expr {$edge + $t1}]]]
+    }
 }
 
 # Switch bias lines at the end
 foreach name {vgser vgsh vsd} {
-    puts [format "%s_end_v = %.3f" $name [at $name end]]
+    puts [format "%s_end_v = %.3f" $name [lindex [rfmeas::column $table $name] end]]
 }
