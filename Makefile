@@ -14,20 +14,23 @@ all: typical
 netlists: $(NETLISTS)
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := trsw_core lnta band_cap
 
-layout: build/layout/trsw_core.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/trsw_core.gds: layout/trsw_core.tcl
+.PRECIOUS: build/layout/%.gds build/layout/%_merged.spice
+
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/trsw_core.log 2>&1 || { tail -20 build/layout/trsw_core.log; exit 1; }
-	@test -s $@ || { echo "no GDS written for trsw_core"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
 
-# Merged extraction that the receive-path benches simulate
-extract: build/layout/trsw_core_merged.spice
+# Merged extractions that the receive-path benches simulate
+extract: $(DRAWN:%=build/layout/%_merged.spice)
 
-build/layout/trsw_core_merged.spice: build/layout/trsw_core.gds layout/extract.tcl
-	cd build/layout && rm -f *.ext trsw_core_merged.spice && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
-	@grep -qi '^\.subckt trsw_core ' $@ || { echo "extraction of trsw_core is incomplete"; exit 1; }
+build/layout/%_merged.spice: build/layout/%.gds layout/extract.tcl
+	cd build/layout && rm -f $*_flat.ext $*_merged.spice && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > extract_$*.log 2>&1 || { tail -20 extract_$*.log; exit 1; }
+	@grep -qi '^\.subckt $* ' $@ || { echo "extraction of $* is incomplete"; exit 1; }
 
 # Behavioural model of the receive path
 osdi: build/ennix_rxpath.osdi

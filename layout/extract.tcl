@@ -1,21 +1,27 @@
-# trsw_core extraction for the receive path
+# Finger-merged extraction for the receive path
 
-# The sign-off extraction keeps every finger as its own device (650 in all),
-# which takes the whole-path transients past their time limit. This is
-# Magic's extraction of the same GDS, flattened, with the fingers of each
-# device merged into one instance whose M is the finger count. Magic's own
-# merge keeps the first finger's junction areas, which doubles them where
-# that finger is an edge finger, so the merge is done here. Each terminal
-# keeps the areas and perimeters summed over its own stripes, spread evenly
-# over the fingers, because a short device's outer stripes are larger.
-set gds trsw_core.gds
-set out trsw_core_merged.spice
+# The sign-off extraction keeps every finger as its own device (650 in
+# trsw_core alone), which takes the whole-path transients past their time
+# limit. This is Magic's extraction of the same GDS, flattened, with the
+# fingers of each device merged into one instance whose M is the finger
+# count. Magic's own merge keeps the first finger's junction areas, which
+# doubles them where that finger is an edge finger, so the merge is done
+# here. Each terminal keeps the areas and perimeters summed over its own
+# stripes, spread evenly over the fingers, because a short device's outer
+# stripes are larger. The cell comes from the environment variable CELL.
+if {![info exists env(CELL)] || $env(CELL) eq ""} {
+    puts stderr "extract: CELL is not set"
+    exit 1
+}
+set cell $env(CELL)
+set gds $cell.gds
+set out ${cell}_merged.spice
 
 gds readonly true
 gds read $gds
-load trsw_core
-flatten trsw_core_flat
-load trsw_core_flat
+load $cell
+flatten ${cell}_flat
+load ${cell}_flat
 select top cell
 
 # Extract capacitance only, to substrate and between nets
@@ -26,10 +32,10 @@ extract all
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice merge none
-ext2spice -o flat.spice
+ext2spice -o ${cell}_flat.spice
 
 # Join continuation lines
-set in [open flat.spice]
+set in [open ${cell}_flat.spice]
 set lines {}
 foreach line [split [read $in] \n] {
     if {[string match "+*" $line] && [llength $lines] > 0} {
@@ -92,10 +98,10 @@ foreach line $kept {
     if {[string match -nocase ".ends*" $line]} {
         puts $file [join $devices \n]
     }
-    regsub {trsw_core_flat} $line trsw_core line
+    regsub ${cell}_flat $line $cell line
     puts $file $line
 }
 close $file
-file delete flat.spice
+file delete ${cell}_flat.spice
 puts "wrote $out: [llength $devices] transistors from [dict size $groups] groups"
 quit -noprompt
