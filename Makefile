@@ -179,3 +179,16 @@ linearity_records: netlists extract osdi
 	cat $(LINEARITY)/path.log; \
 	if [ $$status -ne 0 ] || grep -q "exited with\|ngspice: Error" $(LINEARITY)/path.log; then exit 1; fi
 	tclsh tools/model_linearity.tcl --fit $(LINEARITY)/fit --path $(LINEARITY)/path --out $(LINEARITY)/records
+
+# VDS minus VDSAT of the LNTA and its bias reference at the locked corners,
+# outside CI. The deck probes devices, so it runs on the schematics.
+.PHONY: bias_margins
+
+bias_margins: netlists
+	@mkdir -p build
+	@status=0; \
+	signoff sim crossings/ennix_bias.toml bias_margins --schematic \
+	  -j 2 --out build/bias_margins > build/bias_margins.log 2>&1 || status=$$?; \
+	cat build/bias_margins.log; \
+	if grep -q "missed\|not measured\|exited with\|ngspice: Error" build/bias_margins.log; then status=1; fi; \
+	exit $$status

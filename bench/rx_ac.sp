@@ -34,14 +34,12 @@ xmix OUT_P OUT_N 0 mixer_load
 set wr_singlescale
 set wr_vecnames
 
-* bias margins
+* bias levels from node voltages
+* Device probes fail once lnta is extracted, so VDS minus VDSAT comes from
+* bias_margins on the schematic.
 op
 let iref_headroom = vdd_sel - v(iref)
 echo "iref_headroom_v = $&iref_headroom"
-let cg_margin = @m.xdut.xlnta.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlnta.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let cas_margin = @m.xdut.xlnta.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlnta.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-echo "cg_vds_margin_v = $&cg_margin"
-echo "cascode_vds_margin_v = $&cas_margin"
 echo "tank_r_ohm = $&@r.xdut.xfront.xtank.rp[resistance]"
 let out_dc = v(out_p)
 echo "out_dc_v = $&out_dc"
