@@ -192,3 +192,19 @@ bias_margins: netlists
 	cat build/bias_margins.log; \
 	if grep -q "missed\|not measured\|exited with\|ngspice: Error" build/bias_margins.log; then status=1; fi; \
 	exit $$status
+
+# Merged extraction of each drawn cell with its own configuration against
+# signoff's extraction of the same GDS, net by net
+.PHONY: extract_match
+
+MATCHED := $(strip $(foreach cell,$(DRAWN),$(if $(wildcard signoff/$(cell).toml),$(cell))))
+
+extract_match: netlists $(MATCHED:%=build/layout/%_merged.spice)
+	@test -n "$(MATCHED)" || { echo "extract_match: no drawn cell has its own configuration in signoff/"; exit 1; }
+	@status=0; \
+	for cell in $(MATCHED); do \
+	  echo "== $$cell"; \
+	  signoff extract signoff/$$cell.toml $$cell || { echo "extract_match: signoff extract of $$cell failed"; status=1; continue; }; \
+	  tclsh tools/extmatch.tcl build/layout/$${cell}_merged.spice build/extracted/$$cell.spice || status=1; \
+	done; \
+	exit $$status

@@ -1,0 +1,9 @@
+* pair, extracted by Magic
+.subckt pair IN OUT VB VSS
+X0 out VB IN VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15 m=2
+X1 out VSS sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+Cw0 IN out 5e-16
+Cw1 out VSS 1.2e-14
+Cw2 IN VSS 2e-14
+Cw3 VB VSS 3e-15
+.ends
