@@ -16,7 +16,7 @@ The architecture of the receive front end ("Ennix receive front end: architectur
      - Stacked diode replicas put IREF near 1.8 V at tt and 1.97 V at ss_cold, above the 1.62 V supply, and an ideal bench source hid it.
      - serious
      - Low-voltage cascode bias with IREF at one VGS, and IREF fed from a pfet_01v8 mirror on VDD18 in every bench.
-     - rx_ac prints ``iref_headroom_v``, ``cg_vds_margin_v`` and ``cascode_vds_margin_v`` with the real IREF mirror at every corner of the signoff run.
+     - rx_ac prints ``iref_headroom_v`` with the real IREF mirror at every corner of the signoff run, and ``make bias_margins`` prints ``cg_vds_margin_v``, ``cascode_vds_margin_v`` and the reference devices' margins on the schematic at the four locked corners (see DR-32).
    * - DR-2
      - With 10 pF DC blocks the off-PA capacitance outside the blocks cannot be tuned out, and the loss reaches 1.96 to 2.04 dB at ss_hot extracted.
      - serious
