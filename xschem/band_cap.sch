@@ -11,7 +11,6 @@ T {bottom plates (c1) face the switch, where the on state is a differential virt
 T {switch 400 um in 80 fingers at minimum L: 2.2 ohm on at tt, 3.0 ohm at ss 85 C. Widened from 240 um for 0.04 dB of band 0 loss. No wider, because its off capacitance loads band 1} 140 -240 0 0 0.2 0.2 {}
 T {about 46 kohm a side to BIAS, far above the node's few hundred ohms of reactance at 2 GHz. They hold the switch's source and drain at 0 V when it is on, and at VDD18 when it is off, where the reverse-biased junctions cut the off capacitance that loads band 1} -60 260 0 0 0.2 0.2 {}
 T {inverters: BAND = 0 drives the gate to VDD18 and BIAS to 0 V. Both loads are static, so the drivers are small} 560 -240 0 0 0.2 0.2 {}
-T {estimated wiring, and MIM bottom plates (met3 to substrate, 12.4 aF/um2 area and 41 aF/um edge, about 9 fF)} -60 420 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=LNA_P}
 C {devices/iopin.sym} -400 -160 0 0 {name=p2 lab=LNA_N}
 C {devices/iopin.sym} -400 -120 0 0 {name=p3 lab=BAND}
@@ -55,30 +54,6 @@ C {devices/lab_pin.sym} 620 170 0 1 {name=l19 lab=GATE}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l20 lab=BAND}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l22 lab=VSS}
-C {devices/capa.sym} 0 360 0 0 {name=CW1 m=1 value=8f footprint=1206 device="estimated wiring"}
-C {devices/lab_pin.sym} 0 330 0 1 {name=l23 lab=LNA_P}
-C {devices/lab_pin.sym} 0 390 0 1 {name=l24 lab=VSS}
-C {devices/capa.sym} 100 360 0 0 {name=CW2 m=1 value=8f footprint=1206 device="estimated wiring"}
-C {devices/lab_pin.sym} 100 330 0 1 {name=l25 lab=LNA_N}
-C {devices/lab_pin.sym} 100 390 0 1 {name=l26 lab=VSS}
-C {devices/capa.sym} 200 360 0 0 {name=CW3 m=1 value=6f footprint=1206 device="estimated wiring"}
-C {devices/lab_pin.sym} 200 330 0 1 {name=l27 lab=SW_D}
-C {devices/lab_pin.sym} 200 390 0 1 {name=l28 lab=VSS}
-C {devices/capa.sym} 300 360 0 0 {name=CW4 m=1 value=6f footprint=1206 device="estimated wiring"}
-C {devices/lab_pin.sym} 300 330 0 1 {name=l29 lab=SW_S}
-C {devices/lab_pin.sym} 300 390 0 1 {name=l30 lab=VSS}
-C {devices/capa.sym} 400 360 0 0 {name=CW5 m=1 value=5f footprint=1206 device="estimated wiring"}
-C {devices/lab_pin.sym} 400 330 0 1 {name=l31 lab=GATE}
-C {devices/lab_pin.sym} 400 390 0 1 {name=l32 lab=VSS}
-C {devices/capa.sym} 500 360 0 0 {name=CB1 m=1 value=9f footprint=1206 device="C1 bottom plate"}
-C {devices/lab_pin.sym} 500 330 0 1 {name=l33 lab=SW_D}
-C {devices/lab_pin.sym} 500 390 0 1 {name=l34 lab=VSS}
-C {devices/capa.sym} 600 360 0 0 {name=CB2 m=1 value=9f footprint=1206 device="C2 bottom plate"}
-C {devices/lab_pin.sym} 600 330 0 1 {name=l35 lab=SW_S}
-C {devices/lab_pin.sym} 600 390 0 1 {name=l36 lab=VSS}
-C {devices/capa.sym} 700 360 0 0 {name=CW6 m=1 value=3f footprint=1206 device="estimated wiring"}
-C {devices/lab_pin.sym} 700 330 0 1 {name=l37 lab=LNA_P}
-C {devices/lab_pin.sym} 700 390 0 1 {name=l38 lab=LNA_N}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M4 L=0.15 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -95,6 +70,3 @@ C {devices/lab_pin.sym} 820 170 0 1 {name=l47 lab=BIAS}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l48 lab=GATE}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l50 lab=VSS}
-C {devices/capa.sym} 800 360 0 0 {name=CW7 m=1 value=3f footprint=1206 device="estimated wiring"}
-C {devices/lab_pin.sym} 800 330 0 1 {name=l51 lab=BIAS}
-C {devices/lab_pin.sym} 800 390 0 1 {name=l52 lab=VSS}
