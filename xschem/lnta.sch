@@ -92,35 +92,3 @@ C {devices/lab_pin.sym} 400 390 0 1 {name=l31 lab=gate_n}
 C {devices/lab_pin.sym} 380 360 0 0 {name=l32 lab=VSS}
 T {About 21 kohm, far above the 80 ohm of the coupling
 capacitor at 2 GHz, so its noise reaches the gate weakly.} 80 330 0 0 0.2 0.2 {}
-
-T {Estimated wiring and bottom plates} 700 -500 0 0 0.3 0.3 {}
-C {devices/capa.sym} 800 -400 0 0 {name=C3 m=1 value=15f}
-C {devices/lab_pin.sym} 800 -430 0 1 {name=l33 lab=LNA_P}
-C {devices/lab_pin.sym} 800 -370 0 1 {name=l34 lab=VSS}
-C {devices/capa.sym} 900 -400 0 0 {name=C4 m=1 value=15f}
-C {devices/lab_pin.sym} 900 -430 0 1 {name=l35 lab=LNA_N}
-C {devices/lab_pin.sym} 900 -370 0 1 {name=l36 lab=VSS}
-C {devices/capa.sym} 800 -250 0 0 {name=C5 m=1 value=5f}
-C {devices/lab_pin.sym} 800 -280 0 1 {name=l37 lab=gate_p}
-C {devices/lab_pin.sym} 800 -220 0 1 {name=l38 lab=VSS}
-C {devices/capa.sym} 900 -250 0 0 {name=C6 m=1 value=5f}
-C {devices/lab_pin.sym} 900 -280 0 1 {name=l39 lab=gate_n}
-C {devices/lab_pin.sym} 900 -220 0 1 {name=l40 lab=VSS}
-C {devices/capa.sym} 800 -100 0 0 {name=C7 m=1 value=10f}
-C {devices/lab_pin.sym} 800 -130 0 1 {name=l41 lab=OUT_P}
-C {devices/lab_pin.sym} 800 -70 0 1 {name=l42 lab=VSS}
-C {devices/capa.sym} 900 -100 0 0 {name=C8 m=1 value=10f}
-C {devices/lab_pin.sym} 900 -130 0 1 {name=l43 lab=OUT_N}
-C {devices/lab_pin.sym} 900 -70 0 1 {name=l44 lab=VSS}
-C {devices/capa.sym} 800 50 0 0 {name=C9 m=1 value=16f}
-C {devices/lab_pin.sym} 800 20 0 1 {name=l45 lab=gate_p}
-C {devices/lab_pin.sym} 800 80 0 1 {name=l46 lab=VSS}
-C {devices/capa.sym} 900 50 0 0 {name=C10 m=1 value=16f}
-C {devices/lab_pin.sym} 900 20 0 1 {name=l47 lab=gate_n}
-C {devices/lab_pin.sym} 900 80 0 1 {name=l48 lab=VSS}
-C {devices/capa.sym} 1000 50 0 0 {name=C11 m=1 value=10f}
-C {devices/lab_pin.sym} 1000 20 0 1 {name=l49 lab=VB_CAS}
-C {devices/lab_pin.sym} 1000 80 0 1 {name=l50 lab=VSS}
-T {C3, C4 input routing 15 fF. C5, C6 gate routing 5 fF.
-C7, C8 output routing 10 fF. C9, C10 bottom plates of C1, C2
-(30 um square of met3 over field, 16 fF). C11 cascode gate line.} 700 120 0 0 0.2 0.2 {}

@@ -1,0 +1,372 @@
+# lnta layout
+
+set out build/layout/lnta.gds
+
+load lnta -force
+snap internal
+tech unlock *
+
+# Grid and mirroring
+# Half P is drawn with x as given and half N is the same code with x negated.
+set sx 1
+set contacts {}
+
+proc grid {v} { expr {round($v * 200.0)} }
+
+proc area {x1 y1 x2 y2} {
+    global sx
+    set xa [expr {$sx * $x1}]
+    set xb [expr {$sx * $x2}]
+    set xl [grid [expr {min($xa, $xb)}]]
+    set xh [grid [expr {max($xa, $xb)}]]
+    set yl [grid [expr {min($y1, $y2)}]]
+    set yh [grid [expr {max($y1, $y2)}]]
+    box $xl $yl $xh $yh
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Contacts are painted last, because later metal paint would replace them
+proc cut {layer x1 y1 x2 y2} {
+    global sx contacts
+    lappend contacts [list $layer [expr {$sx * $x1}] $y1 [expr {$sx * $x2}] $y2]
+}
+
+proc paint_cuts {} {
+    global sx contacts
+    set keep $sx
+    set sx 1
+    foreach c $contacts {
+        lassign $c layer x1 y1 x2 y2
+        area $x1 $y1 $x2 $y2
+        paint $layer
+    }
+    set sx $keep
+}
+
+proc label_on {name layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+# Via stack between two metals over one area, metals 0.1 um wider than the cuts
+# Successive vias alternate between the two halves of the area, because
+# overlapping via areas come out of Magic as merged, illegal cuts.
+set metal_names {locali metal1 metal2 metal3 metal4 metal5}
+set via_names {mcon via1 via2 via3 via4}
+proc stack {x1 y1 x2 y2 lo hi} {
+    global metal_names via_names
+    for {set m $lo} {$m <= $hi} {incr m} {
+        rect [lindex $metal_names $m] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    }
+    if {$hi - $lo == 1} {
+        cut [lindex $via_names $lo] $x1 $y1 $x2 $y2
+        return
+    }
+    if {$x2 - $x1 > $y2 - $y1} {
+        set xm [expr {($x1 + $x2) / 2.0}]
+        set halves [list [list $x1 $y1 [expr {$xm - 0.05}] $y2] [list [expr {$xm + 0.05}] $y1 $x2 $y2]]
+    } else {
+        set ym [expr {($y1 + $y2) / 2.0}]
+        set halves [list [list $x1 $y1 $x2 [expr {$ym - 0.05}]] [list $x1 [expr {$ym + 0.05}] $x2 $y2]]
+    }
+    for {set m $lo} {$m < $hi} {incr m} {
+        cut [lindex $via_names $m] {*}[lindex $halves [expr {($m - $lo) % 2}]]
+    }
+}
+
+# Tap bar with contacts, li and metal1
+proc tap_bar {x1 y1 x2 y2} {
+    tap_bar_li $x1 $y1 $x2 $y2
+    rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    cut mcon [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+}
+
+# Tap bar on li only, so that metal1 risers can cross it
+proc tap_bar_li {x1 y1 x2 y2} {
+    rect psubdiff $x1 $y1 $x2 $y2
+    rect locali [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    cut psubdiffcont [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+}
+
+proc tap_ring {x1 y1 x2 y2} {
+    tap_bar $x1 $y1 $x2 [expr {$y1 + 0.9}]
+    tap_bar $x1 [expr {$y2 - 0.9}] $x2 $y2
+    tap_bar $x1 $y1 [expr {$x1 + 0.9}] $y2
+    tap_bar [expr {$x2 - 0.9}] $y1 $x2 $y2
+}
+
+# Device from the kit's generator, centred on (cx, cy)
+proc device {gen name cx cy args} {
+    global sx
+    box 0 0 0 0
+    magic::gencell sky130::$gen $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set llx [expr {[grid [expr {$sx * $cx}]] - ($x2 - $x1) / 2}]
+    set lly [expr {[grid $cy] - ($y2 - $y1) / 2}]
+    move to $llx $lly
+    if {$sx < 0} {
+        select cell $name
+        sideways
+    }
+    select clear
+}
+
+# Floor plan in um, centre line at x = 0, half P drawn
+# Each row holds 28 units in the order A A B B ..., A for half P, which is
+# its own mirror image with A and B exchanged, and a dummy at either end.
+set pitch 1.7
+set centre_gap 1.6
+set columns 28
+proc column_x {c} {
+    global pitch centre_gap columns
+    set half [expr {($columns - 1) / 2.0}]
+    set side [expr {$c < $columns / 2 ? -1 : 1}]
+    expr {($c - $half) * $pitch + $side * $centre_gap / 2.0}
+}
+set p_columns {}
+for {set c 0} {$c < $columns} {incr c} {
+    if {$c % 4 < 2} { lappend p_columns $c }
+}
+
+set yc 0.0
+set yk 3.6
+
+# Track pairs below and above the rows: half P takes the first track left of
+# the centre line and the second track right of it, half N the reverse.
+set lna_tracks {{-2.2 -1.7} {-2.9 -2.4}}
+set gate_tracks {{-4.5 -4.0} {-3.8 -3.3}}
+set drain_tracks {{1.1 1.6} {1.9 2.4}}
+set out_tracks [list [list [expr {$yk + 2.5}] [expr {$yk + 3.0}]] [list [expr {$yk + 3.2}] [expr {$yk + 3.7}]]]
+set vbcas_track [list [expr {$yk + 1.7}] [expr {$yk + 2.2}]]
+set track_end 24.4
+
+set mim_top -4.9
+set mim_cx 15.73
+set mim_cy [expr {$mim_top - 14.2}]
+set vbcg_bus {-35.0 -34.4}
+set rg_x 31.8
+set rload_x 2.2
+set rload_y 12.9
+set side_bar {26.5 27.4}
+set ring_x 34.0
+set ring_y {-37.0 19.9}
+
+proc track_of {pair x} {
+    lindex $pair [expr {$x < 0 ? 0 : 1}]
+}
+
+# Source and drain straps over one unit: the outer stripes joined on metal2
+# at the bottom, the middle stripe on a metal2 pad with a via to metal3 above
+proc unit_straps {x y} {
+    foreach s {-0.48 0.48} {
+        rect metal1 [expr {$x + $s - 0.16}] [expr {$y - 0.95}] [expr {$x + $s + 0.16}] [expr {$y - 0.4}]
+        cut via1 [expr {$x + $s - 0.13}] [expr {$y - 0.85}] [expr {$x + $s + 0.13}] [expr {$y - 0.5}]
+    }
+    rect metal2 [expr {$x - 0.64}] [expr {$y - 0.95}] [expr {$x + 0.64}] [expr {$y - 0.4}]
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.35}]
+    cut via1 [expr {$x - 0.13}] [expr {$y - 0.1}] [expr {$x + 0.13}] [expr {$y + 0.25}]
+    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.95}]
+    cut via2 [expr {$x - 0.16}] [expr {$y + 0.5}] [expr {$x + 0.16}] [expr {$y + 0.82}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y + 0.4}] [expr {$x + 0.25}] [expr {$y + 0.95}]
+}
+
+# Via1 from a metal1 riser onto a metal2 track
+proc riser_via {x1 x2 track} {
+    lassign $track y1 y2
+    cut via1 [expr {$x1 + 0.03}] [expr {$y1 + 0.1}] [expr {$x2 - 0.03}] [expr {$y2 - 0.1}]
+}
+
+# One column of half P: common-gate unit below, cascode unit above
+proc column {c suffix} {
+    global yc yk lna_tracks gate_tracks out_tracks vbcas_track drain_tracks
+    set x [column_x $c]
+    device sky130_fd_pr__nfet_01v8 CG${suffix}_$c $x $yc w 2 l 0.15 nf 2 m 1 guard 0
+    device sky130_fd_pr__nfet_01v8 CAS${suffix}_$c $x $yk w 2 l 0.15 nf 2 m 1 guard 0
+
+    # common gate: fingers joined by poly under the row, gate down to its track
+    rect poly [expr {$x - 0.405}] [expr {$yc - 1.44}] [expr {$x + 0.315}] [expr {$yc - 1.11}]
+    unit_straps $x $yc
+    set gate [track_of $gate_tracks $x]
+    rect metal1 [expr {$x - 0.4}] [lindex $gate 0] [expr {$x - 0.08}] [expr {$yc - 1.16}]
+    riser_via [expr {$x - 0.4}] [expr {$x - 0.08}] $gate
+
+    # sources from the right stripe down to the input track
+    set lna [track_of $lna_tracks $x]
+    rect metal1 [expr {$x + 0.32}] [lindex $lna 0] [expr {$x + 0.64}] [expr {$yc - 0.4}]
+    riser_via [expr {$x + 0.32}] [expr {$x + 0.64}] $lna
+
+    # drain up on metal3 to the cascode sources, with a via onto the drain track
+    rect metal3 [expr {$x - 0.25}] [expr {$yc + 0.4}] [expr {$x + 0.25}] [expr {$yk - 0.4}]
+    cut via2 [expr {$x - 0.16}] [expr {$yk - 0.84}] [expr {$x + 0.16}] [expr {$yk - 0.52}]
+    set drain [track_of $drain_tracks $x]
+    cut via2 [expr {$x - 0.16}] [expr {[lindex $drain 0] + 0.1}] [expr {$x + 0.16}] [expr {[lindex $drain 1] - 0.1}]
+
+    # unused gate contacts between the rows, widened to the metal1 minimum area
+    rect metal1 [expr {$x + 0.08}] [expr {$yc + 1.16}] [expr {$x + 0.4}] [expr {$yc + 1.46}]
+    rect metal1 [expr {$x - 0.4}] [expr {$yk - 1.46}] [expr {$x - 0.08}] [expr {$yk - 1.16}]
+
+    # cascode: fingers joined by poly over the row, gate up to VB_CAS
+    rect poly [expr {$x - 0.315}] [expr {$yk + 1.11}] [expr {$x + 0.405}] [expr {$yk + 1.44}]
+    unit_straps $x $yk
+    rect metal1 [expr {$x + 0.08}] [expr {$yk + 1.16}] [expr {$x + 0.4}] [lindex $vbcas_track 1]
+    riser_via [expr {$x + 0.08}] [expr {$x + 0.4}] $vbcas_track
+
+    # cascode drain up on metal3 to the output track
+    set out [track_of $out_tracks $x]
+    rect metal3 [expr {$x - 0.25}] [expr {$yk + 0.4}] [expr {$x + 0.25}] [lindex $out 1]
+    cut via2 [expr {$x - 0.16}] [expr {[lindex $out 0] + 0.1}] [expr {$x + 0.16}] [expr {[lindex $out 1] - 0.1}]
+}
+
+# Dummy unit with every terminal on metal1, tied to the side tap bar
+proc dummy {name y} {
+    global side_bar
+    set x [column_x -1]
+    device sky130_fd_pr__nfet_01v8 $name $x $y w 2 l 0.15 nf 2 m 1 guard 0
+    rect metal1 [expr {$x - 0.64}] [expr {$y - 1.39}] [expr {$x + 0.64}] [expr {$y + 1.39}]
+    rect metal1 [expr {-[lindex $side_bar 0] - 0.1}] [expr {$y - 1.0}] [expr {$x - 0.5}] [expr {$y + 1.0}]
+}
+
+# Track pair with its crossover at the centre line
+# Half P crosses on metal3 and half N jogs on metal2 between P's track ends.
+proc track_pair {pair left_end right_end} {
+    global sx
+    set keep $sx
+    set sx 1
+    lassign $pair first second
+    lassign $first f1 f2
+    lassign $second s1 s2
+    set lo [expr {min($f1, $s1)}]
+    set hi [expr {max($f2, $s2)}]
+
+    # half P
+    rect metal2 [expr {-$left_end}] $f1 -0.5 $f2
+    rect metal2 0.5 $s1 $right_end $s2
+    rect metal3 -0.95 $lo 0.95 $hi
+    cut via2 -0.85 [expr {$f1 + 0.1}] -0.55 [expr {$f2 - 0.1}]
+    cut via2 0.55 [expr {$s1 + 0.1}] 0.85 [expr {$s2 - 0.1}]
+
+    # half N
+    rect metal2 [expr {-$right_end}] $s1 0.3 $s2
+    rect metal2 -0.3 $lo 0.3 $hi
+    rect metal2 -0.3 $f1 $left_end $f2
+    set sx $keep
+}
+
+# Half P, or half N when mirrored
+proc half {suffix} {
+    global p_columns yc yk mim_cx mim_cy mim_top gate_tracks lna_tracks out_tracks
+    global vbcg_bus rg_x rload_x rload_y track_end side_bar
+
+    foreach c $p_columns {
+        column $c $suffix
+    }
+    dummy DCG_$suffix $yc
+    dummy DCAS_$suffix $yk
+
+    # labels of the inner nets on a middle column's drain link and the gate track
+    set x [column_x [lindex $p_columns end-2]]
+    label_on drain_[string tolower $suffix] metal3 [expr {$x - 0.2}] [expr {$yc + 1.2}] [expr {$x + 0.2}] [expr {$yc + 1.8}]
+    lassign [lindex $gate_tracks 0] y1 y2
+    label_on gate_[string tolower $suffix] metal2 [expr {-$track_end}] $y1 [expr {-$track_end + 1.0}] $y2
+
+    # input and output port labels at the left ends of their first tracks
+    lassign [lindex $lna_tracks 0] y1 y2
+    label_on LNA_$suffix metal2 [expr {-$track_end}] $y1 [expr {-$track_end + 1.0}] $y2
+    lassign [lindex $out_tracks 0] y1 y2
+    label_on OUT_$suffix metal2 [expr {-$track_end}] $y1 [expr {-$track_end + 1.0}] $y2
+
+    # Cross-coupling MIM beside the centre line, bottom plate on this half's
+    # gate track and top plate on the other half's input track
+    device sky130_fd_pr__cap_mim_m3_1 C_$suffix -$mim_cx $mim_cy w 28 l 28 wmax 200 lmax 200
+    lassign [lindex $gate_tracks 0] y1 y2
+    rect metal3 -24.0 [expr {$mim_top - 0.2}] -20.0 $y2
+    cut via2 -23.8 [expr {$y1 + 0.1}] -20.2 [expr {$y2 - 0.1}]
+    lassign [lindex $lna_tracks 1] y1 y2
+    rect metal4 -8.6 [expr {$mim_top - 1.2}] -6.4 [expr {$y1 - 0.1}]
+    rect metal3 -8.6 [expr {$y1 - 0.8}] -6.4 $y2
+    cut via3 -8.4 [expr {$y1 - 0.7}] -6.6 [expr {$y1 - 0.2}]
+    cut via2 -8.4 [expr {$y1 + 0.1}] -6.6 [expr {$y2 - 0.1}]
+
+    # gate bias resistor from the gate track down to VB_CG
+    lassign [lindex $gate_tracks 0] y1 y2
+    set gy [expr {($y1 + $y2) / 2.0}]
+    set len 20
+    set cy [expr {$gy - $len / 2.0 - 1.05}]
+    device sky130_fd_pr__res_high_po_0p35 RG_$suffix -$rg_x $cy w 0.35 l $len guard 0
+    set lo [list [expr {$cy - $len/2.0 - 2.05}] [expr {$cy - $len/2.0 - 0.05}]]
+    set hi [list [expr {$cy + $len/2.0 + 0.05}] [expr {$cy + $len/2.0 + 2.05}]]
+    rect metal1 [expr {-$rg_x - 0.3}] [lindex $hi 0] [expr {-$rg_x + 0.3}] [lindex $hi 1]
+    rect metal2 [expr {-$rg_x - 0.4}] $y1 -$track_end $y2
+    riser_via [expr {-$rg_x - 0.3}] [expr {-$rg_x + 0.3}] [list $y1 $y2]
+    rect metal1 [expr {-$rg_x - 0.3}] [lindex $vbcg_bus 0] [expr {-$rg_x + 0.3}] [lindex $lo 1]
+    riser_via [expr {-$rg_x - 0.3}] [expr {-$rg_x + 0.3}] $vbcg_bus
+
+    # load resistor, bottom pad down to this half's output track
+    device sky130_fd_pr__res_high_po_1p41 RL_$suffix -$rload_x $rload_y w 2 l 6 wmax 2 guard 0
+    lassign [lindex $out_tracks 0] y1 y2
+    rect metal1 [expr {-$rload_x - 0.3}] $y1 [expr {-$rload_x + 0.3}] [expr {$rload_y - 4.0}]
+    riser_via [expr {-$rload_x - 0.3}] [expr {-$rload_x + 0.3}] [list $y1 $y2]
+
+    # tie from the side tap bar to the guard ring
+    rect metal1 -33.3 0.5 [expr {-[lindex $side_bar 1] + 0.2}] 1.5
+}
+
+foreach {suffix sign} {P 1 N -1} {
+    set sx $sign
+    half $suffix
+}
+set sx 1
+
+# Track pairs and single lines
+track_pair $lna_tracks $track_end $track_end
+track_pair $gate_tracks $rg_x $track_end
+track_pair $out_tracks $track_end $track_end
+track_pair $drain_tracks $track_end $track_end
+lassign $vbcas_track y1 y2
+rect metal2 -$track_end $y1 $track_end $y2
+label_on VB_CAS metal2 -1.0 $y1 1.0 $y2
+lassign $vbcg_bus y1 y2
+rect metal2 [expr {-$rg_x - 0.4}] $y1 [expr {$rg_x + 0.4}] $y2
+label_on VB_CG metal2 -1.0 $y1 1.0 $y2
+
+# VDD18 across the load resistors' top pads
+set vdd_y [list [expr {$rload_y + 4.0}] [expr {$rload_y + 5.05}]]
+lassign $vdd_y y1 y2
+rect metal1 [expr {-$rload_x - 0.95}] $y1 [expr {$rload_x + 0.95}] $y2
+label_on VDD18 metal1 -1.0 $y1 1.0 $y2
+
+# Substrate taps around both rows, metal1 on the sides only
+set tap_y1 [expr {$yc - 2.2}]
+set tap_y2 [expr {$yk + 2.2}]
+lassign $side_bar b1 b2
+tap_bar -$b2 $tap_y1 -$b1 $tap_y2
+tap_bar $b1 $tap_y1 $b2 $tap_y2
+tap_bar_li -$b1 $tap_y1 $b1 [expr {$tap_y1 + 0.6}]
+tap_bar_li -$b1 [expr {$tap_y2 - 0.6}] $b1 $tap_y2
+
+# Substrate guard ring on VSS
+lassign $ring_y r1 r2
+tap_ring -$ring_x $r1 $ring_x $r2
+label_on VSS metal1 -1.0 [expr {$r1 + 0.2}] 1.0 [expr {$r1 + 0.7}]
+
+paint_cuts
+
+# Port order of the schematic
+set index 1
+foreach port {LNA_P LNA_N OUT_P OUT_N VB_CG VB_CAS VDD18 VSS} {
+    select clear
+    findlabel $port
+    port make $index
+    incr index
+}
+
+select top cell
+file mkdir [file dirname $out]
+gds write $out
+puts "wrote $out"
+quit -noprompt
