@@ -145,13 +145,22 @@ set out_tracks [list [list [expr {$yk + 2.5}] [expr {$yk + 3.0}]] [list [expr {$
 set vbcas_track [list [expr {$yk + 1.7}] [expr {$yk + 2.2}]]
 set track_end 24.4
 
+# Cross-coupling MIMs and load resistors, sizes as in the schematic
+set mim_side 28
+set load_length 6
+
+# The generator's bottom plate is 1.86 um wider than the MIM and 0.4 um
+# taller, and its top plate contact runs from 0.535 um left of the MIM's
+# left edge to 0.925 um short of its right edge.
 set mim_top -4.9
-set mim_cx 15.73
-set mim_cy [expr {$mim_top - 14.2}]
+set mim_cx [expr {0.8 + $mim_side / 2.0 + 0.93}]
+set mim_cy [expr {$mim_top - $mim_side / 2.0 - 0.2}]
+set mim_bottom_x [expr {-$mim_cx - $mim_side / 2.0 - 0.93}]
+set mim_top_x [expr {-$mim_cx + $mim_side / 2.0 - 0.925}]
 set vbcg_bus {-35.0 -34.4}
 set rg_x 31.8
 set rload_x 2.2
-set rload_y 12.9
+set rload_y [expr {7.85 + $load_length / 2.0 + 2.05}]
 set side_bar {26.5 27.4}
 set ring_x 34.0
 set ring_y {-37.0 19.9}
@@ -259,8 +268,9 @@ proc track_pair {pair left_end right_end} {
 
 # Half P, or half N when mirrored
 proc half {suffix} {
-    global p_columns yc yk mim_cx mim_cy mim_top gate_tracks lna_tracks out_tracks
-    global vbcg_bus rg_x rload_x rload_y track_end side_bar
+    global p_columns yc yk mim_side mim_cx mim_cy mim_top mim_bottom_x mim_top_x
+    global gate_tracks lna_tracks out_tracks
+    global vbcg_bus rg_x rload_x rload_y load_length track_end side_bar
 
     foreach c $p_columns {
         column $c $suffix
@@ -282,15 +292,19 @@ proc half {suffix} {
 
     # Cross-coupling MIM beside the centre line, bottom plate on this half's
     # gate track and top plate on the other half's input track
-    device sky130_fd_pr__cap_mim_m3_1 C_$suffix -$mim_cx $mim_cy w 28 l 28 wmax 200 lmax 200
+    device sky130_fd_pr__cap_mim_m3_1 C_$suffix -$mim_cx $mim_cy w $mim_side l $mim_side wmax 200 lmax 200
+    set x1 $mim_bottom_x
+    set x2 [expr {$x1 + 1.2}]
     lassign [lindex $gate_tracks 0] y1 y2
-    rect metal3 -24.0 [expr {$mim_top - 0.2}] -20.0 $y2
-    cut via2 -23.8 [expr {$y1 + 0.1}] -20.2 [expr {$y2 - 0.1}]
+    rect metal3 $x1 [expr {$mim_top - 0.2}] $x2 $y2
+    cut via2 [expr {$x1 + 0.2}] [expr {$y1 + 0.1}] [expr {$x2 - 0.2}] [expr {$y2 - 0.1}]
+    set x2 $mim_top_x
+    set x1 [expr {$x2 - 1.2}]
     lassign [lindex $lna_tracks 1] y1 y2
-    rect metal4 -8.6 [expr {$mim_top - 1.2}] -6.4 [expr {$y1 - 0.1}]
-    rect metal3 -8.6 [expr {$y1 - 0.8}] -6.4 $y2
-    cut via3 -8.4 [expr {$y1 - 0.7}] -6.6 [expr {$y1 - 0.2}]
-    cut via2 -8.4 [expr {$y1 + 0.1}] -6.6 [expr {$y2 - 0.1}]
+    rect metal4 $x1 [expr {$mim_top - 1.2}] $x2 [expr {$y1 - 0.1}]
+    rect metal3 $x1 [expr {$y1 - 0.8}] $x2 $y2
+    cut via3 [expr {$x1 + 0.2}] [expr {$y1 - 0.7}] [expr {$x2 - 0.2}] [expr {$y1 - 0.2}]
+    cut via2 [expr {$x1 + 0.2}] [expr {$y1 + 0.1}] [expr {$x2 - 0.2}] [expr {$y2 - 0.1}]
 
     # gate bias resistor from the gate track down to VB_CG
     lassign [lindex $gate_tracks 0] y1 y2
@@ -307,9 +321,9 @@ proc half {suffix} {
     riser_via [expr {-$rg_x - 0.3}] [expr {-$rg_x + 0.3}] $vbcg_bus
 
     # load resistor, bottom pad down to this half's output track
-    device sky130_fd_pr__res_high_po_1p41 RL_$suffix -$rload_x $rload_y w 2 l 6 wmax 2 guard 0
+    device sky130_fd_pr__res_high_po_1p41 RL_$suffix -$rload_x $rload_y w 2 l $load_length wmax 2 guard 0
     lassign [lindex $out_tracks 0] y1 y2
-    rect metal1 [expr {-$rload_x - 0.3}] $y1 [expr {-$rload_x + 0.3}] [expr {$rload_y - 4.0}]
+    rect metal1 [expr {-$rload_x - 0.3}] $y1 [expr {-$rload_x + 0.3}] [expr {$rload_y - $load_length / 2.0 - 1.0}]
     riser_via [expr {-$rload_x - 0.3}] [expr {-$rload_x + 0.3}] [list $y1 $y2]
 
     # tie from the side tap bar to the guard ring
@@ -335,7 +349,7 @@ rect metal2 [expr {-$rg_x - 0.4}] $y1 [expr {$rg_x + 0.4}] $y2
 label_on VB_CG metal2 -1.0 $y1 1.0 $y2
 
 # VDD18 across the load resistors' top pads
-set vdd_y [list [expr {$rload_y + 4.0}] [expr {$rload_y + 5.05}]]
+set vdd_y [list [expr {$rload_y + $load_length / 2.0 + 1.0}] [expr {$rload_y + $load_length / 2.0 + 2.05}]]
 lassign $vdd_y y1 y2
 rect metal1 [expr {-$rload_x - 0.95}] $y1 [expr {$rload_x + 0.95}] $y2
 label_on VDD18 metal1 -1.0 $y1 1.0 $y2
