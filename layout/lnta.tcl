@@ -191,6 +191,8 @@ proc riser_via {x1 x2 track} {
 }
 
 # One column of half P: common-gate unit below, cascode unit above
+# The generator's w is one finger's width, and at L = 0.15 it puts the two
+# fingers' gate contacts on opposite sides, so a poly bar joins the fingers.
 proc column {c suffix} {
     global yc yk lna_tracks gate_tracks out_tracks vbcas_track drain_tracks
     set x [column_x $c]
