@@ -139,7 +139,9 @@ datasheet: netlists layout extract
 	  fi; \
 	done
 	tclsh tools/plots.tcl $(DATASHEET) doc/plots
-	$(PYTHON_EXE) layout/plot_core.py build/layout/trsw_core.gds doc/plots/trsw_core.png
+	@for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/plot_layout.py build/layout/$$cell.gds doc/plots/$$cell.png || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-# trsw_core layout plot
+# Layout plot of a drawn block
 
 import os
 import sys
@@ -26,7 +26,7 @@ LAYERS = [
 
 def main(gds_path, png_path):
     if not os.path.isfile(gds_path):
-        sys.exit(f"plot_core: no layout at {gds_path}, run make layout first")
+        sys.exit(f"plot_layout: no layout at {gds_path}, run make layout first")
 
     # Load the core on a white background
     view = lay.LayoutView()
@@ -52,18 +52,18 @@ def main(gds_path, png_path):
         view.insert_layer(view.end_layers(), node)
         drawn += 1
     if drawn == 0:
-        sys.exit(f"plot_core: {gds_path} holds none of the drawn layers")
+        sys.exit(f"plot_layout: {gds_path} holds none of the drawn layers")
 
     # Fit the whole hierarchy and write the picture
     view.max_hier()
     view.zoom_fit()
     view.save_image(png_path, 640, 400)
     if not os.path.isfile(png_path) or os.path.getsize(png_path) == 0:
-        sys.exit(f"plot_core: no picture written to {png_path}")
-    print(f"plot_core: wrote {png_path} with {drawn} layers")
+        sys.exit(f"plot_layout: no picture written to {png_path}")
+    print(f"plot_layout: wrote {png_path} with {drawn} layers")
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit("usage: plot_core.py GDS PNG")
+        sys.exit("usage: plot_layout.py GDS PNG")
     main(sys.argv[1], sys.argv[2])
