@@ -79,6 +79,21 @@ proc tap_bar {diff contact x1 y1 x2 y2} {
     cut mcon [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
 }
 
+# Tap bar on li alone, for the sides of the switch's ring that lie under the
+# SW spines, because metal1 there adds to each spine's capacitance to VSS
+proc tap_bar_li {diff contact x1 y1 x2 y2} {
+    rect $diff $x1 $y1 $x2 $y2
+    rect locali [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    cut $contact [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+}
+
+proc tap_ring_sides {diff contact x1 y1 x2 y2} {
+    tap_bar $diff $contact $x1 $y1 $x2 [expr {$y1 + 0.9}]
+    tap_bar $diff $contact $x1 [expr {$y2 - 0.9}] $x2 $y2
+    tap_bar_li $diff $contact $x1 $y1 [expr {$x1 + 0.9}] $y2
+    tap_bar_li $diff $contact [expr {$x2 - 0.9}] $y1 $x2 $y2
+}
+
 proc tap_ring {diff contact x1 y1 x2 y2} {
     foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.9}] \
                            $x1 [expr {$y2 - 0.9}] $x2 $y2 \
@@ -113,7 +128,8 @@ set mim_w 20.8
 set mim_cx 19.53
 set res_x 32.8
 set res_len 50
-set strip_gap 0.25
+set spine_x 2.0
+set via_cover 78
 set strip_end 8.6
 set strip_half 19.4
 set ring_x 3.6
@@ -125,15 +141,20 @@ set inv_x {-20.0 -17.0}
 set inv_ny 14.4
 
 # Switch, fingers across the differential axis
-device sky130_fd_pr__nfet_01v8 M1 0 0 90 w 5 l 0.15 nf $nf m 1 guard 0
+# Each stripe's metal1 stops short of the far end, so drain and source
+# metal1 run side by side over only part of the finger. The li carries the
+# rest, which adds under 0.1 ohm to the switch at 78 percent.
+device sky130_fd_pr__nfet_01v8 M1 0 0 90 w 5 l 0.15 nf $nf m 1 guard 0 \
+    viasrc +$via_cover viadrn -$via_cover
 
-# drain stripes to the SW_D strip on the left, source stripes to SW_S on the right
+# drain stripes to the SW_D spine on the left, source stripes to SW_S on the right
 for {set k 0} {$k <= $nf} {incr k} {
     set y [expr {($nf / 2.0 - $k) * $pitch}]
     set side [expr {$k % 2 ? -1 : 1}]
     set sx $side
-    rect metal1 0.39 [expr {$y - 0.16}] 2.36 [expr {$y + 0.16}]
+    rect metal1 0.39 [expr {$y - 0.13}] 2.36 [expr {$y + 0.13}]
     cut via1 0.45 [expr {$y - 0.13}] 2.3 [expr {$y + 0.13}]
+    rect metal2 0.39 [expr {$y - 0.13}] $spine_x [expr {$y + 0.13}]
 }
 set sx 1
 
@@ -150,14 +171,14 @@ rect metal2 -0.5 19.7 0.5 [lindex $gate_route 0]
 stack -0.2 21.5 0.2 21.9 2 3
 
 # P-well taps around the switch
-tap_ring psubdiff psubdiffcont [expr {-$ring_x - 0.9}] [expr {-$ring_y - 0.9}] [expr {$ring_x + 0.9}] [expr {$ring_y + 0.9}]
+tap_ring_sides psubdiff psubdiffcont [expr {-$ring_x - 0.9}] [expr {-$ring_y - 0.9}] [expr {$ring_x + 0.9}] [expr {$ring_y + 0.9}]
 
 proc side {} {
-    global mim_w mim_cx res_x res_len strip_gap strip_end strip_half bias_bus
+    global mim_w mim_cx res_x res_len spine_x strip_end strip_half bias_bus
 
-    # SW strip on metal2 over its half of the switch, then metal3 to the
-    # bottom plate of its MIM
-    rect metal2 [expr {-$strip_end}] [expr {-$strip_half}] [expr {-$strip_gap}] $strip_half
+    # SW spine on metal2 joining its stripes, clear of the other net's
+    # metal1, then metal3 to the bottom plate of its MIM
+    rect metal2 [expr {-$strip_end}] [expr {-$strip_half}] [expr {-$spine_x}] $strip_half
     rect metal3 [expr {-$strip_end}] [expr {-$strip_half}] -4.7 $strip_half
     cut via2 [expr {-$strip_end + 0.6}] [expr {-$strip_half + 0.2}] -4.9 [expr {$strip_half - 0.2}]
 
@@ -246,6 +267,7 @@ tap_bar nsubdiff nsubdiffcont [expr {$x1 - 1.6}] [expr {$py + 1.9}] [expr {$x2 +
 label_on VDD18 metal1 [expr {$x1 - 0.5}] [expr {$py + 2.1}] [expr {$x1 + 0.5}] [expr {$py + 2.6}]
 tap_bar psubdiff psubdiffcont [expr {$x1 - 1.5}] [expr {$inv_ny - 3.2}] [expr {$x2 + 1.0}] [expr {$inv_ny - 2.3}]
 rect metal1 [expr {$x2 + 0.9}] [expr {$inv_ny - 3.1}] [expr {-$ring_x - 0.2}] [expr {$inv_ny - 2.4}]
+cut mcon [expr {-$ring_x - 0.7}] [expr {$inv_ny - 3.0}] [expr {-$ring_x - 0.4}] [expr {$inv_ny - 2.5}]
 
 # BAND input
 rect metal2 [expr {$x1 - 3.0}] [expr {$inv_ny + 1.77}] [expr {$x1 - 1.2}] [expr {$inv_ny + 2.23}]
