@@ -134,15 +134,17 @@ for {set c 0} {$c < $columns} {incr c} {
 }
 
 set yc 0.0
-set yk 3.6
+set yk 4.6
 
-# Track pairs below and above the rows: half P takes the first track left of
-# the centre line and the second track right of it, half N the reverse.
-set lna_tracks {{-2.2 -1.7} {-2.9 -2.4}}
-set gate_tracks {{-4.5 -4.0} {-3.8 -3.3}}
-set drain_tracks {{1.1 1.6} {1.9 2.4}}
-set out_tracks [list [list [expr {$yk + 2.5}] [expr {$yk + 3.0}]] [list [expr {$yk + 3.2}] [expr {$yk + 3.7}]]]
-set vbcas_track [list [expr {$yk + 1.7}] [expr {$yk + 2.2}]]
+# Track pairs below, between and above the rows: half P takes the first track
+# left of the centre line and the second track right of it, half N the reverse.
+# The pairs are spaced apart to keep P-to-N coupling low, and the output pair
+# runs on metal4 with nothing else above the cascode row.
+set lna_tracks {{-2.2 -1.7} {-3.2 -2.7}}
+set gate_tracks {{-5.2 -4.7} {-4.2 -3.7}}
+set drain_tracks {{1.1 1.6} {2.0 2.5}}
+set vbcas_track {2.9 3.4}
+set out_tracks [list [list [expr {$yk + 1.8}] [expr {$yk + 2.4}]] [list [expr {$yk + 4.2}] [expr {$yk + 4.8}]]]
 set track_end 24.4
 
 # Cross-coupling MIMs and load resistors, sizes as in the schematic
@@ -152,18 +154,18 @@ set load_length 6
 # The generator's bottom plate is 1.86 um wider than the MIM and 0.4 um
 # taller, and its top plate contact runs from 0.535 um left of the MIM's
 # left edge to 0.925 um short of its right edge.
-set mim_top -4.9
+set mim_top -5.6
 set mim_cx [expr {0.8 + $mim_side / 2.0 + 0.93}]
 set mim_cy [expr {$mim_top - $mim_side / 2.0 - 0.2}]
 set mim_bottom_x [expr {-$mim_cx - $mim_side / 2.0 - 0.93}]
 set mim_top_x [expr {-$mim_cx + $mim_side / 2.0 - 0.925}]
-set vbcg_bus {-35.0 -34.4}
+set vbcg_bus {-35.7 -35.1}
 set rg_x 31.8
 set rload_x 2.2
-set rload_y [expr {7.85 + $load_length / 2.0 + 2.05}]
+set rload_y [expr {[lindex $out_tracks 1 1] + 0.55 + $load_length / 2.0 + 2.05}]
 set side_bar {26.5 27.4}
 set ring_x 34.0
-set ring_y {-37.0 19.9}
+set ring_y [list -37.7 [expr {$rload_y + $load_length / 2.0 + 4.0}]]
 
 proc track_of {pair x} {
     lindex $pair [expr {$x < 0 ? 0 : 1}]
@@ -217,20 +219,26 @@ proc column {c suffix} {
     set drain [track_of $drain_tracks $x]
     cut via2 [expr {$x - 0.16}] [expr {[lindex $drain 0] + 0.1}] [expr {$x + 0.16}] [expr {[lindex $drain 1] - 0.1}]
 
-    # unused gate contacts between the rows, widened to the metal1 minimum area
+    # unused gate contacts, widened to the metal1 minimum area
     rect metal1 [expr {$x + 0.08}] [expr {$yc + 1.16}] [expr {$x + 0.4}] [expr {$yc + 1.46}]
-    rect metal1 [expr {$x - 0.4}] [expr {$yk - 1.46}] [expr {$x - 0.08}] [expr {$yk - 1.16}]
+    rect metal1 [expr {$x + 0.08}] [expr {$yk + 1.16}] [expr {$x + 0.4}] [expr {$yk + 1.46}]
 
-    # cascode: fingers joined by poly over the row, gate up to VB_CAS
-    rect poly [expr {$x - 0.315}] [expr {$yk + 1.11}] [expr {$x + 0.405}] [expr {$yk + 1.44}]
+    # cascode: fingers joined by poly under the row, gate down to VB_CAS
+    rect poly [expr {$x - 0.405}] [expr {$yk - 1.44}] [expr {$x + 0.315}] [expr {$yk - 1.11}]
     unit_straps $x $yk
-    rect metal1 [expr {$x + 0.08}] [expr {$yk + 1.16}] [expr {$x + 0.4}] [lindex $vbcas_track 1]
-    riser_via [expr {$x + 0.08}] [expr {$x + 0.4}] $vbcas_track
+    rect metal1 [expr {$x - 0.4}] [lindex $vbcas_track 0] [expr {$x - 0.08}] [expr {$yk - 1.16}]
+    riser_via [expr {$x - 0.4}] [expr {$x - 0.08}] $vbcas_track
 
-    # cascode drain up on metal3 to the output track
+    # cascode drain up on a narrow metal2 riser to the metal4 output track
+    # The riser stays on metal2 so that it passes far below the other half's
+    # metal4 track where the two cross.
     set out [track_of $out_tracks $x]
-    rect metal3 [expr {$x - 0.25}] [expr {$yk + 0.4}] [expr {$x + 0.25}] [lindex $out 1]
-    cut via2 [expr {$x - 0.16}] [expr {[lindex $out 0] + 0.1}] [expr {$x + 0.16}] [expr {[lindex $out 1] - 0.1}]
+    lassign $out y1 y2
+    rect metal2 [expr {$x - 0.15}] [expr {$yk + 0.4}] [expr {$x + 0.15}] $y2
+    rect metal2 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+    rect metal3 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+    cut via2 [expr {$x - 0.16}] [expr {$y1 + 0.1}] [expr {$x + 0.16}] [expr {$y2 - 0.1}]
+    cut via3 [expr {$x - 0.16}] [expr {$y1 + 0.1}] [expr {$x + 0.16}] [expr {$y2 - 0.1}]
 }
 
 # Dummy unit with every terminal on metal1, tied to the side tap bar
@@ -243,7 +251,9 @@ proc dummy {name y} {
 }
 
 # Track pair with its crossover at the centre line
-# Half P crosses on metal3 and half N jogs on metal2 between P's track ends.
+# Half P steps across on metal3 and half N jogs on metal2 between P's track
+# ends. P's step is a narrow bar halfway between the tracks, so that the two
+# nets overlap only where the bar crosses N's jog.
 proc track_pair {pair left_end right_end} {
     global sx
     set keep $sx
@@ -253,11 +263,14 @@ proc track_pair {pair left_end right_end} {
     lassign $second s1 s2
     set lo [expr {min($f1, $s1)}]
     set hi [expr {max($f2, $s2)}]
+    set ym [expr {($f1 + $f2 + $s1 + $s2) / 4.0}]
 
     # half P
     rect metal2 [expr {-$left_end}] $f1 -0.5 $f2
     rect metal2 0.5 $s1 $right_end $s2
-    rect metal3 -0.95 $lo 0.95 $hi
+    rect metal3 -0.95 [expr {min($f1, $ym - 0.15)}] -0.45 [expr {max($f2, $ym + 0.15)}]
+    rect metal3 -0.95 [expr {$ym - 0.15}] 0.95 [expr {$ym + 0.15}]
+    rect metal3 0.45 [expr {min($s1, $ym - 0.15)}] 0.95 [expr {max($s2, $ym + 0.15)}]
     cut via2 -0.85 [expr {$f1 + 0.1}] -0.55 [expr {$f2 - 0.1}]
     cut via2 0.55 [expr {$s1 + 0.1}] 0.85 [expr {$s2 - 0.1}]
 
@@ -265,6 +278,33 @@ proc track_pair {pair left_end right_end} {
     rect metal2 [expr {-$right_end}] $s1 0.3 $s2
     rect metal2 -0.3 $lo 0.3 $hi
     rect metal2 -0.3 $f1 $left_end $f2
+    set sx $keep
+}
+
+# Output pair on metal4 with its crossover at the centre line
+# Half P turns on metal4 and half N steps under the turn on metal3.
+proc out_pair {pair end} {
+    global sx
+    set keep $sx
+    set sx 1
+    lassign $pair first second
+    lassign $first f1 f2
+    lassign $second s1 s2
+    set ym [expr {($f2 + $s1) / 2.0}]
+
+    # half P
+    rect metal4 -$end $f1 0.25 $f2
+    rect metal4 -0.25 $f1 0.25 $s2
+    rect metal4 -0.25 $s1 $end $s2
+
+    # half N
+    rect metal4 0.6 $f1 $end $f2
+    rect metal4 -$end $s1 -0.6 $s2
+    rect metal3 0.6 $f1 1.1 [expr {$ym + 0.2}]
+    rect metal3 -1.1 [expr {$ym - 0.2}] 1.1 [expr {$ym + 0.2}]
+    rect metal3 -1.1 [expr {$ym - 0.2}] -0.6 $s2
+    cut via3 0.7 [expr {$f1 + 0.1}] 1.02 [expr {$f2 - 0.1}]
+    cut via3 -1.02 [expr {$s1 + 0.1}] -0.7 [expr {$s2 - 0.1}]
     set sx $keep
 }
 
@@ -290,7 +330,7 @@ proc half {suffix} {
     lassign [lindex $lna_tracks 0] y1 y2
     label_on LNA_$suffix metal2 [expr {-$track_end}] $y1 [expr {-$track_end + 1.0}] $y2
     lassign [lindex $out_tracks 0] y1 y2
-    label_on OUT_$suffix metal2 [expr {-$track_end}] $y1 [expr {-$track_end + 1.0}] $y2
+    label_on OUT_$suffix metal4 [expr {-$track_end}] $y1 [expr {-$track_end + 1.0}] $y2
 
     # Cross-coupling MIM beside the centre line, bottom plate on this half's
     # gate track and top plate on the other half's input track
@@ -326,7 +366,7 @@ proc half {suffix} {
     device sky130_fd_pr__res_high_po_1p41 RL_$suffix -$rload_x $rload_y w 2 l $load_length wmax 2 guard 0
     lassign [lindex $out_tracks 0] y1 y2
     rect metal1 [expr {-$rload_x - 0.3}] $y1 [expr {-$rload_x + 0.3}] [expr {$rload_y - $load_length / 2.0 - 1.0}]
-    riser_via [expr {-$rload_x - 0.3}] [expr {-$rload_x + 0.3}] [list $y1 $y2]
+    stack [expr {-$rload_x - 0.4}] [expr {$y1 + 0.1}] [expr {-$rload_x + 0.4}] [expr {$y2 - 0.1}] 1 4
 
     # tie from the side tap bar to the guard ring
     rect metal1 -33.3 0.5 [expr {-[lindex $side_bar 1] + 0.2}] 1.5
@@ -341,7 +381,7 @@ set sx 1
 # Track pairs and single lines
 track_pair $lna_tracks $track_end $track_end
 track_pair $gate_tracks $rg_x $track_end
-track_pair $out_tracks $track_end $track_end
+out_pair $out_tracks $track_end
 track_pair $drain_tracks $track_end $track_end
 lassign $vbcas_track y1 y2
 rect metal2 -$track_end $y1 $track_end $y2
