@@ -208,10 +208,15 @@ proc column {c suffix} {
     rect metal1 [expr {$x - 0.4}] [lindex $gate 0] [expr {$x - 0.08}] [expr {$yc - 1.16}]
     riser_via [expr {$x - 0.4}] [expr {$x - 0.08}] $gate
 
-    # sources from the right stripe down to the input track
+    # sources from the right stripe down to the metal3 input track, with via1
+    # just above the track and via2 on it, because stacked via areas come out
+    # of Magic merged
     set lna [track_of $lna_tracks $x]
-    rect metal1 [expr {$x + 0.32}] [lindex $lna 0] [expr {$x + 0.64}] [expr {$yc - 0.4}]
-    riser_via [expr {$x + 0.32}] [expr {$x + 0.64}] $lna
+    lassign $lna y1 y2
+    rect metal1 [expr {$x + 0.32}] $y1 [expr {$x + 0.64}] [expr {$yc - 0.4}]
+    rect metal2 [expr {$x + 0.29}] $y1 [expr {$x + 0.67}] [expr {$y2 + 0.4}]
+    cut via1 [expr {$x + 0.35}] [expr {$y2 + 0.05}] [expr {$x + 0.61}] [expr {$y2 + 0.31}]
+    cut via2 [expr {$x + 0.34}] [expr {$y1 + 0.1}] [expr {$x + 0.62}] [expr {$y2 - 0.1}]
 
     # drain up on metal3 to the cascode sources, with a via onto the drain track
     rect metal3 [expr {$x - 0.25}] [expr {$yc + 0.4}] [expr {$x + 0.25}] [expr {$yk - 0.4}]
@@ -251,13 +256,21 @@ proc dummy {name y} {
 }
 
 # Track pair with its crossover at the centre line
-# Half P steps across on metal3 and half N jogs on metal2 between P's track
-# ends. P's step is a narrow bar halfway between the tracks, so that the two
-# nets overlap only where the bar crosses N's jog.
-proc track_pair {pair left_end right_end} {
-    global sx
+# Half P steps across on the metal above and half N jogs on the track metal
+# between P's track ends. P's step is a narrow bar halfway between the
+# tracks, so that the two nets overlap only where the bar crosses N's jog.
+proc track_pair {pair left_end right_end {level 2}} {
+    global sx metal_names via_names
     set keep $sx
     set sx 1
+    set track [lindex $metal_names $level]
+    set step [lindex $metal_names [expr {$level + 1}]]
+    set via [lindex $via_names $level]
+    if {$level == 2} {
+        lassign {0.5 0.55 0.85 0.45 0.95 0.1} end v1 v2 w1 w2 inset
+    } else {
+        lassign {0.65 0.72 1.04 0.62 1.12 0.09} end v1 v2 w1 w2 inset
+    }
     lassign $pair first second
     lassign $first f1 f2
     lassign $second s1 s2
@@ -266,18 +279,18 @@ proc track_pair {pair left_end right_end} {
     set ym [expr {($f1 + $f2 + $s1 + $s2) / 4.0}]
 
     # half P
-    rect metal2 [expr {-$left_end}] $f1 -0.5 $f2
-    rect metal2 0.5 $s1 $right_end $s2
-    rect metal3 -0.95 [expr {min($f1, $ym - 0.15)}] -0.45 [expr {max($f2, $ym + 0.15)}]
-    rect metal3 -0.95 [expr {$ym - 0.15}] 0.95 [expr {$ym + 0.15}]
-    rect metal3 0.45 [expr {min($s1, $ym - 0.15)}] 0.95 [expr {max($s2, $ym + 0.15)}]
-    cut via2 -0.85 [expr {$f1 + 0.1}] -0.55 [expr {$f2 - 0.1}]
-    cut via2 0.55 [expr {$s1 + 0.1}] 0.85 [expr {$s2 - 0.1}]
+    rect $track [expr {-$left_end}] $f1 -$end $f2
+    rect $track $end $s1 $right_end $s2
+    rect $step -$w2 [expr {min($f1, $ym - 0.15)}] -$w1 [expr {max($f2, $ym + 0.15)}]
+    rect $step -$w2 [expr {$ym - 0.15}] $w2 [expr {$ym + 0.15}]
+    rect $step $w1 [expr {min($s1, $ym - 0.15)}] $w2 [expr {max($s2, $ym + 0.15)}]
+    cut $via -$v2 [expr {$f1 + $inset}] -$v1 [expr {$f2 - $inset}]
+    cut $via $v1 [expr {$s1 + $inset}] $v2 [expr {$s2 - $inset}]
 
     # half N
-    rect metal2 [expr {-$right_end}] $s1 0.3 $s2
-    rect metal2 -0.3 $lo 0.3 $hi
-    rect metal2 -0.3 $f1 $left_end $f2
+    rect $track [expr {-$right_end}] $s1 0.3 $s2
+    rect $track -0.3 $lo 0.3 $hi
+    rect $track -0.3 $f1 $left_end $f2
     set sx $keep
 }
 
@@ -328,7 +341,7 @@ proc half {suffix} {
 
     # input and output port labels at the left ends of their first tracks
     lassign [lindex $lna_tracks 0] y1 y2
-    label_on LNA_$suffix metal2 [expr {-$track_end}] $y1 [expr {-$track_end + 1.0}] $y2
+    label_on LNA_$suffix metal3 [expr {-$track_end}] $y1 [expr {-$track_end + 1.0}] $y2
     lassign [lindex $out_tracks 0] y1 y2
     label_on OUT_$suffix metal4 [expr {-$track_end}] $y1 [expr {-$track_end + 1.0}] $y2
 
@@ -343,10 +356,8 @@ proc half {suffix} {
     set x2 $mim_top_x
     set x1 [expr {$x2 - 1.2}]
     lassign [lindex $lna_tracks 1] y1 y2
-    rect metal4 $x1 [expr {$mim_top - 1.2}] $x2 [expr {$y1 - 0.1}]
-    rect metal3 $x1 [expr {$y1 - 0.8}] $x2 $y2
-    cut via3 [expr {$x1 + 0.2}] [expr {$y1 - 0.7}] [expr {$x2 - 0.2}] [expr {$y1 - 0.2}]
-    cut via2 [expr {$x1 + 0.2}] [expr {$y1 + 0.1}] [expr {$x2 - 0.2}] [expr {$y2 - 0.1}]
+    rect metal4 $x1 [expr {$mim_top - 1.2}] $x2 $y2
+    cut via3 [expr {$x1 + 0.2}] [expr {$y1 + 0.09}] [expr {$x2 - 0.2}] [expr {$y2 - 0.09}]
 
     # gate bias resistor from the gate track down to VB_CG
     lassign [lindex $gate_tracks 0] y1 y2
@@ -379,7 +390,7 @@ foreach {suffix sign} {P 1 N -1} {
 set sx 1
 
 # Track pairs and single lines
-track_pair $lna_tracks $track_end $track_end
+track_pair $lna_tracks $track_end $track_end 3
 track_pair $gate_tracks $rg_x $track_end
 out_pair $out_tracks $track_end
 track_pair $drain_tracks $track_end $track_end
