@@ -186,6 +186,20 @@ proc unit_straps {x y} {
     rect metal3 [expr {$x - 0.25}] [expr {$y + 0.4}] [expr {$x + 0.25}] [expr {$y + 0.95}]
 }
 
+# Straps over one cascode unit: the outer stripes joined as in unit_straps,
+# and the middle stripe taken off at its top end with a narrow metal2 pad that
+# keeps the output clear of the outer stripes and their bar
+proc cascode_straps {x y} {
+    foreach s {-0.48 0.48} {
+        rect metal1 [expr {$x + $s - 0.16}] [expr {$y - 0.95}] [expr {$x + $s + 0.16}] [expr {$y - 0.4}]
+        cut via1 [expr {$x + $s - 0.13}] [expr {$y - 0.85}] [expr {$x + $s + 0.13}] [expr {$y - 0.5}]
+    }
+    rect metal2 [expr {$x - 0.64}] [expr {$y - 0.95}] [expr {$x + 0.64}] [expr {$y - 0.4}]
+    rect metal1 [expr {$x - 0.16}] [expr {$y + 0.55}] [expr {$x + 0.16}] [expr {$y + 0.92}]
+    cut via1 [expr {$x - 0.13}] [expr {$y + 0.61}] [expr {$x + 0.13}] [expr {$y + 0.87}]
+    rect metal2 [expr {$x - 0.185}] [expr {$y + 0.525}] [expr {$x + 0.185}] [expr {$y + 0.95}]
+}
+
 # Via1 from a metal1 riser onto a metal2 track
 proc riser_via {x1 x2 track} {
     lassign $track y1 y2
@@ -230,7 +244,7 @@ proc column {c suffix} {
 
     # cascode: fingers joined by poly under the row, gate down to VB_CAS
     rect poly [expr {$x - 0.405}] [expr {$yk - 1.44}] [expr {$x + 0.315}] [expr {$yk - 1.11}]
-    unit_straps $x $yk
+    cascode_straps $x $yk
     rect metal1 [expr {$x - 0.4}] [lindex $vbcas_track 0] [expr {$x - 0.08}] [expr {$yk - 1.16}]
     riser_via [expr {$x - 0.4}] [expr {$x - 0.08}] $vbcas_track
 
@@ -239,7 +253,7 @@ proc column {c suffix} {
     # metal4 track where the two cross.
     set out [track_of $out_tracks $x]
     lassign $out y1 y2
-    rect metal2 [expr {$x - 0.15}] [expr {$yk + 0.4}] [expr {$x + 0.15}] $y2
+    rect metal2 [expr {$x - 0.15}] [expr {$yk + 0.9}] [expr {$x + 0.15}] $y2
     rect metal2 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
     rect metal3 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
     cut via2 [expr {$x - 0.16}] [expr {$y1 + 0.1}] [expr {$x + 0.16}] [expr {$y2 - 0.1}]
