@@ -8,7 +8,9 @@
 # doubles them where that finger is an edge finger, so the merge is done
 # here. Each terminal keeps the areas and perimeters summed over its own
 # stripes, spread evenly over the fingers, because a short device's outer
-# stripes are larger. The cell comes from the environment variable CELL.
+# stripes are larger. Where drain and source are one net (a dummy tied off),
+# that net's sum is shared between the two terminals so that it is counted
+# once. The cell comes from the environment variable CELL.
 if {![info exists env(CELL)] || $env(CELL) eq ""} {
     puts stderr "extract: CELL is not set"
     exit 1
@@ -63,11 +65,16 @@ foreach line $lines {
     set key [list {*}$ends $g $b $model [dict get $p w] [dict get $p l]]
     dict update groups $key group {
         if {![info exists group]} {
-            set group [dict create count 0 area [dict create] perim [dict create]]
+            set group [dict create count 0 area [dict create] perim [dict create] slots [dict create]]
         }
         dict incr group count
         foreach node [list $d $s] node_area [list [dict get $p ad] [dict get $p as]] \
                 node_perim [list [dict get $p pd] [dict get $p ps]] {
+            set slots 1
+            if {[dict exists $group slots $node]} {
+                set slots [expr {[dict get $group slots $node] + 1}]
+            }
+            dict set group slots $node $slots
             foreach {field value} [list area $node_area perim $node_perim] {
                 set sum $value
                 if {[dict exists $group $field $node]} {
@@ -86,8 +93,9 @@ dict for {key group} $groups {
     lassign $key d s g b model w l
     set n [dict get $group count]
     foreach end {d s} {
-        set area($end) [expr {[dict get $group area [set $end]] / $n}]
-        set perim($end) [expr {[dict get $group perim [set $end]] / $n}]
+        set share [dict get $group slots [set $end]]
+        set area($end) [expr {[dict get $group area [set $end]] / $share}]
+        set perim($end) [expr {[dict get $group perim [set $end]] / $share}]
     }
     lappend devices [format "XM%d %s %s %s %s %s ad=%.4g pd=%.4g as=%.4g ps=%.4g w=%s l=%s M=%d" \
         $index $d $g $s $b $model $area(d) $perim(d) $area(s) $perim(s) $w $l $n]
