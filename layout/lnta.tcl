@@ -222,9 +222,7 @@ proc column {c suffix} {
     rect metal1 [expr {$x - 0.4}] [lindex $gate 0] [expr {$x - 0.08}] [expr {$yc - 1.16}]
     riser_via [expr {$x - 0.4}] [expr {$x - 0.08}] $gate
 
-    # sources from the right stripe down to the metal3 input track, with via1
-    # just above the track and via2 on it, because stacked via areas come out
-    # of Magic merged
+    # sources from the right stripe down to the metal3 input track
     set lna [track_of $lna_tracks $x]
     lassign $lna y1 y2
     rect metal1 [expr {$x + 0.32}] $y1 [expr {$x + 0.64}] [expr {$yc - 0.4}]
