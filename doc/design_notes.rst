@@ -534,3 +534,61 @@ Model fit lost under the small coupling-capacitor fault
 -------------------------------------------------------
 
 The planted fault that draws the LNTA's coupling capacitors at a hundredth of their area must fail the model's own gain row at some corner, and every corner must give a value. With the clamp fit, the faults check of ``signoff run signoff/ennix.toml`` failed: at ff_cold the weakened path compressed by less than 1 dB up to -2 dBm, so the fit could not set psat and the model bench exited, and a crash is no catch. A fit of c3 = -0.69 and c5 = +1.06 also has no peak to hold. The bench now puts the clamp beyond the measured range when the levels never compress by 1 dB, at the held polynomial's value at twice the largest level, and prints ``fit_psat_from_levels_b0`` and ``_b1`` as 0 for such a band. On a patched copy the model bench then gives 10.68 dB at ff_cold and 9.94 dB at tt (``signoff sim signoff/ennix.toml model --corner ff_cold,tt``, extracted core), so the fault fails the row, and every corner of the clean design still sets psat from its levels.
+
+Drawing the LNTA and the band capacitor
+---------------------------------------
+
+layout/lnta.tcl and layout/band_cap.tcl met these slips on the way to a clean ``signoff run signoff/lnta.toml`` and ``signoff run signoff/band_cap.toml``. Each was found by the run's DRC or LVS, or by ``signoff extract``.
+
+* The first LNTA drawing gave 56 devices and 40 nets against the schematic's 4 and 12, because each column's drain link between the common-gate and cascode rows was its own node. A drain track pair between the rows joins them.
+* A 0.3 um via3 on the LNTA's MIM top plate, a 0.30 um crossover via on metal3 and a 0.2 um via2 in band_cap were not written by Magic, which left the MIM, LNA_P and GATE open. Magic writes no cut smaller than its rule minimum, and LVS was the first check to show it. The cuts are now 0.32 um or more.
+* The kit's nfet_01v8 generator puts the gate contacts of a two-finger device at L = 0.15 um on opposite sides, so a poly bar joins the fingers. Its ``w`` is the width of one finger, so each LNTA unit is drawn with w = 2 and nf = 2.
+* The 0.35 um poly resistor generator draws broken contacts at w = 2 um. The LNTA loads use the 1.41 um generator with ``wmax 2``, which extracts res_high_po w = 2, l = 6.
+* Unused gate contact pads broke the metal1 minimum area (m1.6), li-only tap bars of 0.5 um were too thin for a contact (LU.2), and wide band_cap strips needed 0.28 um to the GATE riser on metal2 (m2.3b).
+* Thinning band_cap's tap ring to li removed the mcon that its inverter's tap tie landed on, and LVS reported a device that reached its net only through the substrate. One mcon was put back.
+
+Receive path on the drawn LNTA and band capacitor
+-------------------------------------------------
+
+With lnta and band_cap extracted, the worst S11 in band 1 at ss_hot fell from -10.16 dB to -8.69 dB and the gain there from 15.90 dB to 14.81 dB (``signoff sim signoff/ennix.toml rx_ac``, 1.92 nH tank, trsw_core, lnta and band_cap extracted). Copies of that run (not kept) with the old LNTA schematic and its estimated wire loads, or with band_cap's SW_D to SW_S capacitor set to 1 fF, put about 0.55 dB of the S11 loss on the drawn LNTA and 0.75 dB on that one capacitor. Two causes were found in the extracted netlists.
+
+* band_cap carried 81.0 fF between SW_D and SW_S, which raised its differential capacitance in band 1 from 89 fF to 139.5 fF at tt. Extractions of the bare device showed 61.4 fF inside the kit's own device (24.7 fF from the li stripes and 36.7 fF from the generator's full-length metal1 stripes), and about 20 fF from metal2 strips over the other net's stripes. The redrawn switch covers 78 percent of each stripe with metal1 from its own side, reaches its stripes with a metal2 comb that never lies over the other net, and has li-only side taps. SW_D to SW_S is now 56.3 fF and band 1 is 125.4 fF at tt. A hand ladder estimate puts the added wiring resistance at about 0.09 ohm for both sides together, against 2.2 ohm for the device, and the extraction carries no resistance to confirm it.
+* The LNTA's output node carried about 39 fF a side (OUT_P to drain_p 12.3 fF, OUT_P to OUT_N 8.8 fF counted twice, OUT_P to VB_CAS 5.5 fF) against the 10 fF estimate. With about 580 ohm a side and the mixer's 50 fF that sets a pole near 2.5 GHz, which took most of the band 1 gain. The outputs now leave on metal4 tracks 1.8 um apart, VB_CAS runs between the rows, and the input pair runs on metal3. OUT_P is 26 fF with its partner counted twice, and the band 1 gain at ss_hot rose by 0.45 dB. The input capacitance left is mostly inside the devices and the MIMs: zeroing the gate strays in a copy of the netlist gave -9.06 dB, against -8.76 dB on the drawn block.
+
+After both redraws the 1.92 nH tank still left both bands tuned low, with S11 least near 1.88 GHz in band 0 and below 2.2 GHz in band 1. The tank was swept on the drawn blocks (``signoff sim signoff/ennix.toml rx_ac --at band=0,1 --at lhalf=...`` at every corner, and ``sp`` at tt and ss_hot, on ffcaff4):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tank a half
+     - il_db, tt / ss_hot
+     - Worst S11, band 0 (corner)
+     - Worst S11, band 1 (corner)
+     - Least gain (ss_hot, band 1)
+   * - 1.78 nH
+     - 1.807 / 1.904 dB
+     - -10.16 dB (ff_cold)
+     - -10.39 dB (ss_hot)
+     - 15.35 dB
+   * - 1.82 nH
+     - 1.757 / 1.859 dB
+     - -10.58 dB (ff_cold)
+     - -9.94 dB (ss_hot)
+     - 15.32 dB
+   * - 1.86 nH
+     - 1.712 / 1.819 dB
+     - -10.88 dB (ss_hot)
+     - -9.54 dB (ss_hot)
+     - 15.30 dB
+   * - 1.92 nH
+     - 1.655 / 1.769 dB
+     - -10.14 dB (ss_hot)
+     - -9.00 dB (ss_hot)
+     - 15.27 dB
+
+The tank is now 1.86 nH a half. It keeps the insertion loss at ss_hot within the architecture's 1.85 dB budget ("Ennix receive front end: architecture", Budgets) and moves the worst S11 from -9.00 dB to -9.54 dB, 1.5 dB inside the specification's -8 dB. The S11 stretch row (-10 dB) is missed at ss_hot in band 1 after three attempts: the band_cap redraw (-8.69 to -8.92 dB at 1.92 nH), the LNTA redraw (to -9.00 dB with both) and the tank retune (-9.54 dB). A tank of 1.80 nH or less meets it, at about 1.88 dB of insertion loss at ss_hot. Larger band_cap MIMs (21.4 to 22.6 um against 20.8 um, on copies of the configuration) lowered the loss by only 0.01 to 0.03 dB at a given tank and moved band 0 down, so they were not taken. The worst noise figure rose from 6.27 dB to 6.57 dB (ss_hot, band 1), of which the LNTA's own noise figure is 4.83 dB. The rise was not split between the drawn blocks and the smaller tank.
+
+Merged extraction of tied-off dummies
+-------------------------------------
+
+layout/extract.tcl added both the drain and the source area of a device to one node when both terminals are the same net, so the LNTA's VSS dummies carried 22.8 um^2 of junction against 11.4 um^2 in ``signoff extract signoff/lnta.toml lnta``. Such a device now splits that net's summed area between its two terminals. ``make extract_match`` (tools/extmatch.tcl) compares each merged extraction with signoff's own, net by net and device group by device group, and passes for trsw_core, lnta and band_cap. The trsw_core netlist is unchanged apart from the numbering of its capacitors, which Magic changes from run to run.
