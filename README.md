@@ -18,64 +18,68 @@ BAND --> band_cap (1.8 V inverter and switch)
 
 ## Results
 
-Every figure below is from one whole `signoff run signoff/ennix.toml` over the locked corners tt, ss_hot, ss_cold and ff_cold. The switch core trsw_core is drawn, and every bench simulates its extraction (capacitance only, fingers merged by `make extract`). The other blocks are simulated from their schematics with estimated wire loads, so each transistor figure is tagged extracted core. The Verilog-A model is fitted at each corner from block runs of the same netlists, and its figures are tagged model. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives both bands at tt and at ss_hot (the worst corner of every locked row), the mode timing and power at every corner, the stability sweep and the plots, and [doc/model_records.rst](doc/model_records.rst) the model's long records and its linearity beside the transistors.
+Every figure below is from one whole `signoff run signoff/ennix.toml` on commit f12923e, over the locked corners tt, ss_hot, ss_cold and ff_cold. The switch core trsw_core, the LNTA lnta and the band capacitor band_cap are drawn, and every bench simulates their extractions (capacitance only, fingers merged by `make extract`), so each transistor figure is tagged extracted. trsw_bias and lnta_bias are still simulated from their schematics with estimated wire loads. The Verilog-A model is fitted at each corner from block runs of the same netlists, and its figures are tagged model. The worst corner differs from row to row, as the table shows. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives both bands at tt and at ss_hot, the mode timing and power at every corner, the stability sweep, the plots and the drawn blocks, and [doc/model_records.rst](doc/model_records.rst) the model's long records and its linearity beside the transistors.
 
 | Figure | Bench | Limit | tt | Worst | Worst at | Source |
 |---|---|---|---|---|---|---|
-| Rx insertion loss at 2.0 GHz | sp | at most 2.0 dB | 1.664 dB | 1.776 dB | ss_hot | extracted core |
-| Tx isolation at 2.0 GHz | sp | at least 20 dB | 31.72 dB | 28.71 dB | ss_hot | extracted core |
-| S11 across the band, band 0 / band 1 | rx_ac | at most -8 dB | -12.08 / -10.75 dB | -10.16 dB | ss_hot, band 1 | extracted core |
-| Gain, antenna node to mixer load, band 0 / band 1 | rx_ac | at least 12 dB | 17.64 / 16.97 dB | 15.90 dB | ss_hot, band 1 | extracted core |
-| Noise figure, switch plus LNTA, band 0 / band 1 | rx_noise | at most 7 dB | 5.13 / 5.03 dB | 6.27 dB | ss_hot, band 0 | extracted core |
-| Change of Tx isolation, 0 dBm to 23 dBm | tx_tone | at most 1 dB | 0.211 dB | 0.287 dB | ss_hot | extracted core |
-| Device stress margin at 23 dBm, body junctions signed | tx_tone | at least 0 V | 0.445 V | 0.420 V | ss_hot, MSH body junction | extracted core |
-| Device stress margin, 8 mismatch samples | tx_tone | at least 0 V | | 0.4627 V | ff_cold | extracted core |
-| MIM margin to 5.0 V at 23 dBm (project row) | tx_tone | at least 0 V | 0.797 V | 0.451 V | ff_cold, M1_P well to drain | extracted core |
-| Well-junction margin at 23 dBm (project row) | tx_tone | at least 0 V | 0.713 V | 0.398 V | ff_cold, P-well to deep n-well | extracted core |
-| Rx settling after RXEN rises, cascodes from off | frontend | at most 1000 ns, 300 ns by a project row | 158.3 ns | 218.8 ns | ss_hot | extracted core |
-| Receive power | frontend | at most 10 mW | 2.90 mW | | tt only | extracted core |
-| Tx power at the IP's pins (project row) | frontend | at most 100 uW | 59.5 uW | | tt only | extracted core |
-| Whole-circuit gain in transient | frontend | at least 12 dB | 17.60 dB | 16.56 dB | ss_hot | extracted core |
-| Device margin, RXEN falling and 23 dBm from 100 ns later (project row) | tx_start | at least 0 V | 0.401 V | 0.364 V | ss_cold | extracted core |
-| MIM / well-junction margin over the same run (project rows) | tx_start | at least 0 V | 1.699 / 0.858 V | 1.273 / 0.511 V | ff_cold | extracted core |
-| LNTA input peak over the same run (project row) | tx_start | at most 0.5 V | 0.107 V | 0.171 V | ss_hot | extracted core |
-| Least isolation over the tone, 20 ns windows (project row) | tx_start | at least 20 dB | 35.15 dB | 30.87 dB | ss_hot | extracted core |
-| S11 stretch row, both bands | rx_ac | at most -10 dB | -10.75 dB | -10.16 dB | ss_hot, band 1 | extracted core |
-| Least LNTA input resistance, differential / common mode, 0.1 to 20 GHz | stability | at least 0 ohm | 29.02 / 7.24 ohm | 27.31 / 5.99 ohm | ss_hot | extracted core |
-| Least Rollett factor K of the receive path, 0.1 to 20 GHz | stability | at least 1 | 62.7 | 51.6 | ss_cold, band 1 | extracted core |
-| Least Edwards-Sinsky factor mu of the receive path, 0.1 to 20 GHz | stability | at least 1 | 1.091 | 1.078 | ss_hot, band 0 | extracted core |
-| Model minus transistors, band-centre gain, both bands | model | at most 1 dB | 0.0002 dB | 0.0003 dB | ss_hot | model against extracted core |
-| Model's own band-centre gain, least of both bands | model | at least 12 dB | 16.97 dB | 15.90 dB | ss_hot, band 1 | model |
-| IIP3 stretch row, two tones on the model, lower of both bands | model | at least -10 dBm | 3.55 dBm | 0.56 dBm | ss_cold, band 1 | model |
+| Rx insertion loss at 2.0 GHz | sp | at most 2.0 dB | 1.712 dB | 1.819 dB | ss_hot | extracted |
+| Tx isolation at 2.0 GHz | sp | at least 20 dB | 31.72 dB | 28.71 dB | ss_hot | extracted |
+| S11 across the band, band 0 / band 1 | rx_ac | at most -8 dB | -12.09 / -10.15 dB | -9.54 dB | ss_hot, band 1 | extracted |
+| Gain, antenna node to mixer load, band 0 / band 1 | rx_ac | at least 12 dB | 17.47 / 16.66 dB | 15.30 dB | ss_hot, band 1 | extracted |
+| Noise figure, switch plus LNTA, band 0 / band 1 | rx_noise | at most 7 dB | 5.27 / 5.24 dB | 6.57 dB | ss_hot, band 1 | extracted |
+| Change of Tx isolation, 0 dBm to 23 dBm | tx_tone | at most 1 dB | 0.212 dB | 0.289 dB | ss_hot | extracted |
+| Device stress margin at 23 dBm, body junctions signed | tx_tone | at least 0 V | 0.446 V | 0.421 V | ss_hot, MSH body-source | extracted |
+| Device stress margin, 8 mismatch samples | tx_tone | at least 0 V | | 0.4627 V | ff_cold | extracted |
+| MIM margin to 5.0 V at 23 dBm (project row) | tx_tone | at least 0 V | 0.798 V | 0.450 V | ff_cold, M1 well to drain | extracted |
+| Well-junction margin at 23 dBm (project row) | tx_tone | at least 0 V | 0.713 V | 0.398 V | ff_cold, P-well to deep n-well | extracted |
+| Rx settling after RXEN rises, cascodes from off | frontend | at most 1000 ns, 300 ns by a project row | 158.3 ns | 218.8 ns | ss_hot | extracted |
+| Receive power | frontend | at most 10 mW | 2.93 mW | | tt only | extracted |
+| Tx power at the IP's pins (project row) | frontend | at most 100 uW | 59.5 uW | | tt only | extracted |
+| Whole-circuit gain in transient | frontend | at least 12 dB | 17.43 dB | 16.12 dB | ss_hot | extracted |
+| Device margin, RXEN falling and 23 dBm from 100 ns later (project row) | tx_start | at least 0 V | 0.400 V | 0.362 V | ss_cold | extracted |
+| MIM / well-junction margin over the same run (project rows) | tx_start | at least 0 V | 1.699 / 0.858 V | 1.273 / 0.511 V | ff_cold | extracted |
+| LNTA input peak over the same run (project row) | tx_start | at most 0.5 V | 0.107 V | 0.172 V | ss_hot | extracted |
+| Least isolation over the tone, 20 ns windows (project row) | tx_start | at least 20 dB | 35.16 dB | 30.88 dB | ss_hot | extracted |
+| S11 stretch row, both bands | rx_ac | at most -10 dB | -10.15 dB | -9.54 dB, missed | ss_hot, band 1 | extracted |
+| Least LNTA input resistance, differential / common mode, 0.1 to 20 GHz | stability | at least 0 ohm | 20.29 / 5.72 ohm | 18.03 / 4.55 ohm | ss_hot | extracted |
+| Least Rollett factor K of the receive path, 0.1 to 20 GHz | stability | at least 1 | 59.98 | 51.38 | ss_cold, band 1 | extracted |
+| Least Edwards-Sinsky factor mu of the receive path, 0.1 to 20 GHz | stability | at least 1 | 1.071 | 1.063 | ss_cold, band 1 | extracted |
+| Model minus transistors, band-centre gain, both bands | model | at most 1 dB | 0.0002 dB | 0.0002 dB | tt, ss_hot | model against extracted |
+| Model's own band-centre gain, least of both bands | model | at least 12 dB | 16.66 dB | 15.30 dB | ss_hot, band 1 | model |
+| IIP3 stretch row, two tones on the model, lower of both bands | model | at least -10 dBm | 2.98 dBm | 0.32 dBm | ss_cold | model |
 
-The same run prints figures that are not judged. The antenna carries 23.01 to 23.02 dBm during the Tx tone at every corner. The PA may start 100 ns after RXEN falls, which tx_start judges, and it must be off before RXEN rises and must not transmit without VDD33 (doc/crossings.rst, Forbidden sequences). frontend also prints tx_stack_settle_ns, the time until every stack node has charged to within 10 percent of VSD after RXEN falls (624 ns at ff_cold to 1083 ns at ss_hot), which is not a PA wait. The drawn core's own run, `signoff run signoff/trsw_core.toml`, is DRC and LVS clean and gives a dissipative core loss (`core_sp.loss_db`, by maximum available gain) of 0.292 dB at tt and 0.320 dB at ss_hot against its 0.7 dB row, on the sign-off extraction.
+The S11 stretch row is missed. The drawn LNTA and band capacitor add capacitance on the LNA node, and the tank, now 1.86 nH a half, was retuned only as far as the insertion loss at ss_hot stays within its 1.85 dB budget. A tank of 1.80 nH meets the stretch row at about 1.88 dB of insertion loss (doc/design_notes.rst, Receive path on the drawn LNTA and band capacitor).
+
+The same run prints figures that are not judged. The antenna carries 23.01 to 23.02 dBm during the Tx tone at every corner. The PA may start 100 ns after RXEN falls, which tx_start judges, and it must be off before RXEN rises and must not transmit without VDD33 (doc/crossings.rst, Forbidden sequences). frontend also prints tx_stack_settle_ns, the time until every stack node has charged to within 10 percent of VSD after RXEN falls, which is not a PA wait. Each drawn block has its own configuration, run by CI: `signoff run signoff/trsw_core.toml` gives a dissipative core loss (`core_sp.loss_db`, by maximum available gain) within its 0.7 dB row, `signoff run signoff/lnta.toml` holds the LNTA's differential input resistance at 2.0 GHz between 80 and 140 ohm and its gain into the mixer load at 15 dB or more, and `signoff run signoff/band_cap.toml` holds the band capacitor's differential step between 250 and 400 fF and its band 0 Q at 45 or more, each at tt, ss_hot and ff_cold on signoff's own extraction, with zero DRC errors and an LVS match. All three end SIGNOFF PASS on f12923e.
 
 The crossings of the specified ranges, both power-up orders and the two forbidden sequences are recorded in doc/crossings.rst, and the design failures met on the way, with their causes and fixes, in doc/design_notes.rst.
 
-What is not built yet, and every row or fault that is not met, stands in `signoff/pending` with its reason. The planted faults are patches that signoff applies to a copy: VGSH taken from the Rx driver (caught by the insertion-loss row), the LNTA's cross-coupling wired straight (caught by the gain row), the LNTA's coupling capacitors drawn at a hundredth of their area (caught by the model's own gain row, 9.27 dB at ss_hot) and a missing gate via in the drawn core (caught by LVS). Halving the LNTA loads is a listed miss on both the gain row and the model's own gain row, because the gain falls only to 14.70 dB.
+What is not built yet, and every row or fault that is not met, stands in `signoff/pending` with its reason. The planted faults are patches that signoff applies to a copy: VGSH taken from the Rx driver (caught by the insertion-loss row), the LNTA's cross-coupling wired straight (caught by the gain row, -1.03 dB at ss_hot), the LNTA's coupling capacitors drawn at a hundredth of their area (caught by the model's own gain row, 8.72 dB at ss_hot) and a missing gate via in the drawn core (caught by LVS). The two LNTA faults make the same slip in the schematic and in the layout script, because the receive path simulates the drawn block's extraction. Halving the LNTA loads is a listed miss on both the gain row and the model's own gain row, because the gain falls only to 14.21 dB. The drawn LNTA and band capacitor carry faults of their own: straight coupling and small coupling capacitors fail lnta's input resistance row, and an open switch and MIMs at a tenth of their area fail band_cap's step row.
 
 ## Using it
 
 You need the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, Magic, ngspice 45, OpenVAF, Tcl 8.6 and GNU make. `make datasheet` also needs gnuplot (Debian package gnuplot-nox) and a Python with KLayout's module, which it takes from `PYTHON_EXE`, or else the `python3` on your PATH. Set it on the command line when another Python has the module, for example `make datasheet PYTHON_EXE=/path/to/python3`. The project also needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-To netlist the leaf cells, draw and extract the switch core, compile the Verilog-A model and run the receive path at the typical corner, printing its main figures:
+To netlist the leaf cells, draw and extract the drawn blocks, compile the Verilog-A model and run the receive path at the typical corner, printing its main figures:
 
     make
 
-To draw the switch core into build/layout/trsw_core.gds and extract it for the receive-path benches:
+To draw trsw_core, lnta and band_cap into build/layout (one GDS each) and make the finger-merged extractions that the receive-path benches simulate, then compare each of them with signoff's own extraction net by net:
 
     make layout extract
+    make extract_match
 
 To run the tcltest suite, then `signoff run` on every configuration in `signoff/`, and print the pending list:
 
     make check
 
-The crossing corners, the power-up orders, the two forbidden sequences and the tank tolerance run outside CI, and print their results:
+The crossing corners, the power-up orders, the two forbidden sequences, the tank tolerance and the LNTA's bias headroom (VDS minus VDSAT of its devices, from the schematic, because device probes fail on an extracted block) run outside CI, and print their results:
 
     make crossings
     make power_up
     make unsafe
     make tank_tolerance
+    make bias_margins
 
 To rerun the benches behind the datasheet's plots into build/datasheet and redraw the plots in doc/plots (about 2 minutes):
 
@@ -90,14 +94,14 @@ One bench at one corner can be run while designing with `signoff sim signoff/enn
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf schematics: trsw_core, trsw_bias, band_cap, lnta, lnta_bias |
-| `layout/` | trsw_core.tcl (Magic script that draws the switch core), extract.tcl (its finger-merged extraction) and plot_core.py (its picture for the datasheet) |
+| `layout/` | Magic scripts that draw the switch core (trsw_core.tcl), the LNTA (lnta.tcl) and the band capacitor (band_cap.tcl), extract.tcl (the finger-merged extraction of a drawn block) and plot_layout.py (a drawn block's picture for the datasheet) |
 | `spice/` | Hand-written levels above them: rx_front, ennix_rxfe, and the tank inductor model tank_ind |
 | `model/` | ennix_rxpath.va, the Verilog-A model of the receive path, and linearity.toml, the configuration of its linearity records (outside `signoff/`, so that CI leaves it out) |
-| `bench/` | ngspice decks sp, rx_ac, rx_noise, tx_tone, frontend, tx_start, stability, core_sp, power_up and unsafe, each with its Tcl post-processor, the bench environment, the model bench model.tcl with its block decks (model_front, model_lnta, model_tran), the model decks and the whole-path linearity decks (model_path_two_tone, model_path_compression) |
-| `tools/` | rfmeas.tcl (S-parameters, noise figure, Fourier component, envelope settling, stress margin), runlog.tcl (operating-point screen of ngspice logs), benchpost.tcl (the common start of every post-processor), plots.tcl (the datasheet's plots), modelfit.tcl (the model's fit from block runs), modelsim.tcl (model deck runs and their figures), model_records.tcl (the long model records) and model_linearity.tcl (the model's linearity beside the transistors) |
+| `bench/` | ngspice decks sp, rx_ac, rx_noise, tx_tone, frontend, tx_start, stability, core_sp, lnta_ac, band_cap_ac, bias_margins, power_up and unsafe, each with its Tcl post-processor, the bench environment, the model bench model.tcl with its block decks (model_front, model_lnta, model_tran), the model decks and the whole-path linearity decks (model_path_two_tone, model_path_compression) |
+| `tools/` | rfmeas.tcl (S-parameters, noise figure, Fourier component, envelope settling, stress margin), runlog.tcl (operating-point screen of ngspice logs), benchpost.tcl (the common start of every post-processor), plots.tcl (the datasheet's plots), modelfit.tcl (the model's fit from block runs), modelsim.tcl (model deck runs and their figures), model_records.tcl (the long model records), model_linearity.tcl (the model's linearity beside the transistors) and extmatch.tcl (a merged extraction against signoff's own, net by net) |
 | `tests/` | tcltest suite, run by `tclsh tests/all.tcl`, with its inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | The sign-off configurations (ennix, kind models, and trsw_core, kind analog), the locked limits and the pending list |
-| `crossings/` | Configurations of the crossing corners, the power-up run and the forbidden sequences, kept outside `signoff/` so that CI leaves them out |
+| `signoff/` | The sign-off configurations (ennix, kind models, and trsw_core, lnta and band_cap, kind analog), the locked limits and the pending list |
+| `crossings/` | Configurations of the crossing corners, the power-up run, the forbidden sequences and the bias headroom, kept outside `signoff/` so that CI leaves them out |
 | `doc/` | Datasheet with its plots in `doc/plots/`, design review table, design notes and crossings |
 
 ## Logic
