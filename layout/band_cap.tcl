@@ -6,119 +6,18 @@ load band_cap -force
 snap internal
 tech unlock *
 
-# Grid and mirroring
+source [file join [file dirname [info script]] paint.tcl]
+
 # The LNA_P side is drawn left of the switch and the LNA_N side is the same
 # code with x negated.
-set sx 1
-set contacts {}
 
-proc grid {v} { expr {round($v * 200.0)} }
-
-proc area {x1 y1 x2 y2} {
-    global sx
-    set xa [expr {$sx * $x1}]
-    set xb [expr {$sx * $x2}]
-    box [grid [expr {min($xa, $xb)}]] [grid [expr {min($y1, $y2)}]] \
-        [grid [expr {max($xa, $xb)}]] [grid [expr {max($y1, $y2)}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    area $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Contacts are painted last, because later metal paint would replace them
-proc cut {layer x1 y1 x2 y2} {
-    global sx contacts
-    lappend contacts [list $layer [expr {$sx * $x1}] $y1 [expr {$sx * $x2}] $y2]
-}
-
-proc paint_cuts {} {
-    global sx contacts
-    set keep $sx
-    set sx 1
-    foreach c $contacts {
-        lassign $c layer x1 y1 x2 y2
-        rect $layer $x1 $y1 $x2 $y2
-    }
-    set sx $keep
-}
-
-proc label_on {name layer x1 y1 x2 y2} {
-    area $x1 $y1 $x2 $y2
-    label $name c $layer
-}
-
-# Via stack between two metals over one area, metals 0.1 um wider than the cuts
-set metal_names {locali metal1 metal2 metal3 metal4 metal5}
-set via_names {mcon via1 via2 via3 via4}
-proc stack {x1 y1 x2 y2 lo hi} {
-    global metal_names via_names
-    for {set m $lo} {$m <= $hi} {incr m} {
-        rect [lindex $metal_names $m] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    }
-    if {$hi - $lo == 1} {
-        cut [lindex $via_names $lo] $x1 $y1 $x2 $y2
-        return
-    }
-    # Successive vias alternate between the two halves, because overlapping
-    # via1 and via2 areas come out of Magic as merged, illegal cuts.
-    set ym [expr {($y1 + $y2) / 2.0}]
-    set halves [list [list $x1 $y1 $x2 [expr {$ym - 0.05}]] [list $x1 [expr {$ym + 0.05}] $x2 $y2]]
-    for {set m $lo} {$m < $hi} {incr m} {
-        cut [lindex $via_names $m] {*}[lindex $halves [expr {($m - $lo) % 2}]]
-    }
-}
-
-# Tap bar and ring with contacts, li and metal1, 0.9 um wide
-proc tap_bar {diff contact x1 y1 x2 y2} {
-    rect $diff $x1 $y1 $x2 $y2
-    rect locali [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    cut $contact [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    cut mcon [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-}
-
-# Tap bar on li alone, for the sides of the switch's ring that lie under the
-# SW spines, because metal1 there adds to each spine's capacitance to VSS
-proc tap_bar_li {diff contact x1 y1 x2 y2} {
-    rect $diff $x1 $y1 $x2 $y2
-    rect locali [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    cut $contact [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-}
-
+# Tap ring with li alone on the sides that lie under the SW spines, because
+# metal1 there adds to each spine's capacitance to VSS
 proc tap_ring_sides {diff contact x1 y1 x2 y2} {
     tap_bar $diff $contact $x1 $y1 $x2 [expr {$y1 + 0.9}]
     tap_bar $diff $contact $x1 [expr {$y2 - 0.9}] $x2 $y2
     tap_bar_li $diff $contact $x1 $y1 [expr {$x1 + 0.9}] $y2
     tap_bar_li $diff $contact [expr {$x2 - 0.9}] $y1 $x2 $y2
-}
-
-proc tap_ring {diff contact x1 y1 x2 y2} {
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.9}] \
-                           $x1 [expr {$y2 - 0.9}] $x2 $y2 \
-                           $x1 $y1 [expr {$x1 + 0.9}] $y2 \
-                           [expr {$x2 - 0.9}] $y1 $x2 $y2] {
-        tap_bar $diff $contact $a $b $c $d
-    }
-}
-
-# Device from the kit's generator, centred on (cx, cy), turned by the given
-# clockwise angle and flipped sideways on the mirrored side
-proc device {gen name cx cy turn args} {
-    global sx
-    box 0 0 0 0
-    magic::gencell sky130::$gen $name {*}$args
-    select cell $name
-    if {$turn != 0} {
-        clockwise $turn
-    }
-    if {$sx < 0} {
-        sideways
-    }
-    lassign [box values] x1 y1 x2 y2
-    move to [expr {[grid [expr {$sx * $cx}]] - ($x2 - $x1) / 2}] [expr {[grid $cy] - ($y2 - $y1) / 2}]
-    select clear
 }
 
 # Floor plan in um, switch centred on the origin
@@ -144,7 +43,7 @@ set inv_ny 14.4
 # Each stripe's metal1 stops short of the far end, so drain and source
 # metal1 run side by side over only part of the finger. The li carries the
 # rest, which adds under 0.1 ohm to the switch at 78 percent.
-device sky130_fd_pr__nfet_01v8 M1 0 0 90 w 5 l 0.15 nf $nf m 1 guard 0 \
+device sky130_fd_pr__nfet_01v8 M1 0 0 -turn 90 w 5 l 0.15 nf $nf m 1 guard 0 \
     viasrc +$via_cover viadrn -$via_cover
 
 # drain stripes to the SW_D spine on the left, source stripes to SW_S on the right
@@ -183,12 +82,12 @@ proc side {} {
     cut via2 [expr {-$strip_end + 0.6}] [expr {-$strip_half + 0.2}] -4.9 [expr {$strip_half - 0.2}]
 
     # MIM, bottom-plate side towards the switch
-    device sky130_fd_pr__cap_mim_m3_1 [expr {$::sx > 0 ? "C1" : "C2"}] [expr {-$mim_cx}] 0 0 \
+    device sky130_fd_pr__cap_mim_m3_1 [expr {$::sx > 0 ? "C1" : "C2"}] [expr {-$mim_cx}] 0 \
         w $mim_w l $mim_w wmax 200 lmax 200
 
     # bias resistor beside the MIM, switch end at the bottom
     set rc [expr {-$res_x}]
-    device sky130_fd_pr__res_high_po_0p35 [expr {$::sx > 0 ? "R1" : "R2"}] $rc 0 0 w 0.35 l $res_len guard 0
+    device sky130_fd_pr__res_high_po_0p35 [expr {$::sx > 0 ? "R1" : "R2"}] $rc 0 w 0.35 l $res_len guard 0
     set pad [expr {$res_len / 2.0 + 0.05}]
     rect metal1 [expr {$rc - 0.3}] [expr {-$pad - 2.0}] [expr {$rc + 0.3}] [expr {-$pad}]
     rect metal1 [expr {$rc - 0.3}] $pad [expr {$rc + 0.3}] [expr {$pad + 2.0}]
@@ -221,8 +120,8 @@ label_on BIAS metal2 -1.0 [lindex $bias_bus 0] 1.0 [lindex $bias_bus 1]
 # Inverter: pfet over nfet, gate joined between them, output on metal2
 proc inverter {pname nname x ny} {
     set py [expr {$ny + 4.0}]
-    device sky130_fd_pr__pfet_01v8 $pname $x $py 0 w 2 l 0.15 nf 2 m 1 guard 0
-    device sky130_fd_pr__nfet_01v8 $nname $x $ny 0 w 2 l 0.15 nf 1 m 1 guard 0
+    device sky130_fd_pr__pfet_01v8 $pname $x $py w 2 l 0.15 nf 2 m 1 guard 0
+    device sky130_fd_pr__nfet_01v8 $nname $x $ny w 2 l 0.15 nf 1 m 1 guard 0
 
     # pfet gate contacts joined round its right side
     rect metal1 [expr {$x + 0.095}] [expr {$py + 1.205}] [expr {$x + 1.05}] [expr {$py + 1.435}]
@@ -294,17 +193,6 @@ label_on VSS metal1 -1.0 [expr {$gy1 + 0.2}] 1.0 [expr {$gy1 + 0.7}]
 
 paint_cuts
 
-# Port order of the schematic
-set index 1
-foreach port {LNA_P LNA_N BAND VDD18 VSS} {
-    select clear
-    findlabel $port
-    port make $index
-    incr index
-}
-
-select top cell
-file mkdir [file dirname $out]
-gds write $out
-puts "wrote $out"
+# Write the GDS, ports in the schematic's order
+write_cell $out {LNA_P LNA_N BAND VDD18 VSS}
 quit -noprompt

@@ -6,115 +6,9 @@ load lnta -force
 snap internal
 tech unlock *
 
-# Grid and mirroring
+source [file join [file dirname [info script]] paint.tcl]
+
 # Half P is drawn with x as given and half N is the same code with x negated.
-set sx 1
-set contacts {}
-
-proc grid {v} { expr {round($v * 200.0)} }
-
-proc area {x1 y1 x2 y2} {
-    global sx
-    set xa [expr {$sx * $x1}]
-    set xb [expr {$sx * $x2}]
-    set xl [grid [expr {min($xa, $xb)}]]
-    set xh [grid [expr {max($xa, $xb)}]]
-    set yl [grid [expr {min($y1, $y2)}]]
-    set yh [grid [expr {max($y1, $y2)}]]
-    box $xl $yl $xh $yh
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    area $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Contacts are painted last, because later metal paint would replace them
-proc cut {layer x1 y1 x2 y2} {
-    global sx contacts
-    lappend contacts [list $layer [expr {$sx * $x1}] $y1 [expr {$sx * $x2}] $y2]
-}
-
-proc paint_cuts {} {
-    global sx contacts
-    set keep $sx
-    set sx 1
-    foreach c $contacts {
-        lassign $c layer x1 y1 x2 y2
-        area $x1 $y1 $x2 $y2
-        paint $layer
-    }
-    set sx $keep
-}
-
-proc label_on {name layer x1 y1 x2 y2} {
-    area $x1 $y1 $x2 $y2
-    label $name c $layer
-}
-
-# Via stack between two metals over one area, metals 0.1 um wider than the cuts
-# Successive vias alternate between the two halves of the area, because
-# overlapping via areas come out of Magic as merged, illegal cuts.
-set metal_names {locali metal1 metal2 metal3 metal4 metal5}
-set via_names {mcon via1 via2 via3 via4}
-proc stack {x1 y1 x2 y2 lo hi} {
-    global metal_names via_names
-    for {set m $lo} {$m <= $hi} {incr m} {
-        rect [lindex $metal_names $m] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    }
-    if {$hi - $lo == 1} {
-        cut [lindex $via_names $lo] $x1 $y1 $x2 $y2
-        return
-    }
-    if {$x2 - $x1 > $y2 - $y1} {
-        set xm [expr {($x1 + $x2) / 2.0}]
-        set halves [list [list $x1 $y1 [expr {$xm - 0.05}] $y2] [list [expr {$xm + 0.05}] $y1 $x2 $y2]]
-    } else {
-        set ym [expr {($y1 + $y2) / 2.0}]
-        set halves [list [list $x1 $y1 $x2 [expr {$ym - 0.05}]] [list $x1 [expr {$ym + 0.05}] $x2 $y2]]
-    }
-    for {set m $lo} {$m < $hi} {incr m} {
-        cut [lindex $via_names $m] {*}[lindex $halves [expr {($m - $lo) % 2}]]
-    }
-}
-
-# Tap bar with contacts, li and metal1
-proc tap_bar {x1 y1 x2 y2} {
-    tap_bar_li $x1 $y1 $x2 $y2
-    rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    cut mcon [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-}
-
-# Tap bar on li only, so that metal1 risers can cross it
-proc tap_bar_li {x1 y1 x2 y2} {
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect locali [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    cut psubdiffcont [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-}
-
-proc tap_ring {x1 y1 x2 y2} {
-    tap_bar $x1 $y1 $x2 [expr {$y1 + 0.9}]
-    tap_bar $x1 [expr {$y2 - 0.9}] $x2 $y2
-    tap_bar $x1 $y1 [expr {$x1 + 0.9}] $y2
-    tap_bar [expr {$x2 - 0.9}] $y1 $x2 $y2
-}
-
-# Device from the kit's generator, centred on (cx, cy)
-proc device {gen name cx cy args} {
-    global sx
-    box 0 0 0 0
-    magic::gencell sky130::$gen $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set llx [expr {[grid [expr {$sx * $cx}]] - ($x2 - $x1) / 2}]
-    set lly [expr {[grid $cy] - ($y2 - $y1) / 2}]
-    move to $llx $lly
-    if {$sx < 0} {
-        select cell $name
-        sideways
-    }
-    select clear
-}
 
 # Floor plan in um, centre line at x = 0, half P drawn
 # Each row holds 28 units in the order A A B B ..., A for half P, which is
@@ -419,33 +313,23 @@ lassign $vdd_y y1 y2
 rect metal1 [expr {-$rload_x - 0.95}] $y1 [expr {$rload_x + 0.95}] $y2
 label_on VDD18 metal1 -1.0 $y1 1.0 $y2
 
-# Substrate taps around both rows, metal1 on the sides only
+# Substrate taps around both rows, metal1 on the sides only so that the
+# metal1 risers can cross the bars above and below
 set tap_y1 [expr {$yc - 2.2}]
 set tap_y2 [expr {$yk + 2.2}]
 lassign $side_bar b1 b2
-tap_bar -$b2 $tap_y1 -$b1 $tap_y2
-tap_bar $b1 $tap_y1 $b2 $tap_y2
-tap_bar_li -$b1 $tap_y1 $b1 [expr {$tap_y1 + 0.6}]
-tap_bar_li -$b1 [expr {$tap_y2 - 0.6}] $b1 $tap_y2
+tap_bar psubdiff psubdiffcont -$b2 $tap_y1 -$b1 $tap_y2
+tap_bar psubdiff psubdiffcont $b1 $tap_y1 $b2 $tap_y2
+tap_bar_li psubdiff psubdiffcont -$b1 $tap_y1 $b1 [expr {$tap_y1 + 0.6}]
+tap_bar_li psubdiff psubdiffcont -$b1 [expr {$tap_y2 - 0.6}] $b1 $tap_y2
 
 # Substrate guard ring on VSS
 lassign $ring_y r1 r2
-tap_ring -$ring_x $r1 $ring_x $r2
+tap_ring psubdiff psubdiffcont -$ring_x $r1 $ring_x $r2
 label_on VSS metal1 -1.0 [expr {$r1 + 0.2}] 1.0 [expr {$r1 + 0.7}]
 
 paint_cuts
 
-# Port order of the schematic
-set index 1
-foreach port {LNA_P LNA_N OUT_P OUT_N VB_CG VB_CAS VDD18 VSS} {
-    select clear
-    findlabel $port
-    port make $index
-    incr index
-}
-
-select top cell
-file mkdir [file dirname $out]
-gds write $out
-puts "wrote $out"
+# Write the GDS, ports in the schematic's order
+write_cell $out {LNA_P LNA_N OUT_P OUT_N VB_CG VB_CAS VDD18 VSS}
 quit -noprompt

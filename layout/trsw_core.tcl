@@ -6,125 +6,22 @@ load trsw_core -force
 snap internal
 tech unlock *
 
-# Grid and mirroring
+source [file join [file dirname [info script]] paint.tcl]
+
 # Leg P is drawn above the centre line and leg N is the same code with y negated.
-set sy 1
-set contacts {}
-
-proc grid {v} { expr {round($v * 200.0)} }
-
-proc area {x1 y1 x2 y2} {
-    global sy
-    set ya [expr {$sy * $y1}]
-    set yb [expr {$sy * $y2}]
-    set xl [grid [expr {min($x1, $x2)}]]
-    set xh [grid [expr {max($x1, $x2)}]]
-    set yl [grid [expr {min($ya, $yb)}]]
-    set yh [grid [expr {max($ya, $yb)}]]
-    box $xl $yl $xh $yh
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    area $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Contacts are painted last, because later metal paint would replace them
-proc cut {layer x1 y1 x2 y2} {
-    global sy contacts
-    lappend contacts [list $layer $x1 [expr {$sy * $y1}] $x2 [expr {$sy * $y2}]]
-}
-
-proc paint_cuts {} {
-    global sy contacts
-    set keep $sy
-    set sy 1
-    foreach c $contacts {
-        lassign $c layer x1 y1 x2 y2
-        area $x1 $y1 $x2 $y2
-        paint $layer
-    }
-    set sy $keep
-}
-
-proc label_on {name layer x1 y1 x2 y2} {
-    area $x1 $y1 $x2 $y2
-    label $name c $layer
-}
-
-# Via stack between two metals over one area, metals 0.1 um wider than the cuts
-# Successive vias alternate between the two halves of the area, because
-# overlapping via1 and via2 areas come out of Magic as merged, illegal cuts.
-set metal_names {locali metal1 metal2 metal3 metal4 metal5}
-set via_names {mcon via1 via2 via3 via4}
-proc stack {x1 y1 x2 y2 lo hi} {
-    global metal_names via_names
-    for {set m $lo} {$m <= $hi} {incr m} {
-        rect [lindex $metal_names $m] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    }
-    if {$hi - $lo == 1} {
-        cut [lindex $via_names $lo] $x1 $y1 $x2 $y2
-        return
-    }
-    if {$x2 - $x1 > $y2 - $y1} {
-        set xm [expr {($x1 + $x2) / 2.0}]
-        set halves [list [list $x1 $y1 [expr {$xm - 0.05}] $y2] [list [expr {$xm + 0.05}] $y1 $x2 $y2]]
-    } else {
-        set ym [expr {($y1 + $y2) / 2.0}]
-        set halves [list [list $x1 $y1 $x2 [expr {$ym - 0.05}]] [list $x1 [expr {$ym + 0.05}] $x2 $y2]]
-    }
-    for {set m $lo} {$m < $hi} {incr m} {
-        cut [lindex $via_names $m] {*}[lindex $halves [expr {($m - $lo) % 2}]]
-    }
-}
 
 # Source and drain vias on one strip: via1 on the strip's own stripes and
 # via2 in the gaps between them
 proc strip_vias {cx nfingers parity y1 y2} {
     global finger
     for {set k $parity} {$k <= $nfingers} {incr k 2} {
-        set sx [expr {$cx + ($k - $nfingers/2.0) * $finger}]
-        rect metal1 [expr {$sx - 0.16}] $y1 [expr {$sx + 0.16}] $y2
-        cut via1 [expr {$sx - 0.13}] [expr {$y1 + 0.1}] [expr {$sx + 0.13}] [expr {$y2 - 0.1}]
+        set stripe_x [expr {$cx + ($k - $nfingers/2.0) * $finger}]
+        rect metal1 [expr {$stripe_x - 0.16}] $y1 [expr {$stripe_x + 0.16}] $y2
+        cut via1 [expr {$stripe_x - 0.13}] [expr {$y1 + 0.1}] [expr {$stripe_x + 0.13}] [expr {$y2 - 0.1}]
         if {$k + 2 <= $nfingers} {
-            cut via2 [expr {$sx + 0.33}] [expr {$y1 + 0.15}] [expr {$sx + 2*$finger - 0.33}] [expr {$y2 - 0.15}]
+            cut via2 [expr {$stripe_x + 0.33}] [expr {$y1 + 0.15}] [expr {$stripe_x + 2*$finger - 0.33}] [expr {$y2 - 0.15}]
         }
     }
-}
-
-# Tap ring with contacts, li and metal1, 0.9 um wide inside the given outline
-proc tap_ring {diff contact x1 y1 x2 y2} {
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.9}] \
-                           $x1 [expr {$y2 - 0.9}] $x2 $y2 \
-                           $x1 $y1 [expr {$x1 + 0.9}] $y2 \
-                           [expr {$x2 - 0.9}] $y1 $x2 $y2] {
-        tap_bar $diff $contact $a $b $c $d
-    }
-}
-
-proc tap_bar {diff contact x1 y1 x2 y2} {
-    rect $diff $x1 $y1 $x2 $y2
-    rect locali [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    cut $contact [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    cut mcon [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-}
-
-# Device from the kit's generator, centred on (cx, cy)
-proc device {gen name cx cy args} {
-    global sy
-    box 0 0 0 0
-    magic::gencell sky130::$gen $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set llx [expr {[grid $cx] - ($x2 - $x1) / 2}]
-    set lly [expr {[grid [expr {$sy * $cy}]] - ($y2 - $y1) / 2}]
-    move to $llx $lly
-    if {$sy < 0} {
-        select cell $name
-        upsidedown
-    }
-    select clear
 }
 
 # Floor plan in um, leg P above the centre line
@@ -446,9 +343,9 @@ proc leg {suffix} {
     rect metal2 [expr {$bx - 0.3}] [expr {$by - 1.3}] [expr {$bx1 + 0.3}] [expr {$by - 0.2}]
 
     # source on the outer stripes, up and over to the top pad of RSDB
-    foreach sx [list [expr {$bx - $finger}] [expr {$bx + $finger}]] {
-        rect metal1 [expr {$sx - 0.16}] [expr {$by + 0.2}] [expr {$sx + 0.16}] [expr {$by + 1.2}]
-        cut via1 [expr {$sx - 0.13}] [expr {$by + 0.3}] [expr {$sx + 0.13}] [expr {$by + 1.1}]
+    foreach source_x [list [expr {$bx - $finger}] [expr {$bx + $finger}]] {
+        rect metal1 [expr {$source_x - 0.16}] [expr {$by + 0.2}] [expr {$source_x + 0.16}] [expr {$by + 1.2}]
+        cut via1 [expr {$source_x - 0.13}] [expr {$by + 0.3}] [expr {$source_x + 0.13}] [expr {$by + 1.1}]
     }
     rect metal2 [expr {$bx - 1.0}] [expr {$by + 0.2}] [expr {$bx + 1.0}] [expr {$by + 1.3}]
     rect metal2 [expr {$bx + 0.4}] [expr {$by + 0.2}] [expr {$bx + 1.0}] [lindex $sdb_hi 1]
@@ -547,17 +444,6 @@ set sy 1
 
 paint_cuts
 
-# Port order of the schematic
-set index 1
-foreach port {ANT_P ANT_N LNA_P LNA_N VGSER VSD VGSH VDD33 VSS PW1_P PW2_P PW1_N PW2_N DNW_P DNW_N BYPASS} {
-    select clear
-    findlabel $port
-    port make $index
-    incr index
-}
-
-select top cell
-file mkdir [file dirname $out]
-gds write $out
-puts "wrote $out"
+# Write the GDS, ports in the schematic's order
+write_cell $out {ANT_P ANT_N LNA_P LNA_N VGSER VSD VGSH VDD33 VSS PW1_P PW2_P PW1_N PW2_N DNW_P DNW_N BYPASS}
 quit -noprompt
