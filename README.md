@@ -94,7 +94,7 @@ One bench at one corner can be run while designing with `signoff sim signoff/enn
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf schematics: trsw_core, trsw_bias, band_cap, lnta, lnta_bias |
-| `layout/` | Magic scripts that draw the switch core (trsw_core.tcl), the LNTA (lnta.tcl) and the band capacitor (band_cap.tcl), extract.tcl (the finger-merged extraction of a drawn block) and plot_layout.py (a drawn block's picture for the datasheet) |
+| `layout/` | Magic scripts that draw the switch core (trsw_core.tcl), the LNTA (lnta.tcl) and the band capacitor (band_cap.tcl), paint.tcl (the painting primitives the three share), extract.tcl (the finger-merged extraction of a drawn block) and plot_layout.py (a drawn block's picture for the datasheet) |
 | `spice/` | Hand-written levels above them: rx_front, ennix_rxfe, and the tank inductor model tank_ind |
 | `model/` | ennix_rxpath.va, the Verilog-A model of the receive path, and linearity.toml, the configuration of its linearity records (outside `signoff/`, so that CI leaves it out) |
 | `bench/` | ngspice decks sp, rx_ac, rx_noise, tx_tone, frontend, tx_start, stability, core_sp, lnta_ac, band_cap_ac, bias_margins, power_up and unsafe, each with its Tcl post-processor, the bench environment, the model bench model.tcl with its block decks (model_front, model_lnta, model_tran), the model decks and the whole-path linearity decks (model_path_two_tone, model_path_compression) |
