@@ -20,7 +20,7 @@ layout: $(DRAWN:%=build/layout/%.gds)
 
 .PRECIOUS: build/layout/%.gds build/layout/%_merged.spice
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
