@@ -586,7 +586,7 @@ After both redraws the 1.92 nH tank still left both bands tuned low, with S11 le
      - -9.00 dB (ss_hot)
      - 15.27 dB
 
-The tank is now 1.86 nH a half. It keeps the insertion loss at ss_hot within the architecture's 1.85 dB budget ("Ennix receive front end: architecture", Budgets) and moves the worst S11 from -9.00 dB to -9.54 dB, 1.5 dB inside the specification's -8 dB. The S11 stretch row (-10 dB) is missed at ss_hot in band 1 after three attempts: the band_cap redraw (-8.69 to -8.92 dB at 1.92 nH), the LNTA redraw (to -9.00 dB with both) and the tank retune (-9.54 dB). A tank of 1.80 nH or less meets it, at about 1.88 dB of insertion loss at ss_hot. Larger band_cap MIMs (21.4 to 22.6 um against 20.8 um, on copies of the configuration) lowered the loss by only 0.01 to 0.03 dB at a given tank and moved band 0 down, so they were not taken. The worst noise figure rose from 6.27 dB to 6.57 dB (ss_hot, band 1), of which the LNTA's own noise figure is 4.83 dB. The rise was not split between the drawn blocks and the smaller tank.
+The tank is now 1.86 nH a half. It keeps the insertion loss at ss_hot within the architecture's 1.85 dB budget ("Ennix receive front end: architecture", Budgets) and moves the worst S11 from -9.00 dB to -9.54 dB, 1.5 dB inside the specification's -8 dB. The S11 stretch row (-10 dB) is missed at ss_hot in band 1 after three attempts: the band_cap redraw (-8.69 to -8.92 dB at 1.92 nH), the LNTA redraw (to -9.00 dB with both) and the tank retune (-9.54 dB). A smaller tank meets it, and larger band_cap MIMs win back part of the loss, which copies of the configuration with the MIMs scaled in the merged netlist showed (runs not kept): 1.79 nH with 22.0 um MIMs gave -10.20 dB in band 1 and -10.64 dB in band 0 at 1.867 dB of insertion loss at ss_hot, and 1.79 nH with the present 20.8 um MIMs about 1.89 dB. Neither was taken, because the insertion loss is the main figure and would pass the 1.85 dB budget. signoff prints the miss as a note in every run, and it refuses a pending row for it, because a stretch row gates nothing. The worst noise figure rose from 6.27 dB to 6.57 dB (ss_hot, band 1), of which the LNTA's own noise figure is 4.83 dB. The rise was not split between the drawn blocks and the smaller tank.
 
 The transient figures were shown converged again on the drawn blocks with the 1.86 nH tank, by ``signoff sim signoff/ennix.toml BENCH --corner tt,ff_cold --samples 0 --at tstep=20p,10p`` on f12923e. Halving the step moved tx_tone's stress, MIM and well-junction margins by at most 3.6 mV and its isolation shift by 0.002 dB, tx_start's margins by at most 2.2 mV, its LNTA peak by 1.8 mV and its least isolation by 0.036 dB, and frontend's gain by 0.025 dB and its settling by 0 ns, each within the bounds that the architecture states (50 mV, 0.05 dB and 10 ns).
 

@@ -48,7 +48,7 @@ Every figure below is from one whole `signoff run signoff/ennix.toml` on commit 
 | Model's own band-centre gain, least of both bands | model | at least 12 dB | 16.66 dB | 15.30 dB | ss_hot, band 1 | model |
 | IIP3 stretch row, two tones on the model, lower of both bands | model | at least -10 dBm | 2.98 dBm | 0.32 dBm | ss_cold | model |
 
-The S11 stretch row is missed. The drawn LNTA and band capacitor add capacitance on the LNA node, and the tank, now 1.86 nH a half, was retuned only as far as the insertion loss at ss_hot stays within its 1.85 dB budget. A tank of 1.80 nH meets the stretch row at about 1.88 dB of insertion loss (doc/design_notes.rst, Receive path on the drawn LNTA and band capacitor).
+The S11 stretch row is missed. The drawn LNTA and band capacitor add capacitance on the LNA node, and the tank, now 1.86 nH a half, was retuned only as far as the insertion loss at ss_hot stays within its 1.85 dB budget. A 1.79 nH tank with larger band_cap MIMs meets the stretch row at about 1.87 dB of insertion loss at ss_hot (doc/design_notes.rst, Receive path on the drawn LNTA and band capacitor).
 
 The same run prints figures that are not judged. The antenna carries 23.01 to 23.02 dBm during the Tx tone at every corner. The PA may start 100 ns after RXEN falls, which tx_start judges, and it must be off before RXEN rises and must not transmit without VDD33 (doc/crossings.rst, Forbidden sequences). frontend also prints tx_stack_settle_ns, the time until every stack node has charged to within 10 percent of VSD after RXEN falls, which is not a PA wait. Each drawn block has its own configuration, run by CI: `signoff run signoff/trsw_core.toml` gives a dissipative core loss (`core_sp.loss_db`, by maximum available gain) within its 0.7 dB row, `signoff run signoff/lnta.toml` holds the LNTA's differential input resistance at 2.0 GHz between 80 and 140 ohm and its gain into the mixer load at 15 dB or more, and `signoff run signoff/band_cap.toml` holds the band capacitor's differential step between 250 and 400 fF and its band 0 Q at 45 or more, each at tt, ss_hot and ff_cold on signoff's own extraction, with zero DRC errors and an LVS match. All three end SIGNOFF PASS on f12923e.
 
