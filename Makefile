@@ -101,10 +101,10 @@ unsafe: netlists extract
 	if grep -q "exited with" build/unsafe.log; then cat build/unsafe.log; status=1; fi; \
 	exit $$status
 
-# Tank inductor at 5 percent either side of 1.86 nH and at Q = 8 and 10,
+# Tank inductor at 5 percent either side of 1.79 nH and at Q = 8 and 10,
 # recorded outside CI. A missed row is a result here, so only a run that
 # crashed or gave no value fails the target.
-TANK_SWEEP := --corner tt,ss_hot --at lhalf=1.767n,1.86n,1.953n --at q=8,10 -j 2
+TANK_SWEEP := --corner tt,ss_hot --at lhalf=1.700n,1.79n,1.880n --at q=8,10 -j 2
 
 tank_tolerance: netlists extract
 	@mkdir -p build

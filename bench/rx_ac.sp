@@ -4,7 +4,7 @@ rx_ac: whole receive path in Rx, antenna match and gain across the selected band
 .include $ROOT/spice/ennix_rxfe.spice
 .include $ROOT/bench/env.spice
 .param band=0
-.param lhalf=1.86n
+.param lhalf=1.79n
 .param q=10
 .csparam band_sel={band}
 .csparam vdd_sel={vdd}

@@ -3,7 +3,7 @@ sp: rx_front two-port between 100 ohm differential ports, Rx then Tx, band 0
 .include $ROOT/spice/rx_front.spice
 .include $ROOT/bench/env.spice
 .param band=0
-.param lhalf=1.86n
+.param lhalf=1.79n
 .param q=10
 
 * supplies

@@ -23,9 +23,9 @@ proc tap_ring_sides {diff contact x1 y1 x2 y2} {
 # Floor plan in um, switch centred on the origin
 set pitch 0.48
 set nf 80
-set mim_w 20.8
-set mim_cx 19.53
-set res_x 32.8
+set mim_w 22.0
+set mim_cx 20.13
+set res_x 34.0
 set res_len 50
 set spine_x 2.0
 set via_cover 78
@@ -35,7 +35,7 @@ set ring_x 3.6
 set ring_y 20.3
 set gate_route {22.2 22.8}
 set bias_bus {28.0 28.8}
-set guard {-35.6 -29.4 35.6 30.6}
+set guard {-36.8 -29.4 36.8 30.6}
 set inv_x {-20.0 -17.0}
 set inv_ny 14.4
 

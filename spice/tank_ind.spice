@@ -2,7 +2,7 @@
 
 * Series loss is set for the given Q (10 unless a bench sets it) at the selected band's centre (2.0 or 2.4 GHz).
 * The centre tap is VSS and carries the LNTA's DC current.
-.subckt tank_ind LNA_P LNA_N VSS band=0 lhalf=1.86n q=10
+.subckt tank_ind LNA_P LNA_N VSS band=0 lhalf=1.79n q=10
 .param fcentre = {band > 0.5 ? 2.4e9 : 2.0e9}
 .param rloss = {6.283185307179586*fcentre*lhalf/q}
 

@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {band_cap} -440 -360 0 0 0.5 0.5 {}
-T {MIMs 20.8 x 20.8 um, 0.88 pF each: with the switch on the pair adds 0.36 pF differential over the off state at tt. Set on rx_ac so that band 0 and band 1 reach the same worst S11 at ss 85 C} -60 -300 0 0 0.2 0.2 {}
+T {MIMs 22.0 x 22.0 um, about 0.98 pF each: drawn, the pair adds 0.38 pF differential over the off state at tt. Set with the 1.79 nH tank so that both bands keep S11 under -10 dB at every corner at the least insertion loss} -60 -300 0 0 0.2 0.2 {}
 T {bottom plates (c1) face the switch, where the on state is a differential virtual ground} -60 -280 0 0 0.2 0.2 {}
 T {switch 400 um in 80 fingers at minimum L: 2.2 ohm on at tt, 3.0 ohm at ss 85 C. Widened from 240 um for 0.04 dB of band 0 loss. No wider, because its off capacitance loads band 1} 140 -240 0 0 0.2 0.2 {}
 T {about 46 kohm a side to BIAS, far above the node's few hundred ohms of reactance at 2 GHz. They hold the switch's source and drain at 0 V when it is on, and at VDD18 when it is off, where the reverse-biased junctions cut the off capacitance that loads band 1} -60 260 0 0 0.2 0.2 {}
@@ -16,7 +16,7 @@ C {devices/iopin.sym} -400 -160 0 0 {name=p2 lab=LNA_N}
 C {devices/iopin.sym} -400 -120 0 0 {name=p3 lab=BAND}
 C {devices/iopin.sym} -400 -80 0 0 {name=p4 lab=VDD18}
 C {devices/iopin.sym} -400 -40 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=20.8 L=20.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=22.0 L=22.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=LNA_P}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=SW_D}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 L=0.15 W=400 nf=80 mult=1
@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l3 lab=SW_D}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l4 lab=GATE}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l5 lab=SW_S}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l6 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C2 model=cap_mim_m3_1 W=20.8 L=20.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C2 model=cap_mim_m3_1 W=22.0 L=22.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 1 {name=l7 lab=LNA_N}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l8 lab=SW_S}
 C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
