@@ -6,7 +6,67 @@ Ennix is the two-band receive front end of a 2 GHz time-division-duplexing trans
 .. image:: plots/trsw_core.png
    :alt: Drawn switch core trsw_core
 
-The drawn switch core is 404.9 by 338.3 um (0.137 mm^2), with leg P above the centre line and leg N its mirror image below. The four large plates are the 100 by 150 um DC blocks, antenna side on the left and LNA side on the right. The series devices and their MIMs lie between them, the shunt device sits on the centre line between the LNA-side blocks, and the two small bypass devices sit beside the LNA-side blocks. Colours: deep n-well grey, n-well light blue, diffusion green, tap pale green, poly red, li1 purple, met1 blue, met2 orange, met3 teal, met4 olive, MIM top plate dark red. Made by ``make datasheet`` (layout/plot_core.py) from build/layout/trsw_core.gds, which ``make layout`` draws. The other blocks (trsw_bias, band_cap, lnta and lnta_bias) are not drawn yet, so no area is given for them, and their figures come from their schematics with estimated wire loads.
+The drawn switch core is 404.9 by 338.3 um (0.137 mm^2), with leg P above the centre line and leg N its mirror image below. The four large plates are the 100 by 150 um DC blocks, antenna side on the left and LNA side on the right. The series devices and their MIMs lie between them, the shunt device sits on the centre line between the LNA-side blocks, and the two small bypass devices sit beside the LNA-side blocks.
+
+.. image:: plots/lnta.png
+   :alt: Drawn LNTA lnta
+
+The drawn LNTA is 68.25 by 59.95 um (4092 um^2). Its P and N halves are mirror images about the vertical centre line. The common-gate units of both halves are interleaved in one row and the cascode units in the row above it, each row in the order A A B B, where A is a unit of half P and B one of half N, so the mirror maps the order onto itself. Each row has a dummy unit at either end. The two cross-coupling MIMs lie below the rows as a mirrored pair on either side of the centre line, and the two load resistors stand side by side on the centre line above the cascode row. The gate bias resistors run down the two outer edges, inside the substrate guard ring.
+
+.. image:: plots/band_cap.png
+   :alt: Drawn band capacitor band_cap
+
+The drawn band capacitor is 71.45 by 60.25 um (4305 um^2). Its switch lies at the centre, between its two MIMs on the differential axis, with the LNA_P side on the left and the LNA_N side its mirror image on the right. The bias resistors stand outside the MIMs, the two inverters of the band driver sit above the LNA_P MIM, and a substrate guard ring surrounds the block.
+
+Colours: deep n-well grey, n-well light blue, diffusion green, tap pale green, poly red, li1 purple, met1 blue, met2 orange, met3 teal, met4 olive, MIM top plate dark red. Each picture is made by ``make datasheet`` (layout/plot_layout.py) from build/layout/CELL.gds, which ``make layout`` draws. trsw_bias and lnta_bias are not drawn, so no area is given for them.
+
+Each drawn block has its own sign-off configuration, whose run checks DRC and LVS and simulates the block's rows on signoff's own extraction of the GDS. All three ended SIGNOFF PASS on commit f12923e.
+
+.. list-table:: Drawn blocks (signoff run signoff/CELL.toml, commit f12923e, extracted)
+   :header-rows: 1
+
+   * - Block
+     - Size and area
+     - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - trsw_core
+     - 404.85 by 338.25 um, 1.3694e5 um^2
+     - Dissipative Rx loss, by maximum available gain, 2.0 GHz (core_sp)
+     - at most 0.7 dB
+     - 0.292 dB
+     - 0.320 dB
+     - 0.270 dB
+   * - lnta
+     - 68.25 by 59.95 um, 4091.6 um^2
+     - Differential input resistance, 2.0 GHz (lnta_ac)
+     - 80 to 140 ohm
+     - 109.0 ohm
+     - 122.9 ohm
+     - 93.4 ohm
+   * - lnta
+     -
+     - Voltage gain from the input pins to the mixer load, 2.0 GHz (lnta_ac)
+     - at least 15 dB
+     - 17.42 dB
+     - 16.33 dB
+     - 18.59 dB
+   * - band_cap
+     - 71.45 by 60.25 um, 4304.9 um^2
+     - Capacitance step, band 0 less band 1, 2.0 GHz (band_cap_ac)
+     - 250 to 400 fF
+     - 334.1 fF
+     - 380.7 fF
+     - 290.4 fF
+   * - band_cap
+     -
+     - Band-0 quality factor, 2.0 GHz (band_cap_ac)
+     - at least 45
+     - 91.8
+     - 58.4
+     - 164.3
 
 Pins
 ----
@@ -53,46 +113,46 @@ Pins
 
 RXEN and BAND drive CMOS inverters on VDD18, whose switching point is near VDD18 / 2. Drive them rail to rail from VDD18 logic. The benches drive them through 500 ohm with 1 ns edges.
 
-The outputs sit at a DC level of 1.00 V at tt, and between 0.70 V (ss_hot) and 1.29 V (ff_cold) over the corners (``out_dc_v`` of rx_ac, band 0, extracted core). The LNTA's bias depends on its loads, so the mixer must not draw DC current from OUT_P or OUT_N. AC-couple the mixer unless its input takes that common-mode range with no DC current. Every bench loads the outputs with 2 kohm differential and 50 fF from each output to VSS, which draws no common-mode current.
+The outputs sit at a DC level of 0.99 V at tt, and between 0.73 V (ss_hot) and 1.25 V (ff_cold) over the corners (``out_dc_v`` in rx_ac's run log, band 0, ``signoff run signoff/ennix.toml`` on commit f12923e, trsw_core, lnta and band_cap extracted). The LNTA's bias depends on its loads, so the mixer must not draw DC current from OUT_P or OUT_N. AC-couple the mixer unless its input takes that common-mode range with no DC current. Every bench loads the outputs with 2 kohm differential and 50 fF from each output to VSS, which draws no common-mode current.
 
 Input tank
 ----------
 
-You must place the input tank outside the IP: a centre-tapped inductor from LNA_P to LNA_N, or two inductors from LNA_P and LNA_N to VSS, with the centre tap on VSS. The tank also returns the LNTA's DC current (about 0.7 mA a side at tt) to VSS. The design assumes 1.92 nH a half with a Q of 10 at the selected band's centre (2.0 or 2.4 GHz), and the LNA nodes are internal to rx_front in every bench. ``make tank_tolerance`` reruns sp and rx_ac with the inductance 5 percent either side of 1.92 nH and with Q = 8 and 10 at tt and ss_hot (extracted core):
+You must place the input tank outside the IP: a centre-tapped inductor from LNA_P to LNA_N, or two inductors from LNA_P and LNA_N to VSS, with the centre tap on VSS. The tank also returns the LNTA's DC current (about 0.7 mA a side at tt, from runs before lnta and band_cap were drawn, not rerun) to VSS. The design assumes 1.86 nH a half with a Q of 10 at the selected band's centre (2.0 or 2.4 GHz), and the LNA nodes are internal to rx_front in every bench. ``make tank_tolerance`` reruns sp and rx_ac with the inductance 5 percent either side of 1.86 nH and with Q = 8 and 10 at tt and ss_hot:
 
-.. list-table:: Tank tolerance (make tank_tolerance, extracted core)
+.. list-table:: Tank tolerance (make tank_tolerance, trsw_core, lnta and band_cap extracted)
    :header-rows: 1
 
    * - Tank a half, Q
      - Insertion loss, tt / ss_hot
      - Worst S11, band 0 / band 1, ss_hot
      - Gain, band 1, ss_hot
-   * - 1.824 nH, 10
-     - 1.764 / 1.865 dB
-     - -12.17 / -11.22 dB
-     - 15.95 dB
-   * - 1.92 nH, 10
-     - 1.664 / 1.776 dB
-     - -10.82 / -10.16 dB
-     - 15.90 dB
-   * - 2.016 nH, 10
-     - 1.591 / 1.713 dB
-     - -9.77 / -9.31 dB
-     - 15.85 dB
-   * - 1.824 nH, 8
-     - 1.965 / 2.067 dB
-     - -12.00 / -11.13 dB
-     - 15.89 dB
-   * - 1.92 nH, 8
-     - 1.860 / 1.973 dB
-     - -10.75 / -10.12 dB
-     - 15.84 dB
-   * - 2.016 nH, 8
-     - 1.782 / 1.905 dB
-     - -9.74 / -9.31 dB
-     - 15.79 dB
+   * - 1.767 nH, 10
+     - 1.825 / 1.920 dB
+     - -12.30 / -10.54 dB
+     - 15.36 dB
+   * - 1.86 nH, 10
+     - 1.712 / 1.819 dB
+     - -10.88 / -9.54 dB
+     - 15.30 dB
+   * - 1.953 nH, 10
+     - 1.628 / 1.746 dB
+     - -9.78 / -8.73 dB
+     - 15.25 dB
+   * - 1.767 nH, 8
+     - 2.029 / 2.126 dB
+     - -12.12 / -10.49 dB
+     - 15.29 dB
+   * - 1.86 nH, 8
+     - 1.912 / 2.020 dB
+     - -10.80 / -9.52 dB
+     - 15.24 dB
+   * - 1.953 nH, 8
+     - 1.823 / 1.942 dB
+     - -9.76 / -8.74 dB
+     - 15.19 dB
 
-The insertion loss, isolation, S11 and gain rows hold with the inductance within 5 percent of 1.92 nH and a Q of at least 10. The noise figure was not rerun with these tanks. A Q of 8 leaves the insertion loss within 2.0 dB only at or above the nominal inductance. A high inductance tunes both bands low and costs the S11 stretch row, not the -8 dB limit.
+The insertion loss, isolation, S11 and gain rows hold with the inductance within 5 percent of 1.86 nH and a Q of at least 10. The isolation stays between 31.72 and 31.75 dB at tt and between 28.71 and 28.74 dB at ss_hot over every tank. The noise figure was not rerun with these tanks. A Q of 8 leaves the insertion loss within 2.0 dB only at the high inductance, and at 1.86 nH it reads 2.020 dB at ss_hot. A high inductance tunes both bands low and brings band 1 to -8.73 dB at ss_hot, still within the -8 dB limit. The S11 stretch row of -10 dB is missed at 1.86 nH and 1.953 nH and met at 1.767 nH, where the insertion loss rises by about 0.1 dB.
 
 Modes
 -----
@@ -119,9 +179,9 @@ Modes
 
 In Tx the stack's sources and drains are pulled to VDD33 while the gates and P-wells stay at 0 V, so every off device is held at about -VDD33 gate-source without a negative supply. lnta_bias pulls the cascode gates to VSS and holds the common-gate bias at its Rx value (within 2.9 mV over the corners, frontend), so the LNTA is ready as soon as the cascode bias returns. With VDD18 absent the level shifter holds Tx and the LNTA is unpowered.
 
-You must keep to two rules of sequence, because either breaks the LNTA's 1.8 V devices (doc/crossings.rst, Forbidden sequences):
+You must keep to two rules of sequence, because either breaks the LNTA's 1.8 V devices ("Crossings and power-up", Forbidden sequences):
 
-* The PA must be off before RXEN rises. With the 23 dBm tone held while RXEN rises, the LNTA's inputs reach 2.9 V differential within 200 ns and its source junctions are forward biased by up to 0.95 V (ff_cold).
+* The PA must be off before RXEN rises. With the 23 dBm tone held while RXEN rises, the LNTA's inputs reach 2.8 V differential within 200 ns and its source junctions are forward biased by up to 0.95 V (ff_cold).
 * The PA must not transmit until VDD33 is up. Without VDD33 the shunt cannot be driven, and the LNTA's inputs carry 2.3 to 2.5 V differential under the tone.
 
 Absolute maximum ratings
@@ -170,7 +230,7 @@ The pfet_g5v0d10v5 devices of the level shifter and drivers see at most VDD33 be
      - Drains and gates of nfet_01v8 devices, with the LNTA loads to VDD18
    * - ANT_P, ANT_N in Tx
      - 23 dBm differential at 2.0 GHz into 100 ohm (6.317 V peak differential), DC 0 V
-     - tx_tone at every corner. The least margins at 23 dBm are 0.420 V on the g5v0d10v5 pairs (MSH body junctions, ss_hot), 0.451 V on the MIMs (M1 well to drain, ff_cold) and 0.398 V on the P-well to deep n-well junctions (ff_cold)
+     - tx_tone at every corner. The least margins at 23 dBm are 0.421 V on the g5v0d10v5 pairs (MSH body junctions, ss_hot), 0.450 V on the MIMs (M1 well to drain, ff_cold) and 0.398 V on the P-well to deep n-well junctions (ff_cold)
    * - ANT_P, ANT_N in Rx
      - not rated
      - Only the -30 dBm tone of frontend has been simulated in Rx, where the antenna signal reaches the 1.8 V LNTA devices
@@ -214,7 +274,7 @@ The IP is specified at 1.8 V plus or minus 10 percent on VDD18, 3.3 V plus or mi
      - -40 C
      - low
 
-The crossings of these ranges (slow and cold with 3.63 V, fast and hot on low supplies, passives against transistors), both power-up orders and the forbidden sequences are recorded in doc/crossings.rst.
+The crossings of these ranges (slow and cold with 3.63 V, fast and hot on low supplies, passives against transistors), both power-up orders and the forbidden sequences are recorded in "Crossings and power-up", which also gives the bias margins of the LNTA at the locked corners.
 
 Test conditions
 ---------------
@@ -224,15 +284,15 @@ Every figure was taken with these conditions unless its row says otherwise:
 * Antenna source of 100 ohm differential, two 50 ohm halves to VSS as the grounded balun centre tap gives.
 * Off PA across the antenna pins in Rx, 2 kohm in parallel with 0.4 pF. In Tx the PA is a 100 ohm differential source at 2.0 GHz, set so that the antenna node carries 0 dBm and then 23 dBm.
 * Mixer load of 2 kohm differential with 50 fF from each output to VSS.
-* Tank of 1.92 nH a half with Q = 10 at the band centre (2.0 or 2.4 GHz).
+* Tank of 1.86 nH a half with Q = 10 at the band centre (2.0 or 2.4 GHz).
 * IREF of 50 uA from a pfet_01v8 mirror on VDD18. RXEN and BAND driven through 500 ohm with 1 ns edges.
 
-The switch core is simulated from its extraction (``make extract``, capacitance only, fingers merged), and the other blocks from their schematics with estimated wire loads. Every transistor figure below is therefore tagged extracted, and the behavioural model's figures are tagged model. Note that signoff's own tables print "met on the schematic" for these rows because the other blocks are schematic, while its cell list for each run names trsw_core as extracted.
+trsw_core, lnta and band_cap are simulated from their extractions (``make extract``, capacitance only, fingers merged), and trsw_bias and lnta_bias from their schematics with estimated wire loads. Every transistor figure below is therefore tagged extracted (trsw_core, lnta and band_cap extracted), and the behavioural model's figures are tagged model. Note that signoff's own tables print "met on the schematic" for these rows because trsw_bias and lnta_bias are schematics, and its notes name those two as simulated with no layout extracted.
 
 Results
 -------
 
-The figures come from one whole ``signoff run signoff/ennix.toml`` over the four corners (extracted core). The behavioural model's figures from the same run are in the section on the model. It ended SIGNOFF OPEN, because the planted half-load fault is a listed miss on both of its rows in signoff/pending. sp, tx_tone, tx_start and frontend run in band 0 only. ss_hot is the worst corner for every row of the table.
+The figures come from one whole ``signoff run signoff/ennix.toml`` on commit f12923e over the four corners (trsw_core, lnta and band_cap extracted). The behavioural model's figures from the same run are in the section on the model. Every row was met except the S11 stretch row. The run ended SIGNOFF OPEN, because the planted half-load fault is a listed miss on both of its rows in the pending list. sp, tx_tone, tx_start and frontend run in band 0 only. ss_hot is the worst corner for every row of the table.
 
 .. list-table::
    :header-rows: 1
@@ -247,9 +307,9 @@ The figures come from one whole ``signoff run signoff/ennix.toml`` over the four
    * - Rx insertion loss at 2.0 GHz
      - sp
      - at most 2.0 dB
-     - 1.664 dB
+     - 1.712 dB
      -
-     - 1.776 dB
+     - 1.819 dB
      -
    * - Tx isolation at 2.0 GHz
      - sp
@@ -260,48 +320,57 @@ The figures come from one whole ``signoff run signoff/ennix.toml`` over the four
      -
    * - S11, worst across the band
      - rx_ac
-     - at most -8 dB (-10 dB stretch)
-     - -12.08 dB
-     - -10.75 dB
-     - -10.82 dB
-     - -10.16 dB
+     - at most -8 dB
+     - -12.09 dB
+     - -10.15 dB
+     - -10.88 dB
+     - -9.54 dB
+   * - S11 stretch row, worst across the band
+     - rx_ac
+     - at most -10 dB
+     - -12.09 dB
+     - -10.15 dB
+     - -10.88 dB
+     - -9.54 dB, missed
    * - Gain, antenna node to mixer load, band centre
      - rx_ac
      - at least 12 dB
-     - 17.64 dB
-     - 16.97 dB
-     - 16.60 dB
-     - 15.90 dB
+     - 17.47 dB
+     - 16.66 dB
+     - 16.16 dB
+     - 15.30 dB
    * - Noise figure, switch plus LNTA, band centre
      - rx_noise
      - at most 7 dB
-     - 5.13 dB
-     - 5.03 dB
-     - 6.27 dB
-     - 6.20 dB
+     - 5.27 dB
+     - 5.24 dB
+     - 6.55 dB
+     - 6.57 dB
    * - Change of Tx isolation, 0 dBm to 23 dBm
      - tx_tone
      - at most 1 dB
      - 0.211 dB
      -
-     - 0.287 dB
+     - 0.289 dB
      -
    * - Device stress margin at 23 dBm
      - tx_tone
      - at least 0 V
-     - 0.445 V
+     - 0.446 V
      -
-     - 0.420 V
+     - 0.421 V
      -
    * - Whole-circuit gain in transient, 2.0 GHz
      - frontend
      - at least 12 dB
-     - 17.60 dB
+     - 17.43 dB
      -
-     - 16.56 dB
+     - 16.12 dB
      -
 
-The stress margin judges each body junction signed, reverse up to 5.5 V and forward at most 0.5 V. Its least value is set by the shunt device's body junctions, which are forward biased by a few tens of millivolts when an LNTA input dips below VSS under the tone. At ff_cold it is 0.463 V, and 0.4627 V at least over eight fixed-seed mismatch samples there. The MIMs keep at least 0.451 V to their 5.0 V rating and the well junctions at least 0.398 V, both at ff_cold, and project rows hold both at or above 0 V. At 23 dBm the antenna carries 23.01 to 23.02 dBm at every corner.
+The S11 stretch row is missed. Its worst value is -9.535 dB at ss_hot in band 1, where the earlier sign-off run, with lnta and band_cap as schematics and a 1.92 nH tank, read -10.16 dB, and band 1 also comes within 0.2 dB of -10 dB at tt (-10.15 dB), ss_cold (-10.02 dB) and ff_cold (-10.15 dB). The -8 dB row is met with 1.5 dB to spare. The drawn lnta and band_cap add capacitance on the LNA node, and the tank was retuned from 1.92 nH to 1.86 nH a half to centre the bands again, at a cost of about 0.05 dB of insertion loss.
+
+The stress margin judges each body junction signed, reverse up to 5.5 V and forward at most 0.5 V. Its least value is set by the shunt device's body junctions, which are forward biased by a few tens of millivolts when an LNTA input dips below VSS under the tone. At ff_cold it is 0.463 V, and 0.4627 V at least over eight fixed-seed mismatch samples there. The MIMs keep at least 0.450 V to their 5.0 V rating and the well junctions at least 0.398 V, both at ff_cold, and project rows hold both at or above 0 V. At 23 dBm the antenna carries 23.01 to 23.02 dBm at every corner.
 
 .. image:: plots/s11.png
    :alt: S11 against frequency in both bands at tt and ss_hot
@@ -309,17 +378,17 @@ The stress margin judges each body junction signed, reverse up to 5.5 V and forw
 .. image:: plots/gain.png
    :alt: Gain against frequency in both bands at tt and ss_hot
 
-S11 and gain from the antenna node into the mixer load, 21 points across each band. Made by ``make datasheet`` (tools/plots.tcl) from ``signoff sim signoff/ennix.toml rx_ac --corner tt,ss_hot --at band=0,1 --out build/datasheet/rx_ac``, extracted core.
+S11 and gain from the antenna node into the mixer load, 21 points across each band. Made by ``make datasheet`` (tools/plots.tcl) from ``signoff sim signoff/ennix.toml rx_ac --corner tt,ss_hot --at band=0,1 --out build/datasheet/rx_ac``, trsw_core, lnta and band_cap extracted.
 
 .. image:: plots/noise.png
    :alt: Noise figure at both band centres at every corner
 
-Noise figure of switch plus LNTA at 2.0 and 2.4 GHz. Made by ``make datasheet`` (tools/plots.tcl) from ``signoff sim signoff/ennix.toml rx_noise --corner tt,ss_hot,ss_cold,ff_cold --at band=0,1 --out build/datasheet/rx_noise``, extracted core.
+Noise figure of switch plus LNTA at 2.0 and 2.4 GHz. Made by ``make datasheet`` (tools/plots.tcl) from ``signoff sim signoff/ennix.toml rx_noise --corner tt,ss_hot,ss_cold,ff_cold --at band=0,1 --out build/datasheet/rx_noise``, trsw_core, lnta and band_cap extracted.
 
 .. image:: plots/stress.png
    :alt: Voltage of the pair that sets the stress margin under the 23 dBm tone at ff_cold
 
-Voltage of the pair that sets the stress margin at ff_cold, with its limits. The tone steps from 0 dBm to 23 dBm at 300 ns, and the right panel shows the last 2 ns. Made by ``make datasheet`` (tools/plots.tcl) from ``signoff sim signoff/ennix.toml tx_tone --corner ff_cold --samples 0 --out build/datasheet/tx_tone``, extracted core.
+Voltage of the pair that sets the stress margin at ff_cold, with its limits. The tone steps from 0 dBm to 23 dBm at 300 ns, and the right panel shows the last 2 ns. Made by ``make datasheet`` (tools/plots.tcl) from ``signoff sim signoff/ennix.toml tx_tone --corner ff_cold --samples 0 --out build/datasheet/tx_tone``, trsw_core, lnta and band_cap extracted.
 
 Mode timing
 -----------
@@ -328,7 +397,7 @@ After RXEN rises, the receive gain is within 1 dB of its final value in at most 
 
 The Rx settling is fast because two bypass devices short the LNA-side VSD resistors for 200 to 320 ns after each RXEN edge, driven by a pulse from trsw_bias. frontend starts in Tx with the LNTA's cascodes off, raises RXEN at 200 ns with a -30 dBm 2.0 GHz tone at the antenna, and takes settle_ns as the time until the gain stays within 1 dB of its final value. tx_start starts in Rx, lets RXEN fall at 20 ns and starts the tone at 120 ns.
 
-.. list-table:: Mode timing and the PA start (frontend and tx_start, band 0, whole signoff run, extracted core)
+.. list-table:: Mode timing and the PA start (frontend and tx_start, band 0, signoff run signoff/ennix.toml on commit f12923e, trsw_core, lnta and band_cap extracted)
    :header-rows: 1
 
    * - Corner
@@ -339,42 +408,42 @@ The Rx settling is fast because two bypass devices short the LNA-side VSD resist
      - Least isolation over the tone, tx_start (at least 20 dB)
    * - tt
      - 158.3 ns
-     - 0.401 V
+     - 0.400 V
      - 1.699 / 0.858 V
      - 0.107 V
-     - 35.15 dB
+     - 35.16 dB
    * - ss_hot
      - 218.8 ns
-     - 0.372 V
-     - 2.029 / 1.194 V
-     - 0.171 V
-     - 30.87 dB
+     - 0.373 V
+     - 2.029 / 1.193 V
+     - 0.172 V
+     - 30.88 dB
    * - ss_cold
-     - 189.3 ns
-     - 0.364 V
-     - 2.029 / 1.185 V
-     - 0.137 V
-     - 35.32 dB
+     - 188.8 ns
+     - 0.362 V
+     - 2.029 / 1.186 V
+     - 0.138 V
+     - 35.33 dB
    * - ff_cold
-     - 114.3 ns
+     - 114.8 ns
      - 0.463 V
      - 1.273 / 0.511 V
      - 0.039 V
-     - 38.69 dB
+     - 38.70 dB
 
 frontend also prints tx_stack_settle_ns, the time until every stack node is within 10 percent of VSD after RXEN falls (624 ns at ff_cold to 1083 ns at ss_hot). It is not a PA wait, because the switch isolates and stays within its ratings long before the last MID node has charged.
 
 .. image:: plots/settling.png
    :alt: Gain envelope through the change from Tx to Rx at tt and ss_hot
 
-Gain from the antenna to the mixer load, one 2.0 GHz period at a time, as RXEN rises at 200 ns. The dashed lines mark where each corner settles. Made by ``make datasheet`` (tools/plots.tcl) from ``signoff sim signoff/ennix.toml frontend --corner tt,ss_hot --out build/datasheet/frontend``, extracted core.
+Gain from the antenna to the mixer load, one 2.0 GHz period at a time, as RXEN rises at 200 ns. The dashed lines mark where each corner settles. Made by ``make datasheet`` (tools/plots.tcl) from ``signoff sim signoff/ennix.toml frontend --corner tt,ss_hot --out build/datasheet/frontend``, trsw_core, lnta and band_cap extracted.
 
 Supply current and power
 ------------------------
 
 frontend measures the current into each of the IP's pins, averaged over the last 100 ns of the Rx run and over the last 500 ns of the return to Tx, well after the stack has settled. The IREF pin's power is its voltage times its current, and the bench's IREF mirror is not counted. The receive power row of the specification counts the supplies of the bench with its IREF mirror (rx_power_mw), and the Tx power row counts the IP's pins only (tx_power_uw).
 
-.. list-table:: Current and power at each pin, tt (frontend, whole signoff run, extracted core)
+.. list-table:: Current and power at each pin, tt (frontend, signoff run signoff/ennix.toml on commit f12923e, trsw_core, lnta and band_cap extracted)
    :header-rows: 1
 
    * - Pin
@@ -383,8 +452,8 @@ frontend measures the current into each of the IP's pins, averaged over the last
      - Tx current
      - Tx power
    * - VDD18
-     - 1497 uA
-     - 2695 uW
+     - 1517 uA
+     - 2731 uW
      - 10.4 uA
      - 18.7 uW
    * - VDD33
@@ -398,28 +467,28 @@ frontend measures the current into each of the IP's pins, averaged over the last
      - 49.5 uA
      - 40.5 uW
    * - Total at the IP's pins
-     - 
-     - 2757 uW
-     - 
+     -
+     - 2794 uW
+     -
      - 59.5 uW
 
-.. list-table:: Power at every corner (frontend, whole signoff run, extracted core)
+.. list-table:: Power at every corner (frontend, signoff run signoff/ennix.toml on commit f12923e, trsw_core, lnta and band_cap extracted)
    :header-rows: 1
 
    * - Corner
      - Rx power, supplies with the bench's IREF mirror (limit 10 mW at tt)
      - Tx power at the IP's pins (project row 100 uW at tt)
    * - tt
-     - 2.896 mW
+     - 2.932 mW
      - 59.5 uW
    * - ss_hot
-     - 2.531 mW
+     - 2.477 mW
      - 57.8 uW
    * - ss_cold
-     - 2.511 mW
+     - 2.447 mW
      - 61.0 uW
    * - ff_cold
-     - 3.317 mW
+     - 3.502 mW
      - 62.2 uW
 
 In Tx most of the power is the reference current at IREF (about 40 uW). The VDD18 share is the branch that holds the reference's cascode gate while the cascode bias is off.
@@ -432,7 +501,7 @@ The cross-coupled LNTA closes a loop through its source impedance, so its stabil
 * The least real part of the impedance into LNA_P/LNA_N of the LNTA alone, differential and common mode (both inputs tied). The LNTA is biased by lnta_bias from the IREF mirror, its DC current returns through 1 mH test inductors and the mixer load is on its outputs.
 * The least Rollett factor K and the least Edwards-Sinsky factor mu of ennix_rxfe in Rx as a two-port, from the antenna (port 1) to OUT_P/OUT_N (port 2), both 100 ohm differential. The off PA is inside the two-port, because it is on the antenna pins in every Rx condition. The mixer load is outside it, so K > 1 covers every passive load at the output, the mixer included.
 
-.. list-table:: Stability (whole signoff run, extracted core)
+.. list-table:: Stability (signoff run signoff/ennix.toml on commit f12923e, trsw_core, lnta and band_cap extracted)
    :header-rows: 1
 
    * - Corner
@@ -442,38 +511,38 @@ The cross-coupled LNTA closes a loop through its source impedance, so its stabil
      - Least K, band 1 (limit 1)
      - Least mu, both bands (limit 1)
    * - tt
-     - 29.02 ohm
-     - 7.24 ohm
-     - 64.5 at 2.87 GHz, abs(delta) 0.559
-     - 62.7 at 3.64 GHz, abs(delta) 0.616
-     - 1.091
+     - 20.29 ohm
+     - 5.72 ohm
+     - 61.8 at 2.89 GHz, abs(delta) 0.570
+     - 60.0 at 3.62 GHz, abs(delta) 0.632
+     - 1.071
    * - ss_hot
-     - 27.31 ohm
-     - 5.99 ohm
-     - 66.8 at 2.70 GHz, abs(delta) 0.540
-     - 64.3 at 3.45 GHz, abs(delta) 0.607
-     - 1.078
+     - 18.03 ohm
+     - 4.55 ohm
+     - 69.7 at 2.68 GHz, abs(delta) 0.542
+     - 67.1 at 3.35 GHz, abs(delta) 0.608
+     - 1.063
    * - ss_cold
-     - 28.17 ohm
-     - 7.83 ohm
-     - 52.7 at 2.77 GHz, abs(delta) 0.541
-     - 51.6 at 3.51 GHz, abs(delta) 0.588
-     - 1.082
+     - 19.82 ohm
+     - 5.99 ohm
+     - 53.3 at 2.84 GHz, abs(delta) 0.573
+     - 51.4 at 3.66 GHz, abs(delta) 0.642
+     - 1.063
    * - ff_cold
-     - 30.37 ohm
-     - 9.20 ohm
-     - 61.8 at 3.10 GHz, abs(delta) 0.578
-     - 60.7 at 3.90 GHz, abs(delta) 0.630
-     - 1.109
+     - 22.61 ohm
+     - 7.62 ohm
+     - 54.4 at 3.19 GHz, abs(delta) 0.604
+     - 53.1 at 4.03 GHz, abs(delta) 0.664
+     - 1.081
 
-Both input resistances fall steadily with frequency as the input capacitance shunts them, and their least values are at 20 GHz, the end of the sweep, at every corner. No dip was found inside the sweep. A run at 1600 points a decade (``--at points=1600``, tt and ss_cold, both bands, before the LNTA could be turned off) gave the same least resistances and K to the printed digits. The differential input resistance is about 117 ohm at 0.1 GHz at tt and the common-mode one about 220 ohm. The common-mode figures are 0.2 to 0.5 ohm lower than before the LNTA could be turned off, because the switch that isolates the VB_CAS filter capacitor in Tx adds about 1 kohm between the cascode gates and that capacitor. The largest abs(delta) over the sweep is 0.854 to 0.870 over the corners and bands, so with K > 1 the receive path is unconditionally stable in differential mode from 0.1 to 20 GHz. mu, which shows this alone, is lowest near 1.9 GHz and is at least 1.078 at every corner. With the output isolated from the antenna, mu is close to 1 / abs(s22), so its margin is set by the output's 100 ohm mismatch, not by a loop. K covers the differential mode only. In the common mode the LNTA's input resistance stays positive, as the table shows. K is large because the cascode isolates the output from the antenna.
+The differential input resistance falls steadily with frequency as the input capacitance shunts it, from about 116 ohm at 0.1 GHz at tt. The common-mode one rises from about 220 ohm at 0.1 GHz to about 262 ohm near 0.4 GHz at tt and then falls. Both least values are at 20 GHz, the end of the sweep, at every corner, and neither has a dip inside the sweep (stability_fwd.txt and stability_rev.txt of the same run). A run at 1600 points a decade (``--at points=1600``, tt and ss_cold, both bands) gave the same least resistances and K to the printed digits, but it was made before the LNTA could be turned off, with lnta and band_cap as schematics, and was not rerun. The switch that isolates the VB_CAS filter capacitor in Tx adds about 1 kohm between the cascode gates and that capacitor, which lowered the common-mode figures by 0.2 to 0.5 ohm in those earlier runs. The largest abs(delta) over the sweep is 0.897 to 0.914 over the corners and bands, so with K > 1 the receive path is unconditionally stable in differential mode from 0.1 to 20 GHz. mu, which shows this alone, is lowest at 20 GHz, the end of the sweep, and is at least 1.063 at every corner (1.0629 at ss_cold in band 1). K covers the differential mode only. In the common mode the LNTA's input resistance stays positive, as the table shows. K is large because the cascode isolates the output from the antenna.
 
 Behavioural model
 -----------------
 
-The Verilog-A model ``model/ennix_rxpath.va`` stands in for the receive path in runs too long for CI. It has an input impedance, a transconductance, an odd fifth-order polynomial held at its peak and clamped, and an input-referred noise voltage for each mode and band, and an output resistance and capacitance. doc/model_records.rst gives its pins and parameters. The model bench fits it at each corner from block runs of rx_front (S-parameters in Rx and Tx) and of the lnta alone (input impedance, voltage gain, output impedance), the noise figure by the rx_noise method and a single-tone transient of the whole path at 16 levels from -40 to -2 dBm, each referred to the source EMF. It then compares the model with an AC run of the whole path on transistors in rx_ac's environment. The figures below are from the same whole ``signoff run signoff/ennix.toml`` as the results above. Transistor figures are extracted, and fitted or model figures are model.
+The Verilog-A model ``model/ennix_rxpath.va`` stands in for the receive path in runs too long for CI. It has an input impedance, a transconductance, an odd fifth-order polynomial held at its peak and clamped, and an input-referred noise voltage for each mode and band, and an output resistance and capacitance. "Receive-path model and its records" gives its pins and parameters. The model bench fits it at each corner from block runs of rx_front (S-parameters in Rx and Tx) and of the lnta alone (input impedance, voltage gain, output impedance), the noise figure by the rx_noise method and a single-tone transient of the whole path at 16 levels from -40 to -2 dBm, each referred to the source EMF. It then compares the model with an AC run of the whole path on transistors in rx_ac's environment. The figures below are from the same whole ``signoff run signoff/ennix.toml`` on commit f12923e as the results above. Transistor figures are extracted (trsw_core, lnta and band_cap extracted), and fitted or model figures are model.
 
-.. list-table:: Model against transistors at the band centre (model bench, whole signoff run)
+.. list-table:: Model against transistors at the band centre (model bench, signoff run signoff/ennix.toml on commit f12923e)
    :header-rows: 1
 
    * - Corner
@@ -483,30 +552,30 @@ The Verilog-A model ``model/ennix_rxpath.va`` stands in for the receive path in 
      - Noise figure, band 0 / band 1, model
      - IIP3, band 0 / band 1, model (stretch -10 dBm)
    * - tt
-     - 17.636 / 16.965 dB
-     - 17.636 / 16.965 dB
+     - 17.470 / 16.660 dB
+     - 17.469 / 16.659 dB
      - 0.0002 dB
-     - 5.13 / 5.03 dB
-     - 3.78 / 3.55 dBm
+     - 5.27 / 5.24 dB
+     - 3.37 / 2.98 dBm
    * - ss_hot
-     - 16.600 / 15.900 dB
-     - 16.600 / 15.900 dB
-     - 0.0003 dB
-     - 6.27 / 6.20 dB
-     - 1.33 / 1.26 dBm
+     - 16.156 / 15.301 dB
+     - 16.156 / 15.301 dB
+     - 0.0002 dB
+     - 6.55 / 6.57 dB
+     - 1.36 / 1.06 dBm
    * - ss_cold
-     - 18.355 / 17.685 dB
-     - 18.355 / 17.685 dB
+     - 17.976 / 17.170 dB
+     - 17.976 / 17.169 dB
      - 0.0001 dB
-     - 4.14 / 4.06 dB
-     - 0.80 / 0.56 dBm
+     - 4.32 / 4.30 dB
+     - 0.67 / 0.32 dBm
    * - ff_cold
-     - 18.668 / 18.020 dB
-     - 18.668 / 18.020 dB
+     - 18.849 / 18.081 dB
+     - 18.849 / 18.081 dB
      - 0.0001 dB
-     - 3.91 / 3.78 dB
-     - 5.05 / 4.69 dBm
+     - 3.94 / 3.85 dB
+     - 4.54 / 3.90 dBm
 
-The model's least gain, 15.90 dB at ss_hot in band 1, is held by its own row at 12 dB. The gain error is small because the model's gain is the fitted product of exactly the block transfers that make up the whole path's AC gain, so it shows that the blocks compose as the path does. It is not a test of the model away from the band centre. The model's noise figure is checked against the fitted one in every bench run, and the bench fails if they differ by more than 0.05 dB. IIP3 is in available power per tone of the 100 ohm source, from a two-tone run at fc plus and minus 50 MHz, -30 dBm per tone, and the lower of the two bands gives the row's figure. ss_cold has the lowest intercept, because its fitted cubic is about twice as large as at tt.
+The model's least gain, 15.30 dB at ss_hot in band 1, is held by its own row at 12 dB. The gain error is small because the model's gain is the fitted product of exactly the block transfers that make up the whole path's AC gain, so it shows that the blocks compose as the path does. It is not a test of the model away from the band centre. The model's noise figure is checked against the fitted one in every bench run, and the bench fails if they differ by more than 0.05 dB. IIP3 is in available power per tone of the 100 ohm source, from a two-tone run at fc plus and minus 50 MHz, -30 dBm per tone, and the lower of the two bands gives the row's figure. ss_cold has the lowest intercept, because its fitted cubic is about 1.9 times as large as at tt.
 
-The model's linearity is held to two-tone and compression runs of the whole path on transistors by ``make linearity_records`` (doc/model_records.rst). In band 0 the input 1 dB compression point is -8.48 dBm at tt and -10.78 dBm at ss_cold on the model, against -8.80 dBm and -11.28 dBm on the extracted core. IIP3 at -30 dBm per tone, with tones 10 MHz either side of the centre, is 3.83 dBm at tt and 0.85 dBm at ss_cold on the model, against 3.48 dBm and 0.38 dBm on the extracted core. The model reads up to 0.67 dB high on IIP3 and 0.50 dB high on the compression point, in both bands, so use the transistor figures where the margin is thin. From ``make model_records`` (model), the compression point is -11.57 dBm at ss_hot in band 1. The model's S11 away from the centre does not follow the input tank, so the S11 figures of this datasheet are the transistors'.
+The model's linearity is held to two-tone and compression runs of the whole path on transistors by ``make linearity_records`` ("Receive-path model and its records", Linearity against the transistors). In band 0 the input 1 dB compression point is -8.48 dBm at tt and -10.78 dBm at ss_cold on the model, against -8.80 dBm and -11.28 dBm on the extracted core. IIP3 at -30 dBm per tone, with tones 10 MHz either side of the centre, is 3.83 dBm at tt and 0.85 dBm at ss_cold on the model, against 3.48 dBm and 0.38 dBm on the extracted core. The model reads up to 0.67 dB high on IIP3 and 0.50 dB high on the compression point, in both bands, so use the transistor figures where the margin is thin. From ``make model_records`` (model), the compression point is -11.62 dBm at ss_hot in band 1. The model's S11 away from the centre does not follow the input tank, so the S11 figures of this datasheet are the transistors'.

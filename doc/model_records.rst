@@ -24,7 +24,7 @@ Model
 
 The sensed input is v = V(ANT_P, ANT_N) plus the input-referred noise, and p(v) = v + c3 v^3 + c5 v^5. The polynomial is held at its first peak, where 1 + 3 c3 v^2 + 5 c5 v^4 reaches zero (\|v\| = sqrt(-1 / (3 c3)) when c5 = 0), and it is then clamped to \|p\| <= psat, so the output saturates instead of folding back. Where the slope never reaches zero, the clamp alone limits p. The output is V(OUT_P, OUT_N) = gm p(v) times rout in parallel with cout and the external load. RXEN and BAND select the set through a tanh of width vsel, which gives one set exactly for pins at a rail. Only the noise voltage vn makes noise, and it does not appear at the antenna pins.
 
-The RXEN pull-down of trsw_bias is a res_high_po of 0.35 by 200 um. A DC sweep of trsw_bias alone with the kit's typical models reads 199.95 kohm from RXEN to VSS at every level from 0.2 to 1.8 V, so rpull is 200 kohm. The model draws idd_rx in Rx and idd_tx in Tx, both from the lnta block run at the corner with lnta_bias's EN high and low. With EN low the LNTA's cascodes are off, so idd_tx is 10.4 uA at tt against 1.489 mA for idd_rx (model bench, whole signoff run).
+The RXEN pull-down of trsw_bias is a res_high_po of 0.35 by 200 um. A DC sweep of trsw_bias alone with the kit's typical models reads 199.95 kohm from RXEN to VSS at every level from 0.2 to 1.8 V, so rpull is 200 kohm. The model draws idd_rx in Rx and idd_tx in Tx, both from the lnta block run at the corner with lnta_bias's EN high and low. With EN low the LNTA's cascodes are off, so idd_tx is 10.4 uA at tt against 1.509 mA for idd_rx (model bench of ``signoff run signoff/ennix.toml`` on commit f12923e, trsw_core, lnta and band_cap extracted).
 
 .. list-table:: Parameters (each set has its suffix _rx0, _rx1, _tx0 or _tx1)
    :header-rows: 1
@@ -118,9 +118,9 @@ Levels are available power from the 100 ohm differential source, P = EMF_peak^2 
 Making the records
 ------------------
 
-``make model_records`` runs ``signoff sim signoff/ennix.toml model --corner tt,ss_hot --out build/model_fit`` and then tools/model_records.tcl on the cards that it leaves in build/model_fit/spec/model/CORNER/model_params.spice. The script runs every deck at each corner and band, one ngspice at a time, writes band.txt, ac.txt, compression.txt and iip3.txt under build/model_records/ and prints them. It stops with an error on any failed run. You can give one card for every corner with ``make model_records MODEL_PARAMS=FILE``. The whole target takes about 2 minutes.
+``make model_records`` runs ``signoff sim signoff/ennix.toml model --corner tt,ss_hot --out build/model_fit`` and then tools/model_records.tcl on the cards that it leaves in build/model_fit/spec/model/CORNER/model_params.spice. The script runs every deck at each corner and band, one ngspice at a time, writes band.txt, ac.txt, compression.txt and iip3.txt under build/model_records/ and prints them. It stops with an error on any failed run. You can give one card for every corner with ``make model_records MODEL_PARAMS=FILE``. The whole target took 2 min 41 s in its last run.
 
-``make linearity_records`` holds the model's linearity against the transistors. It runs the model bench at tt and ss_cold into build/linearity/fit, then ``signoff sim model/linearity.toml path_two_tone path_compression --corner tt,ss_cold --at band=0,1 --at tstep=10p,5p -j 2`` into build/linearity/path, and then tools/model_linearity.tcl, which runs the model decks with the same tones, levels and windows on each corner's card and writes summary.txt, iip3.txt and compression.txt under build/linearity/records/. model/linearity.toml is kept outside signoff/, so CI leaves it out, and takes its corners from the locked limits. The two transistor decks run ennix_rxfe with its bias, the antenna source, the off PA and the mixer load, as the other benches do, on the extracted core:
+``make linearity_records`` holds the model's linearity against the transistors. It runs the model bench at tt and ss_cold into build/linearity/fit, then ``signoff sim model/linearity.toml path_two_tone path_compression --corner tt,ss_cold --at band=0,1 --at tstep=10p,5p -j 2`` into build/linearity/path, and then tools/model_linearity.tcl, which runs the model decks with the same tones, levels and windows on each corner's card and writes summary.txt, iip3.txt and compression.txt under build/linearity/records/. model/linearity.toml is kept outside signoff/, so CI leaves it out, and takes its corners from the locked limits. The two transistor decks run ennix_rxfe with its bias, the antenna source, the off PA and the mixer load, as the other benches do, with trsw_core, lnta and band_cap extracted:
 
 .. list-table:: Transistor decks of the linearity records
    :header-rows: 1
@@ -140,17 +140,17 @@ IIP3 is taken as in the model bench, Pin + (P1 - P3) / 2 at the output, the lowe
 Linearity against the transistors
 ---------------------------------
 
-Every figure below is from one ``make linearity_records``. Path figures are the transistors with the extracted core, and model figures are the model fitted by the model bench at the same corner. Levels are available power per tone from the 100 ohm source.
+Every figure below is from one ``make linearity_records``. Path figures are the transistors with trsw_core, lnta and band_cap extracted, and model figures are the model fitted by the model bench at the same corner. Levels are available power per tone from the 100 ohm source.
 
-.. list-table:: IIP3 and input 1 dB compression, model against extracted core (make linearity_records)
+.. list-table:: IIP3 and input 1 dB compression, model against transistors (make linearity_records, trsw_core, lnta and band_cap extracted)
    :header-rows: 1
 
    * - Corner
      - Band
-     - IIP3 at -30 dBm, extracted core
+     - IIP3 at -30 dBm, transistors
      - IIP3 at -30 dBm, model
      - Largest IIP3 difference, -30 to -20 dBm
-     - P1dB, extracted core
+     - P1dB, transistors
      - P1dB, model
      - P1dB difference
    * - tt
@@ -188,7 +188,7 @@ Every figure below is from one ``make linearity_records``. Path figures are the 
 
 The model agrees with the transistors within 0.67 dB on IIP3 at every level from -30 to -20 dBm and within 0.50 dB on the compression point, against the 1 dB that the design review set. The model reads high in every case. Its largest IIP3 difference is at -20 dBm per tone at ss_cold in band 1, where the transistors' intercept has fallen by 0.91 dB from its value at -30 dBm and the model's by 0.63 dB.
 
-.. list-table:: IIP3 per tone against level, dBm, extracted core / model (make linearity_records)
+.. list-table:: IIP3 per tone against level, dBm, transistors / model (make linearity_records, trsw_core, lnta and band_cap extracted)
    :header-rows: 1
 
    * - Pin per tone
@@ -212,7 +212,7 @@ The model agrees with the transistors within 0.67 dB on IIP3 at every level from
      - -0.68 / -0.08
      - -0.69 / -0.02
 
-.. list-table:: Transducer gain against its value at -40 dBm, dB, extracted core / model (make linearity_records)
+.. list-table:: Transducer gain against its value at -40 dBm, dB, transistors / model (make linearity_records, trsw_core, lnta and band_cap extracted)
    :header-rows: 1
 
    * - Pin
@@ -256,7 +256,7 @@ Halving the maximum step from 10 ps to 5 ps moved the transistors' IIP3 by at mo
 Records
 -------
 
-Every figure below is from the model, made by ``make model_records`` with the parameters that the model bench fitted at tt and ss_hot from block runs of the schematics with the extracted switch core. The model bench printed a band-centre gain error of 0.0003 dB (ss_hot) and 0.0002 dB (tt) against the transistors. The compression point here is interpolated between levels 2 dB apart, so it reads about 0.2 dB lower than in the linearity records, whose levels are 1 dB apart.
+Every figure below is from the model, made by ``make model_records`` with the parameters that the model bench fitted at tt and ss_hot from block runs with trsw_core, lnta and band_cap extracted. The model bench printed a band-centre gain error of 0.0002 dB at both corners against the transistors. The compression point here is interpolated between levels 2 dB apart, so it reads about 0.2 dB lower than in the linearity records, whose levels are 1 dB apart.
 
 .. list-table:: Band figures (model, make model_records)
    :header-rows: 1
@@ -270,32 +270,32 @@ Every figure below is from the model, made by ``make model_records`` with the pa
      - IIP3 at -30 dBm
    * - tt
      - 0
-     - 17.64 dB
-     - -17.33 dB
-     - 5.13 dB
-     - -8.67 dBm
-     - 3.78 dBm
+     - 17.47 dB
+     - -17.08 dB
+     - 5.27 dB
+     - -8.84 dBm
+     - 3.37 dBm
    * - tt
      - 1
-     - 16.96 dB
-     - -14.25 dB
-     - 5.03 dB
-     - -8.73 dBm
-     - 3.55 dBm
+     - 16.66 dB
+     - -13.46 dB
+     - 5.24 dB
+     - -8.94 dBm
+     - 2.98 dBm
    * - ss_hot
      - 0
-     - 16.60 dB
-     - -17.16 dB
-     - 6.27 dB
-     - -11.30 dBm
-     - 1.33 dBm
+     - 16.16 dB
+     - -17.63 dB
+     - 6.55 dB
+     - -11.49 dBm
+     - 1.36 dBm
    * - ss_hot
      - 1
-     - 15.90 dB
-     - -13.91 dB
-     - 6.20 dB
-     - -11.57 dBm
-     - 1.26 dBm
+     - 15.30 dB
+     - -13.14 dB
+     - 6.57 dB
+     - -11.62 dBm
+     - 1.06 dBm
 
 .. list-table:: Gain / S11 from 1.6 to 2.8 GHz, dB (model, make model_records)
    :header-rows: 1
@@ -306,25 +306,25 @@ Every figure below is from the model, made by ``make model_records`` with the pa
      - ss_hot band 0
      - ss_hot band 1
    * - 1.6
-     - 18.11 / -17.40
-     - 17.96 / -17.08
-     - 17.16 / -19.22
-     - 17.07 / -17.96
+     - 18.03 / -17.00
+     - 17.81 / -16.52
+     - 16.81 / -19.56
+     - 16.64 / -17.27
    * - 2.0
-     - 17.64 / -17.42
-     - 17.48 / -15.94
-     - 16.60 / -17.86
-     - 16.50 / -16.17
+     - 17.47 / -17.13
+     - 17.26 / -15.23
+     - 16.16 / -18.32
+     - 15.98 / -15.40
    * - 2.4
-     - 17.12 / -17.15
-     - 16.96 / -14.81
-     - 16.00 / -16.44
-     - 15.90 / -14.61
+     - 16.87 / -17.03
+     - 16.66 / -14.03
+     - 15.47 / -16.92
+     - 15.30 / -13.84
    * - 2.8
-     - 16.57 / -16.53
-     - 16.42 / -13.70
-     - 15.38 / -15.02
-     - 15.28 / -13.24
+     - 16.26 / -16.58
+     - 16.05 / -12.91
+     - 14.78 / -15.45
+     - 14.61 / -12.50
 
 .. list-table:: Gain against input level, dB (model, make model_records)
    :header-rows: 1
@@ -335,35 +335,35 @@ Every figure below is from the model, made by ``make model_records`` with the pa
      - ss_hot band 0
      - ss_hot band 1
    * - -40 dBm
-     - 17.63
-     - 16.96
-     - 16.60
-     - 15.90
+     - 17.47
+     - 16.66
+     - 16.15
+     - 15.30
    * - -20 dBm
-     - 17.60
-     - 16.92
-     - 16.53
-     - 15.83
+     - 17.43
+     - 16.61
+     - 16.09
+     - 15.23
    * - -12 dBm
-     - 17.39
-     - 16.70
-     - 15.91
-     - 15.14
+     - 17.20
+     - 16.37
+     - 15.44
+     - 14.55
    * - -8 dBm
-     - 16.34
-     - 15.64
-     - 13.48
-     - 12.41
+     - 16.06
+     - 15.19
+     - 12.71
+     - 11.58
    * - -4 dBm
-     - 13.08
-     - 12.37
-     - 9.88
-     - 8.76
+     - 12.76
+     - 11.87
+     - 9.06
+     - 7.90
    * - 0 dBm
-     - 9.32
-     - 8.61
-     - 6.02
-     - 4.88
+     - 8.99
+     - 8.10
+     - 5.19
+     - 4.01
 
 .. list-table:: IIP3 against input level per tone, dBm (model, make model_records)
    :header-rows: 1
@@ -374,31 +374,31 @@ Every figure below is from the model, made by ``make model_records`` with the pa
      - ss_hot band 0
      - ss_hot band 1
    * - -40 dBm
-     - 3.87
-     - 3.70
-     - 1.61
-     - 1.63
-   * - -30 dBm
-     - 3.78
-     - 3.55
-     - 1.33
-     - 1.26
-   * - -20 dBm
      - 3.45
-     - 3.20
-     - -0.59
-     - -0.99
+     - 3.11
+     - 1.67
+     - 1.35
+   * - -30 dBm
+     - 3.37
+     - 2.98
+     - 1.36
+     - 1.06
+   * - -20 dBm
+     - 3.11
+     - 2.75
+     - -0.75
+     - -0.63
    * - -10 dBm
-     - -2.24
-     - -2.26
-     - -3.39
+     - -2.36
+     - -2.41
      - -3.58
+     - -3.71
 
-At -30 dBm per tone the model's IIP3 meets the specification's stretch row of -10 dBm or better by 11.26 dB at the worst case of these records (ss_hot, band 1, 1.26 dBm). Over the whole signoff run the worst corner is ss_cold, whose band 1 gives 0.56 dBm, 10.56 dB above the row (model bench, whole signoff run). Above about -20 dBm per tone the two tones reach the clamp, and the intercept read from them no longer extrapolates.
+At -30 dBm per tone the model's IIP3 meets the specification's stretch row of -10 dBm or better by 11.06 dB at the worst case of these records (ss_hot, band 1, 1.06 dBm). Over the whole sign-off run the worst corner is ss_cold, whose band 1 gives 0.32 dBm, 10.32 dB above the row (model bench of ``signoff run signoff/ennix.toml`` on commit f12923e). Above about -20 dBm per tone the two tones reach the clamp, and the intercept read from them no longer extrapolates.
 
 Limits of the records
 ---------------------
 
-The model's input is rin in series with one inductance or capacitance sized at the band centre, so it does not follow the input tank away from the centre. Its worst S11 in band 0 reads -17.37 dB at tt, where the transistors read -12.12 dB (``signoff sim signoff/ennix.toml rx_ac --corner tt``, extracted core). Only the band-centre figures of the model are fitted, and the S11 and gain away from the centre are the model's own.
+The model's input is rin in series with one inductance or capacitance sized at the band centre, so it does not follow the input tank away from the centre. Its worst S11 in band 0 reads -17.08 dB at tt (make model_records), where the transistors read -12.09 dB (rx_ac of ``signoff run signoff/ennix.toml`` on commit f12923e, trsw_core, lnta and band_cap extracted). Only the band-centre figures of the model are fitted, and the S11 and gain away from the centre are the model's own.
 
-The model is memoryless. Its p(v) comes from single tones at the band centre, so it carries neither the LNTA's input expansion as an impedance nor any dependence of the products on the tone spacing. It was held to the transistors at tt and ss_cold only, with tones 10 MHz either side of each band centre. ss_hot and ff_cold were not run on transistors. At ff_cold the fitted c5 is positive (11.8 1/V^4 in band 0), so the polynomial has no peak there and the clamp alone limits p.
+The model is memoryless. Its p(v) comes from single tones at the band centre, so it carries neither the LNTA's input expansion as an impedance nor any dependence of the products on the tone spacing. It was held to the transistors at tt and ss_cold only, with tones 10 MHz either side of each band centre. ss_hot and ff_cold were not run on transistors. At ff_cold the fitted c5 is positive in band 1 (30.35 1/V^4, model bench of the sign-off run), so the polynomial has no peak there and the clamp alone limits p.
