@@ -18,7 +18,7 @@ The drawn LNTA is 68.25 by 59.95 um (4092 um^2). Its P and N halves are mirror i
 
 The drawn band capacitor is 71.45 by 60.25 um (4305 um^2). Its switch lies at the centre, between its two MIMs on the differential axis, with the LNA_P side on the left and the LNA_N side its mirror image on the right. The bias resistors stand outside the MIMs, the two inverters of the band driver sit above the LNA_P MIM, and a substrate guard ring surrounds the block.
 
-Colours: deep n-well grey, n-well light blue, diffusion green, tap pale green, poly red, li1 purple, met1 blue, met2 orange, met3 teal, met4 olive, MIM top plate dark red. Each picture is made by ``make datasheet`` (layout/plot_layout.py) from build/layout/CELL.gds, which ``make layout`` draws. trsw_bias and lnta_bias are not drawn, so no area is given for them.
+Colours: deep n-well grey, n-well light blue, diffusion green, tap pale green, poly red, li1 purple, met1 blue, met2 orange, met3 teal, met4 olive, MIM top plate dark red. Each picture is made by ``make datasheet`` (layout/plot_layout.py) from build/layout/CELL.gds, which ``make layout`` draws. The last ``make datasheet`` stopped on the missed S11 stretch row before it reached the pictures, so the pictures of lnta and band_cap are not in doc/plots yet and the picture of trsw_core is from an earlier run of the target. trsw_bias and lnta_bias are not drawn, so no area is given for them.
 
 Each drawn block has its own sign-off configuration, whose run checks DRC and LVS and simulates the block's rows on signoff's own extraction of the GDS. All three ended SIGNOFF PASS on commit f12923e.
 
@@ -368,7 +368,7 @@ The figures come from one whole ``signoff run signoff/ennix.toml`` on commit f12
      - 16.12 dB
      -
 
-The S11 stretch row is missed. Its worst value is -9.535 dB at ss_hot in band 1, where the earlier sign-off run, with lnta and band_cap as schematics and a 1.92 nH tank, read -10.16 dB, and band 1 also comes within 0.2 dB of -10 dB at tt (-10.15 dB), ss_cold (-10.02 dB) and ff_cold (-10.15 dB). The -8 dB row is met with 1.5 dB to spare. The drawn lnta and band_cap add capacitance on the LNA node, and the tank was retuned from 1.92 nH to 1.86 nH a half to centre the bands again, at a cost of about 0.05 dB of insertion loss.
+The S11 stretch row is missed. Its worst value is -9.535 dB at ss_hot in band 1, where the earlier sign-off run, with lnta and band_cap as schematics and a 1.92 nH tank, read -10.16 dB, and band 1 also comes within 0.2 dB of -10 dB at tt (-10.15 dB), ss_cold (-10.02 dB) and ff_cold (-10.15 dB). The -8 dB row is met with 1.5 dB to spare. Because ``make datasheet`` stops when any of its runs misses a row, its last run stopped after rx_ac on this miss, and none of the plots in this datasheet was redrawn. The drawn lnta and band_cap add capacitance on the LNA node, and the tank was retuned from 1.92 nH to 1.86 nH a half to centre the bands again, at a cost of about 0.05 dB of insertion loss.
 
 The stress margin judges each body junction signed, reverse up to 5.5 V and forward at most 0.5 V. Its least value is set by the shunt device's body junctions, which are forward biased by a few tens of millivolts when an LNTA input dips below VSS under the tone. At ff_cold it is 0.463 V, and 0.4627 V at least over eight fixed-seed mismatch samples there. The MIMs keep at least 0.450 V to their 5.0 V rating and the well junctions at least 0.398 V, both at ff_cold, and project rows hold both at or above 0 V. At 23 dBm the antenna carries 23.01 to 23.02 dBm at every corner.
 
@@ -378,17 +378,17 @@ The stress margin judges each body junction signed, reverse up to 5.5 V and forw
 .. image:: plots/gain.png
    :alt: Gain against frequency in both bands at tt and ss_hot
 
-S11 and gain from the antenna node into the mixer load, 21 points across each band. Made by ``make datasheet`` (tools/plots.tcl) from ``signoff sim signoff/ennix.toml rx_ac --corner tt,ss_hot --at band=0,1 --out build/datasheet/rx_ac``, trsw_core, lnta and band_cap extracted.
+S11 and gain from the antenna node into the mixer load, 21 points across each band. Made by ``make datasheet`` (tools/plots.tcl) from ``signoff sim signoff/ennix.toml rx_ac --corner tt,ss_hot --at band=0,1 --out build/datasheet/rx_ac``. This plot was not redrawn for the figures above (see the note after the results table), so it still shows an earlier run with only trsw_core extracted and the 1.92 nH tank.
 
 .. image:: plots/noise.png
    :alt: Noise figure at both band centres at every corner
 
-Noise figure of switch plus LNTA at 2.0 and 2.4 GHz. Made by ``make datasheet`` (tools/plots.tcl) from ``signoff sim signoff/ennix.toml rx_noise --corner tt,ss_hot,ss_cold,ff_cold --at band=0,1 --out build/datasheet/rx_noise``, trsw_core, lnta and band_cap extracted.
+Noise figure of switch plus LNTA at 2.0 and 2.4 GHz. Made by ``make datasheet`` (tools/plots.tcl) from ``signoff sim signoff/ennix.toml rx_noise --corner tt,ss_hot,ss_cold,ff_cold --at band=0,1 --out build/datasheet/rx_noise``. This plot was not redrawn for the figures above (see the note after the results table), so it still shows an earlier run with only trsw_core extracted and the 1.92 nH tank.
 
 .. image:: plots/stress.png
    :alt: Voltage of the pair that sets the stress margin under the 23 dBm tone at ff_cold
 
-Voltage of the pair that sets the stress margin at ff_cold, with its limits. The tone steps from 0 dBm to 23 dBm at 300 ns, and the right panel shows the last 2 ns. Made by ``make datasheet`` (tools/plots.tcl) from ``signoff sim signoff/ennix.toml tx_tone --corner ff_cold --samples 0 --out build/datasheet/tx_tone``, trsw_core, lnta and band_cap extracted.
+Voltage of the pair that sets the stress margin at ff_cold, with its limits. The tone steps from 0 dBm to 23 dBm at 300 ns, and the right panel shows the last 2 ns. Made by ``make datasheet`` (tools/plots.tcl) from ``signoff sim signoff/ennix.toml tx_tone --corner ff_cold --samples 0 --out build/datasheet/tx_tone``. This plot was not redrawn for the figures above (see the note after the results table), so it still shows an earlier run with only trsw_core extracted and the 1.92 nH tank.
 
 Mode timing
 -----------
@@ -436,7 +436,7 @@ frontend also prints tx_stack_settle_ns, the time until every stack node is with
 .. image:: plots/settling.png
    :alt: Gain envelope through the change from Tx to Rx at tt and ss_hot
 
-Gain from the antenna to the mixer load, one 2.0 GHz period at a time, as RXEN rises at 200 ns. The dashed lines mark where each corner settles. Made by ``make datasheet`` (tools/plots.tcl) from ``signoff sim signoff/ennix.toml frontend --corner tt,ss_hot --out build/datasheet/frontend``, trsw_core, lnta and band_cap extracted.
+Gain from the antenna to the mixer load, one 2.0 GHz period at a time, as RXEN rises at 200 ns. The dashed lines mark where each corner settles. Made by ``make datasheet`` (tools/plots.tcl) from ``signoff sim signoff/ennix.toml frontend --corner tt,ss_hot --out build/datasheet/frontend``. This plot was not redrawn for the figures above (see the note after the results table), so it still shows an earlier run with only trsw_core extracted and the 1.92 nH tank.
 
 Supply current and power
 ------------------------
@@ -578,4 +578,4 @@ The Verilog-A model ``model/ennix_rxpath.va`` stands in for the receive path in 
 
 The model's least gain, 15.30 dB at ss_hot in band 1, is held by its own row at 12 dB. The gain error is small because the model's gain is the fitted product of exactly the block transfers that make up the whole path's AC gain, so it shows that the blocks compose as the path does. It is not a test of the model away from the band centre. The model's noise figure is checked against the fitted one in every bench run, and the bench fails if they differ by more than 0.05 dB. IIP3 is in available power per tone of the 100 ohm source, from a two-tone run at fc plus and minus 50 MHz, -30 dBm per tone, and the lower of the two bands gives the row's figure. ss_cold has the lowest intercept, because its fitted cubic is about 1.9 times as large as at tt.
 
-The model's linearity is held to two-tone and compression runs of the whole path on transistors by ``make linearity_records`` ("Receive-path model and its records", Linearity against the transistors). In band 0 the input 1 dB compression point is -8.48 dBm at tt and -10.78 dBm at ss_cold on the model, against -8.80 dBm and -11.28 dBm on the extracted core. IIP3 at -30 dBm per tone, with tones 10 MHz either side of the centre, is 3.83 dBm at tt and 0.85 dBm at ss_cold on the model, against 3.48 dBm and 0.38 dBm on the extracted core. The model reads up to 0.67 dB high on IIP3 and 0.50 dB high on the compression point, in both bands, so use the transistor figures where the margin is thin. From ``make model_records`` (model), the compression point is -11.62 dBm at ss_hot in band 1. The model's S11 away from the centre does not follow the input tank, so the S11 figures of this datasheet are the transistors'.
+The model's linearity is held to two-tone and compression runs of the whole path on transistors by ``make linearity_records`` ("Receive-path model and its records", Linearity against the transistors). In band 0 the input 1 dB compression point is -8.65 dBm at tt and -10.72 dBm at ss_cold on the model, against -8.95 dBm and -11.11 dBm on the transistors (trsw_core, lnta and band_cap extracted). IIP3 at -30 dBm per tone, with tones 10 MHz either side of the centre, is 3.42 dBm at tt and 0.73 dBm at ss_cold on the model, against 3.11 dBm and 0.26 dBm on the transistors. The model reads up to 0.74 dB high on IIP3 and 0.39 dB high on the compression point, in both bands, so use the transistor figures where the margin is thin. From ``make model_records`` (model), the compression point is -11.62 dBm at ss_hot in band 1. The model's S11 away from the centre does not follow the input tank, so the S11 figures of this datasheet are the transistors'.

@@ -135,7 +135,7 @@ Making the records
      - One tone at fc, 16 levels from -40 to -4 dBm, window 100 to 120 ns
      - path_compression_K.txt (vant, vout) for level K
 
-IIP3 is taken as in the model bench, Pin + (P1 - P3) / 2 at the output, the lower side. The input 1 dB compression point is where the transducer gain (vout over the source EMF) has fallen 1 dB below its value at -40 dBm, interpolated between the 1 dB steps of the levels, so the transistors' own input expansion is counted. Each transistor run is repeated at half the maximum step (5 ps), and the records give the move. The target took 9 min 52 s on this machine with two simulations at once, and 21 min for the records above, while other runs shared the machine.
+IIP3 is taken as in the model bench, Pin + (P1 - P3) / 2 at the output, the lower side. The input 1 dB compression point is where the transducer gain (vout over the source EMF) has fallen 1 dB below its value at -40 dBm, interpolated between the 1 dB steps of the levels, so the transistors' own input expansion is counted. Each transistor run is repeated at half the maximum step (5 ps), and the records give the move. The run behind the records below took 24 min 41 s on this machine with two simulations at once, while other runs shared the machine.
 
 Linearity against the transistors
 ---------------------------------
@@ -155,38 +155,38 @@ Every figure below is from one ``make linearity_records``. Path figures are the 
      - P1dB difference
    * - tt
      - 0
-     - 3.48 dBm
-     - 3.83 dBm
-     - +0.35 dB
-     - -8.80 dBm
-     - -8.48 dBm
-     - +0.32 dB
+     - 3.11 dBm
+     - 3.42 dBm
+     - +0.31 dB
+     - -8.95 dBm
+     - -8.65 dBm
+     - +0.29 dB
    * - tt
      - 1
-     - 3.30 dBm
-     - 3.60 dBm
-     - +0.29 dB
-     - -8.80 dBm
-     - -8.53 dBm
-     - +0.27 dB
+     - 2.78 dBm
+     - 3.03 dBm
+     - +0.25 dB
+     - -8.97 dBm
+     - -8.74 dBm
+     - +0.23 dB
    * - ss_cold
      - 0
-     - 0.38 dBm
-     - 0.85 dBm
-     - +0.59 dB
-     - -11.28 dBm
-     - -10.78 dBm
-     - +0.50 dB
+     - 0.26 dBm
+     - 0.73 dBm
+     - +0.74 dB
+     - -11.11 dBm
+     - -10.72 dBm
+     - +0.39 dB
    * - ss_cold
      - 1
-     - 0.22 dBm
-     - 0.61 dBm
-     - +0.67 dB
-     - -11.25 dBm
-     - -10.80 dBm
-     - +0.46 dB
+     - -0.03 dBm
+     - 0.38 dBm
+     - +0.66 dB
+     - -11.10 dBm
+     - -10.76 dBm
+     - +0.34 dB
 
-The model agrees with the transistors within 0.67 dB on IIP3 at every level from -30 to -20 dBm and within 0.50 dB on the compression point, against the 1 dB that the design review set. The model reads high in every case. Its largest IIP3 difference is at -20 dBm per tone at ss_cold in band 1, where the transistors' intercept has fallen by 0.91 dB from its value at -30 dBm and the model's by 0.63 dB.
+The model agrees with the transistors within 0.74 dB on IIP3 at every level from -30 to -20 dBm and within 0.39 dB on the compression point, against the 1 dB that the design review set. The model reads high in every case. Its largest IIP3 difference is at -20 dBm per tone at ss_cold in band 0, where the transistors' intercept has fallen by 0.79 dB from its value at -30 dBm and the model's by 0.52 dB.
 
 .. list-table:: IIP3 per tone against level, dBm, transistors / model (make linearity_records, trsw_core, lnta and band_cap extracted)
    :header-rows: 1
@@ -197,20 +197,20 @@ The model agrees with the transistors within 0.67 dB on IIP3 at every level from
      - ss_cold band 0
      - ss_cold band 1
    * - -30 dBm
-     - 3.48 / 3.83
-     - 3.30 / 3.60
-     - 0.38 / 0.85
-     - 0.22 / 0.61
+     - 3.11 / 3.42
+     - 2.78 / 3.03
+     - 0.26 / 0.73
+     - -0.03 / 0.38
    * - -25 dBm
-     - 3.58 / 3.75
-     - 3.37 / 3.51
-     - 0.23 / 0.61
-     - 0.10 / 0.45
+     - 3.18 / 3.36
+     - 2.84 / 2.97
+     - 0.16 / 0.60
+     - -0.09 / 0.30
    * - -20 dBm
-     - 3.29 / 3.50
-     - 3.08 / 3.25
-     - -0.68 / -0.08
-     - -0.69 / -0.02
+     - 2.91 / 3.16
+     - 2.64 / 2.81
+     - -0.53 / 0.21
+     - -0.62 / 0.05
 
 .. list-table:: Transducer gain against its value at -40 dBm, dB, transistors / model (make linearity_records, trsw_core, lnta and band_cap extracted)
    :header-rows: 1
@@ -224,34 +224,34 @@ The model agrees with the transistors within 0.67 dB on IIP3 at every level from
      - -0.04 / -0.04
      - -0.04 / -0.04
      - -0.07 / -0.07
-     - -0.07 / -0.08
+     - -0.08 / -0.08
    * - -12 dBm
-     - -0.26 / -0.25
-     - -0.27 / -0.26
-     - -0.73 / -0.59
-     - -0.72 / -0.57
+     - -0.28 / -0.27
+     - -0.30 / -0.29
+     - -0.68 / -0.54
+     - -0.68 / -0.55
    * - -10 dBm
-     - -0.56 / -0.42
-     - -0.56 / -0.44
-     - -1.61 / -1.47
-     - -1.60 / -1.49
+     - -0.61 / -0.44
+     - -0.62 / -0.48
+     - -1.55 / -1.43
+     - -1.55 / -1.47
    * - -8 dBm
-     - -1.40 / -1.29
-     - -1.40 / -1.32
-     - -2.91 / -3.00
-     - -2.94 / -3.03
+     - -1.49 / -1.41
+     - -1.52 / -1.47
+     - -2.90 / -2.97
+     - -2.96 / -3.02
    * - -6 dBm
-     - -2.74 / -2.82
-     - -2.79 / -2.85
-     - -4.49 / -4.74
-     - -4.59 / -4.78
+     - -2.90 / -2.96
+     - -3.00 / -3.03
+     - -4.55 / -4.71
+     - -4.69 / -4.77
    * - -4 dBm
-     - -4.37 / -4.56
-     - -4.48 / -4.59
-     - -6.24 / -6.59
-     - -6.40 / -6.63
+     - -4.60 / -4.71
+     - -4.78 / -4.79
+     - -6.37 / -6.57
+     - -6.59 / -6.62
 
-Halving the maximum step from 10 ps to 5 ps moved the transistors' IIP3 by at most 0.069 dB (ss_cold, band 1, -22.5 dBm) and their compression point by at most 0.015 dB (ss_cold, band 0). The compression point is within the 0.05 dB that the architecture sets for transient gains and shifts. The architecture sets no bound for an intercept, whose third-order products sit about 67 dB below the tones, and the IIP3 move is a tenth of the model's 1 dB agreement. At 20 ps the IIP3 at -30 dBm moved by up to 0.096 dB on halving, so the records run at 10 ps.
+Halving the maximum step from 10 ps to 5 ps moved the transistors' IIP3 by at most 0.064 dB (ss_cold, band 1, -20 dBm) and their compression point by at most 0.012 dB (ss_cold, band 0). The compression point is within the 0.05 dB that the architecture sets for transient gains and shifts. The architecture sets no bound for an intercept, whose third-order products sit about 67 dB below the tones, and the IIP3 move is under a tenth of the model's 1 dB agreement. At 20 ps the IIP3 at -30 dBm moved by up to 0.096 dB on halving, so the records run at 10 ps. That comparison was made while lnta and band_cap were still schematics and was not rerun.
 
 Records
 -------
