@@ -232,7 +232,7 @@ foreach key [lsort [dict keys $runs]] {
     }
 }
 
-modelsim::write_table $out summary "transistors: extracted core, $path; model: cards in $fit" \
+modelsim::write_table $out summary "transistors: trsw_core, lnta and band_cap extracted, $path; model: cards in $fit" \
     {corner band path_iip3_dbm_lowest model_iip3_dbm_lowest worst_model_minus_path_db path_iip3_step_move_db \
      path_p1db_dbm model_p1db_dbm model_minus_path_db path_p1db_step_move_db max_step_s} $summary_rows
 modelsim::write_table $out iip3 "IIP3 per tone against level, dBm" \
