@@ -586,7 +586,29 @@ After both redraws the 1.92 nH tank still left both bands tuned low, with S11 le
      - -9.00 dB (ss_hot)
      - 15.27 dB
 
-The tank is now 1.86 nH a half. It keeps the insertion loss at ss_hot within the architecture's 1.85 dB budget ("Ennix receive front end: architecture", Budgets) and moves the worst S11 from -9.00 dB to -9.54 dB, 1.5 dB inside the specification's -8 dB. The S11 stretch row (-10 dB) is missed at ss_hot in band 1 after three attempts: the band_cap redraw (-8.69 to -8.92 dB at 1.92 nH), the LNTA redraw (to -9.00 dB with both) and the tank retune (-9.54 dB). A smaller tank meets it, and larger band_cap MIMs win back part of the loss, which copies of the configuration with the MIMs scaled in the merged netlist showed (runs not kept): 1.79 nH with 22.0 um MIMs gave -10.20 dB in band 1 and -10.64 dB in band 0 at 1.867 dB of insertion loss at ss_hot, and 1.79 nH with the present 20.8 um MIMs about 1.89 dB. Neither was taken, because the insertion loss is the main figure and would pass the 1.85 dB budget. signoff prints the miss as a note in every run, and it refuses a pending row for it, because a stretch row gates nothing. The worst noise figure rose from 6.27 dB to 6.57 dB (ss_hot, band 1), of which the LNTA's own noise figure is 4.83 dB. The rise was not split between the drawn blocks and the smaller tank.
+A first retune to 1.86 nH kept the insertion loss at ss_hot within the architecture's 1.85 dB budget ("Ennix receive front end: architecture", Budgets) at 1.819 dB and moved the worst S11 to -9.54 dB (ss_hot, band 1), short of the -10 dB stretch row after three attempts: the band_cap redraw (-8.69 to -8.92 dB at 1.92 nH), the LNTA redraw (-9.00 dB with both) and that retune. signoff prints a missed stretch row as a note and refuses a pending row for it, because a stretch row gates nothing. A smaller tank alone meets the row at about 1.89 dB of loss at ss_hot, and larger band_cap MIMs win back part of that loss, because band 0 then resonates lower and its tank loss falls. Copies of the configuration with the MIMs scaled in the merged netlist (runs not kept) gave 1.867 dB with 22.0 um MIMs and 1.858 dB with 22.6 um at 1.79 nH. The MIMs are now 22.0 um (about 0.98 pF each), because 22.6 um left band 0 only 0.33 dB inside the stretch row at ss_hot, and the tank is 1.79 nH a half (``signoff sim signoff/ennix.toml rx_ac`` and ``sp`` at every corner on 140d68f):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tank a half, 22.0 um MIMs
+     - il_db, tt / ss_hot
+     - Worst S11, band 0 (corner)
+     - Worst S11, band 1 (corner)
+   * - 1.78 nH
+     - 1.771 / 1.876 dB
+     - -10.55 dB (ff_cold)
+     - -10.31 dB (ss_hot)
+   * - 1.79 nH
+     - 1.759 / 1.866 dB
+     - -10.66 dB (ff_cold)
+     - -10.19 dB (ss_hot)
+   * - 1.80 nH
+     - 1.748 / 1.856 dB
+     - -10.66 dB (ss_hot)
+     - -10.08 dB (ss_hot)
+
+The insertion loss at ss_hot is then 0.016 dB over the architecture's budget, with 0.134 dB left to the specification's 2.0 dB, and every row and stretch row is met. band_cap's own step row was widened to 290 to 480 fF with its larger MIMs (335 to 437 fF over the three corners), and the open-switch and small-MIM faults still fail it at every corner (57.1 fF and 12.3 fF at most, ``signoff run signoff/band_cap.toml``). The worst noise figure rose from 6.27 dB to 6.61 dB (ss_hot, band 0), against 7 dB. The rise was not split between the drawn blocks and the smaller tank.
 
 The transient figures were shown converged again on the drawn blocks with the 1.86 nH tank, by ``signoff sim signoff/ennix.toml BENCH --corner tt,ff_cold --samples 0 --at tstep=20p,10p`` on f12923e. Halving the step moved tx_tone's stress, MIM and well-junction margins by at most 3.6 mV and its isolation shift by 0.002 dB, tx_start's margins by at most 2.2 mV, its LNTA peak by 1.8 mV and its least isolation by 0.036 dB, and frontend's gain by 0.025 dB and its settling by 0 ns, each within the bounds that the architecture states (50 mV, 0.05 dB and 10 ns).
 
