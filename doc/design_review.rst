@@ -235,12 +235,12 @@ The built design was reviewed from its netlists and from reruns of tx_tone, the 
      - rx_ac printed the LNTA's VDS minus VDSAT through @m probes. signoff renumbers the devices of an extracted block, so once lnta is drawn the probes fail, and the ngspice error voids the run, so the S11 and gain rows would give no value.
      - serious
      - rx_ac reads node voltages only (``iref_headroom_v``, ``tank_r_ohm``, ``out_dc_v``). The VDS minus VDSAT margins of the common-gate devices, the cascodes and the lnta_bias reference devices come from bench/bias_margins.sp, which ``make bias_margins`` runs on the schematic at the four locked corners through a configuration outside signoff/, with each margin held at or above 0 V.
-     - rx_ac at every corner with trsw_core, lnta and band_cap extracted (``signoff run signoff/ennix.toml`` on f12923e: worst S11 -9.535 dB and gain 15.30 dB, both at ss_hot in band 1), and ``make bias_margins`` (least margin 0.117 V, common-gate device at ss_cold).
+     - rx_ac at every corner with trsw_core, lnta and band_cap extracted (``signoff run signoff/ennix.toml`` on 7edc761: worst S11 -10.19 dB and gain 15.34 dB, both at ss_hot in band 1), and ``make bias_margins`` (least margin 0.117 V, common-gate device at ss_cold).
    * - DR-33
      - Once lnta is drawn, the receive path and the model's block runs simulate its extraction, so a patch of its schematic alone (straight coupling, small coupling MIMs) moves no judged figure and the faults check fails.
      - moderate
      - Each LNTA fault makes the same slip in xschem/lnta.sch and layout/lnta.tcl, and its build redraws and re-extracts the layout, so the patched copy still passes LVS and its extraction carries the slip.
-     - The faults check of ``signoff run signoff/ennix.toml`` on f12923e: the straight coupling fails the gain row (-1.03 dB at ss_hot in band 1) and the small coupling MIMs fail the model's own gain row (8.72 dB at ss_hot). The half-load fault stays a listed miss (14.21 dB). ``signoff run signoff/lnta.toml`` catches the first two on the drawn block's input resistance row.
+     - The faults check of ``signoff run signoff/ennix.toml`` on 7edc761: the straight coupling fails the gain row (-0.99 dB at ss_hot in band 1) and the small coupling MIMs fail the model's own gain row (8.76 dB at ss_hot). The half-load fault stays a listed miss (14.25 dB). ``signoff run signoff/lnta.toml`` catches the first two on the drawn block's input resistance row.
    * - DR-34
      - With the tone on the RXEN edge at ff_cold the isolation was 16.2 dB over 10 to 50 ns, and the plan judged the PA wait by stress and LNTA peak alone and gave two PA waits.
      - moderate

@@ -18,43 +18,43 @@ BAND --> band_cap (1.8 V inverter and switch)
 
 ## Results
 
-Every figure below is from one whole `signoff run signoff/ennix.toml` on commit f12923e, over the locked corners tt, ss_hot, ss_cold and ff_cold. The switch core trsw_core, the LNTA lnta and the band capacitor band_cap are drawn, and every bench simulates their extractions (capacitance only, fingers merged by `make extract`), so each transistor figure is tagged extracted. trsw_bias and lnta_bias are still simulated from their schematics with estimated wire loads. The Verilog-A model is fitted at each corner from block runs of the same netlists, and its figures are tagged model. The worst corner differs from row to row, as the table shows. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives both bands at tt and at ss_hot, the mode timing and power at every corner, the stability sweep, the plots and the drawn blocks, and [doc/model_records.rst](doc/model_records.rst) the model's long records and its linearity beside the transistors.
+Every figure below is from one whole `signoff run signoff/ennix.toml` on commit 7edc761, over the locked corners tt, ss_hot, ss_cold and ff_cold. The switch core trsw_core, the LNTA lnta and the band capacitor band_cap are drawn, and every bench simulates their extractions (capacitance only, fingers merged by `make extract`), so each transistor figure is tagged extracted. trsw_bias and lnta_bias are still simulated from their schematics with estimated wire loads. The Verilog-A model is fitted at each corner from block runs of the same netlists, and its figures are tagged model. The worst corner differs from row to row, as the table shows. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives both bands at tt and at ss_hot, the mode timing and power at every corner, the stability sweep, the plots and the drawn blocks, and [doc/model_records.rst](doc/model_records.rst) the model's long records and its linearity beside the transistors.
 
 | Figure | Bench | Limit | tt | Worst | Worst at | Source |
 |---|---|---|---|---|---|---|
-| Rx insertion loss at 2.0 GHz | sp | at most 2.0 dB | 1.712 dB | 1.819 dB | ss_hot | extracted |
+| Rx insertion loss at 2.0 GHz | sp | at most 2.0 dB | 1.759 dB | 1.866 dB | ss_hot | extracted |
 | Tx isolation at 2.0 GHz | sp | at least 20 dB | 31.72 dB | 28.71 dB | ss_hot | extracted |
-| S11 across the band, band 0 / band 1 | rx_ac | at most -8 dB | -12.09 / -10.15 dB | -9.54 dB | ss_hot, band 1 | extracted |
-| Gain, antenna node to mixer load, band 0 / band 1 | rx_ac | at least 12 dB | 17.47 / 16.66 dB | 15.30 dB | ss_hot, band 1 | extracted |
-| Noise figure, switch plus LNTA, band 0 / band 1 | rx_noise | at most 7 dB | 5.27 / 5.24 dB | 6.57 dB | ss_hot, band 1 | extracted |
-| Change of Tx isolation, 0 dBm to 23 dBm | tx_tone | at most 1 dB | 0.212 dB | 0.289 dB | ss_hot | extracted |
+| S11 across the band, band 0 / band 1 | rx_ac | at most -8 dB | -12.07 / -10.79 dB | -10.19 dB | ss_hot, band 1 | extracted |
+| Gain, antenna node to mixer load, band 0 / band 1 | rx_ac | at least 12 dB | 17.48 / 16.70 dB | 15.34 dB | ss_hot, band 1 | extracted |
+| Noise figure, switch plus LNTA, band 0 / band 1 | rx_noise | at most 7 dB | 5.33 / 5.25 dB | 6.61 dB | ss_hot, band 0 | extracted |
+| Change of Tx isolation, 0 dBm to 23 dBm | tx_tone | at most 1 dB | 0.211 dB | 0.289 dB | ss_hot | extracted |
 | Device stress margin at 23 dBm, body junctions signed | tx_tone | at least 0 V | 0.446 V | 0.421 V | ss_hot, MSH body-source | extracted |
 | Device stress margin, 8 mismatch samples | tx_tone | at least 0 V | | 0.4627 V | ff_cold | extracted |
 | MIM margin to 5.0 V at 23 dBm (project row) | tx_tone | at least 0 V | 0.798 V | 0.450 V | ff_cold, M1 well to drain | extracted |
 | Well-junction margin at 23 dBm (project row) | tx_tone | at least 0 V | 0.713 V | 0.398 V | ff_cold, P-well to deep n-well | extracted |
-| Rx settling after RXEN rises, cascodes from off | frontend | at most 1000 ns, 300 ns by a project row | 158.3 ns | 218.8 ns | ss_hot | extracted |
+| Rx settling after RXEN rises, cascodes from off | frontend | at most 1000 ns, 300 ns by a project row | 158.8 ns | 219.3 ns | ss_hot | extracted |
 | Receive power | frontend | at most 10 mW | 2.93 mW | | tt only | extracted |
 | Tx power at the IP's pins (project row) | frontend | at most 100 uW | 59.5 uW | | tt only | extracted |
-| Whole-circuit gain in transient | frontend | at least 12 dB | 17.43 dB | 16.12 dB | ss_hot | extracted |
-| Device margin, RXEN falling and 23 dBm from 100 ns later (project row) | tx_start | at least 0 V | 0.400 V | 0.362 V | ss_cold | extracted |
+| Whole-circuit gain in transient | frontend | at least 12 dB | 17.44 dB | 16.12 dB | ss_hot | extracted |
+| Device margin, RXEN falling and 23 dBm from 100 ns later (project row) | tx_start | at least 0 V | 0.400 V | 0.361 V | ss_cold | extracted |
 | MIM / well-junction margin over the same run (project rows) | tx_start | at least 0 V | 1.699 / 0.858 V | 1.273 / 0.511 V | ff_cold | extracted |
 | LNTA input peak over the same run (project row) | tx_start | at most 0.5 V | 0.107 V | 0.172 V | ss_hot | extracted |
 | Least isolation over the tone, 20 ns windows (project row) | tx_start | at least 20 dB | 35.16 dB | 30.88 dB | ss_hot | extracted |
-| S11 stretch row, both bands | rx_ac | at most -10 dB | -10.15 dB | -9.54 dB, missed | ss_hot, band 1 | extracted |
+| S11 stretch row, both bands | rx_ac | at most -10 dB | -10.79 dB | -10.19 dB | ss_hot, band 1 | extracted |
 | Least LNTA input resistance, differential / common mode, 0.1 to 20 GHz | stability | at least 0 ohm | 20.29 / 5.72 ohm | 18.03 / 4.55 ohm | ss_hot | extracted |
-| Least Rollett factor K of the receive path, 0.1 to 20 GHz | stability | at least 1 | 59.98 | 51.38 | ss_cold, band 1 | extracted |
+| Least Rollett factor K of the receive path, 0.1 to 20 GHz | stability | at least 1 | 59.97 | 51.37 | ss_cold, band 1 | extracted |
 | Least Edwards-Sinsky factor mu of the receive path, 0.1 to 20 GHz | stability | at least 1 | 1.071 | 1.063 | ss_cold, band 1 | extracted |
 | Model minus transistors, band-centre gain, both bands | model | at most 1 dB | 0.0002 dB | 0.0002 dB | tt, ss_hot | model against extracted |
-| Model's own band-centre gain, least of both bands | model | at least 12 dB | 16.66 dB | 15.30 dB | ss_hot, band 1 | model |
-| IIP3 stretch row, two tones on the model, lower of both bands | model | at least -10 dBm | 2.98 dBm | 0.32 dBm | ss_cold | model |
+| Model's own band-centre gain, least of both bands | model | at least 12 dB | 16.70 dB | 15.34 dB | ss_hot, band 1 | model |
+| IIP3 stretch row, two tones on the model, lower of both bands | model | at least -10 dBm | 2.97 dBm | 0.33 dBm | ss_cold | model |
 
-The S11 stretch row is missed. The drawn LNTA and band capacitor add capacitance on the LNA node, and the tank, now 1.86 nH a half, was retuned only as far as the insertion loss at ss_hot stays within its 1.85 dB budget. A 1.79 nH tank with larger band_cap MIMs meets the stretch row at about 1.87 dB of insertion loss at ss_hot (doc/design_notes.rst, Receive path on the drawn LNTA and band capacitor).
+The drawn LNTA and band capacitor add capacitance on the LNA node, so the tank is now 1.79 nH a half and band_cap's MIMs are 22.0 um, which keeps both bands under -10 dB of S11 at every corner. This costs about 0.05 dB of insertion loss at ss_hot against a tank that keeps the 1.85 dB budget of the plan but misses the stretch row (doc/design_notes.rst, Receive path on the drawn LNTA and band capacitor).
 
-The same run prints figures that are not judged. The antenna carries 23.01 to 23.02 dBm during the Tx tone at every corner. The PA may start 100 ns after RXEN falls, which tx_start judges, and it must be off before RXEN rises and must not transmit without VDD33 (doc/crossings.rst, Forbidden sequences). frontend also prints tx_stack_settle_ns, the time until every stack node has charged to within 10 percent of VSD after RXEN falls, which is not a PA wait. Each drawn block has its own configuration, run by CI: `signoff run signoff/trsw_core.toml` gives a dissipative core loss (`core_sp.loss_db`, by maximum available gain) within its 0.7 dB row, `signoff run signoff/lnta.toml` holds the LNTA's differential input resistance at 2.0 GHz between 80 and 140 ohm and its gain into the mixer load at 15 dB or more, and `signoff run signoff/band_cap.toml` holds the band capacitor's differential step between 250 and 400 fF and its band 0 Q at 45 or more, each at tt, ss_hot and ff_cold on signoff's own extraction, with zero DRC errors and an LVS match. All three end SIGNOFF PASS on f12923e.
+The same run prints figures that are not judged. The antenna carries 23.01 to 23.02 dBm during the Tx tone at every corner. The PA may start 100 ns after RXEN falls, which tx_start judges, and it must be off before RXEN rises and must not transmit without VDD33 (doc/crossings.rst, Forbidden sequences). frontend also prints tx_stack_settle_ns, the time until every stack node has charged to within 10 percent of VSD after RXEN falls, which is not a PA wait. Each drawn block has its own configuration, run by CI: `signoff run signoff/trsw_core.toml` gives a dissipative core loss (`core_sp.loss_db`, by maximum available gain) within its 0.7 dB row, `signoff run signoff/lnta.toml` holds the LNTA's differential input resistance at 2.0 GHz between 80 and 140 ohm and its gain into the mixer load at 15 dB or more, and `signoff run signoff/band_cap.toml` holds the band capacitor's differential step between 290 and 480 fF and its band 0 Q at 45 or more, each at tt, ss_hot and ff_cold on signoff's own extraction, with zero DRC errors and an LVS match. All three end SIGNOFF PASS on 7edc761.
 
 The crossings of the specified ranges, both power-up orders and the two forbidden sequences are recorded in doc/crossings.rst, and the design failures met on the way, with their causes and fixes, in doc/design_notes.rst.
 
-What is not built yet, and every row or fault that is not met, stands in `signoff/pending` with its reason. The planted faults are patches that signoff applies to a copy: VGSH taken from the Rx driver (caught by the insertion-loss row), the LNTA's cross-coupling wired straight (caught by the gain row, -1.03 dB at ss_hot), the LNTA's coupling capacitors drawn at a hundredth of their area (caught by the model's own gain row, 8.72 dB at ss_hot) and a missing gate via in the drawn core (caught by LVS). The two LNTA faults make the same slip in the schematic and in the layout script, because the receive path simulates the drawn block's extraction. Halving the LNTA loads is a listed miss on both the gain row and the model's own gain row, because the gain falls only to 14.21 dB. The drawn LNTA and band capacitor carry faults of their own: straight coupling and small coupling capacitors fail lnta's input resistance row, and an open switch and MIMs at a tenth of their area fail band_cap's step row.
+What is not built yet, and every row or fault that is not met, stands in `signoff/pending` with its reason. The planted faults are patches that signoff applies to a copy: VGSH taken from the Rx driver (caught by the insertion-loss row), the LNTA's cross-coupling wired straight (caught by the gain row, -0.99 dB at ss_hot), the LNTA's coupling capacitors drawn at a hundredth of their area (caught by the model's own gain row, 8.76 dB at ss_hot) and a missing gate via in the drawn core (caught by LVS). The two LNTA faults make the same slip in the schematic and in the layout script, because the receive path simulates the drawn block's extraction. Halving the LNTA loads is a listed miss on both the gain row and the model's own gain row, because the gain falls only to 14.25 dB. The drawn LNTA and band capacitor carry faults of their own: straight coupling and small coupling capacitors fail lnta's input resistance row, and an open switch and MIMs at a tenth of their area fail band_cap's step row.
 
 ## Using it
 
