@@ -23,7 +23,7 @@ Every figure below is from one whole `signoff run signoff/ennix.toml` on commit 
 | Figure | Bench | Limit | tt | Worst | Worst at | Source |
 |---|---|---|---|---|---|---|
 | Rx insertion loss at 2.0 GHz | sp | at most 2.0 dB | 1.759 dB | 1.866 dB | ss_hot | extracted |
-| Tx isolation at 2.0 GHz | sp | at least 20 dB | 31.72 dB | 28.71 dB | ss_hot | extracted |
+| Tx isolation at 2.0 GHz | sp | at least 20 dB | 31.73 dB | 28.72 dB | ss_hot | extracted |
 | S11 across the band, band 0 / band 1 | rx_ac | at most -8 dB | -12.07 / -10.79 dB | -10.19 dB | ss_hot, band 1 | extracted |
 | Gain, antenna node to mixer load, band 0 / band 1 | rx_ac | at least 12 dB | 17.48 / 16.70 dB | 15.34 dB | ss_hot, band 1 | extracted |
 | Noise figure, switch plus LNTA, band 0 / band 1 | rx_noise | at most 7 dB | 5.33 / 5.25 dB | 6.61 dB | ss_hot, band 0 | extracted |
