@@ -55,7 +55,7 @@ typical: netlists extract osdi
 test:
 	tclsh tests/all.tcl
 
-check: netlists layout extract osdi test
+check: netlists layout extract osdi test extract_match
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -199,13 +199,11 @@ bias_margins: netlists
 # signoff's extraction of the same GDS, net by net
 .PHONY: extract_match
 
-MATCHED := $(strip $(foreach cell,$(DRAWN),$(if $(wildcard signoff/$(cell).toml),$(cell))))
-
-extract_match: netlists $(MATCHED:%=build/layout/%_merged.spice)
-	@test -n "$(MATCHED)" || { echo "extract_match: no drawn cell has its own configuration in signoff/"; exit 1; }
+extract_match: netlists $(DRAWN:%=build/layout/%_merged.spice)
 	@status=0; \
-	for cell in $(MATCHED); do \
+	for cell in $(DRAWN); do \
 	  echo "== $$cell"; \
+	  test -f signoff/$$cell.toml || { echo "extract_match: $$cell is drawn but has no signoff/$$cell.toml"; status=1; continue; }; \
 	  signoff extract signoff/$$cell.toml $$cell || { echo "extract_match: signoff extract of $$cell failed"; status=1; continue; }; \
 	  tclsh tools/extmatch.tcl build/layout/$${cell}_merged.spice build/extracted/$$cell.spice || status=1; \
 	done; \

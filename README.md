@@ -69,7 +69,7 @@ To draw trsw_core, lnta and band_cap into build/layout (one GDS each) and make t
     make layout extract
     make extract_match
 
-To run the tcltest suite, then `signoff run` on every configuration in `signoff/`, and print the pending list:
+To run the tcltest suite and the extraction match, then `signoff run` on every configuration in `signoff/`, and print the pending list:
 
     make check
 
