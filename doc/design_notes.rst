@@ -610,7 +610,7 @@ A first retune to 1.86 nH kept the insertion loss at ss_hot within the architect
 
 The insertion loss at ss_hot is then 0.016 dB over the architecture's budget, with 0.134 dB left to the specification's 2.0 dB, and every row and stretch row is met. band_cap's own step row was widened to 290 to 480 fF with its larger MIMs (335 to 437 fF over the three corners), and the open-switch and small-MIM faults still fail it at every corner (57.1 fF and 12.3 fF at most, ``signoff run signoff/band_cap.toml``). The worst noise figure rose from 6.27 dB to 6.61 dB (ss_hot, band 0), against 7 dB. The rise was not split between the drawn blocks and the smaller tank.
 
-The transient figures were shown converged again on the drawn blocks with the 1.86 nH tank, by ``signoff sim signoff/ennix.toml BENCH --corner tt,ff_cold --samples 0 --at tstep=20p,10p`` on f12923e. Halving the step moved tx_tone's stress, MIM and well-junction margins by at most 3.6 mV and its isolation shift by 0.002 dB, tx_start's margins by at most 2.2 mV, its LNTA peak by 1.8 mV and its least isolation by 0.036 dB, and frontend's gain by 0.025 dB and its settling by 0 ns, each within the bounds that the architecture states (50 mV, 0.05 dB and 10 ns).
+The transient figures were shown converged again on the drawn blocks with the 1.79 nH tank and the 22.0 um band_cap MIMs, by ``signoff sim signoff/ennix.toml BENCH --corner tt,ff_cold --samples 0 --at tstep=20p,10p`` on 7edc761. Halving the step moved tx_tone's stress, MIM and well-junction margins by at most 3.7 mV and its isolation shift by 0.002 dB, tx_start's margins by at most 2.1 mV, its LNTA peak by 1.9 mV and its least isolation by 0.037 dB, and frontend's gain by 0.025 dB and its settling by 0 ns, each within the bounds that the architecture states (50 mV, 0.05 dB and 10 ns).
 
 Merged extraction of tied-off dummies
 -------------------------------------
