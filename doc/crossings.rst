@@ -1,12 +1,12 @@
 Crossings and power-up
 ======================
 
-The locked corners pair slow transistors with low supplies and high passives, and fast transistors with high supplies and low passives. The specification's ranges also allow the crossings of those pairs, and the supplies can come up in either order. CI runs neither case, so you run them with make targets outside CI. The figures below are from the last run of each target on commit f12923e, with trsw_core, lnta and band_cap extracted (``make extract``, capacitance only, fingers merged) and trsw_bias and lnta_bias from their schematics with estimated wire loads. Every figure is therefore tagged extracted, except the bias margins, which are tagged schematic.
+The locked corners pair slow transistors with low supplies and high passives, and fast transistors with high supplies and low passives. The specification's ranges also allow the crossings of those pairs, and the supplies can come up in either order. CI runs neither case, so you run them with make targets outside CI. The crossing, power-up and forbidden-sequence figures below are from the last run of each target on commit 7a7b854, whose circuits, layouts and benches are those of commit 7edc761 (the 1.79 nH tank and the 22.0 um band_cap MIMs). trsw_core, lnta and band_cap are extracted (``make extract``, capacitance only, fingers merged), and trsw_bias and lnta_bias are simulated from their schematics with estimated wire loads, so these figures are tagged extracted. The bias margins are from an earlier run on commit f12923e and are tagged schematic.
 
 Crossing corners
 ----------------
 
-``make crossings`` runs sp, rx_ac and rx_noise (both bands), tx_tone, frontend and tx_start through ``signoff sim crossings/ennix_crossings.toml sp rx_ac rx_noise tx_tone frontend tx_start -j 2 --out build/crossings``. It took 5 min 25 s on this machine. The configuration sits outside signoff/ so that CI, which runs every configuration in signoff/, leaves it out. Its rows carry the specification's limits unchanged. The target fails when a row is missed or a run gives no value, and build/crossings.log keeps the output.
+``make crossings`` runs sp, rx_ac and rx_noise (both bands), tx_tone, frontend and tx_start through ``signoff sim crossings/ennix_crossings.toml sp rx_ac rx_noise tx_tone frontend tx_start -j 2 --out build/crossings``. It took 4 min 50 s on this machine. The configuration sits outside signoff/ so that CI, which runs every configuration in signoff/, leaves it out. Its rows carry the specification's limits unchanged. The target fails when a row is missed or a run gives no value, and build/crossings.log keeps the output.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -44,9 +44,9 @@ Crossing corners
 
 ss_cold_split is the hardest case for the level shifter, whose pull-downs must flip the latch from 1.62 V against pull-ups on 3.63 V. It is also where the Tx stress is highest on slow devices. ff_hot_low runs fast, leaky devices hot on both low supplies. The last two set slow transistors against low passives and fast transistors against high passives.
 
-Every row was met with trsw_core, lnta and band_cap extracted, the 1.86 nH tank, the LNA-side bypass in the switch core and the LNTA off in Tx. The crossings configuration carries no stretch rows, so the S11 stretch row of -10 dB is not judged here, although band 1 reads above -10 dB at ff_hot_low and ss_hot_rc_low. It does carry the project rows of the mode change. The first table gives the worst value of each row and where it falls.
+Every row was met with trsw_core, lnta and band_cap extracted, the 1.79 nH tank, the 22.0 um band_cap MIMs, the LNA-side bypass in the switch core and the LNTA off in Tx. The crossings configuration carries no stretch rows, so the S11 stretch row of -10 dB is not judged here, but every S11 reading is below -10 dB as well (-10.34 dB at worst, ss_hot_rc_low, band 1). It does carry the project rows of the mode change. The first table gives the worst value of each row and where it falls.
 
-.. list-table:: Rows at the crossing corners (make crossings, trsw_core, lnta and band_cap extracted)
+.. list-table:: Rows at the crossing corners (make crossings on commit 7a7b854, trsw_core, lnta and band_cap extracted)
    :header-rows: 1
 
    * - Row
@@ -55,7 +55,7 @@ Every row was met with trsw_core, lnta and band_cap extracted, the 1.86 nH tank,
      - At
    * - Rx insertion loss
      - 2.0 dB or less
-     - 1.918 dB
+     - 1.974 dB
      - ss_hot_rc_low
    * - Tx isolation
      - 20 dB or more
@@ -63,15 +63,15 @@ Every row was met with trsw_core, lnta and band_cap extracted, the 1.86 nH tank,
      - ss_hot_rc_low
    * - S11 across the band
      - -8 dB or lower
-     - -9.68 dB
+     - -10.34 dB
      - ss_hot_rc_low, band 1
    * - Gain at the band centre
      - 12 dB or more
-     - 14.86 dB
+     - 14.91 dB
      - ss_hot_rc_low, band 1
    * - Noise figure
      - 7 dB or less
-     - 6.70 dB
+     - 6.77 dB
      - ss_hot_rc_low, band 0
    * - Tx isolation shift at 23 dBm
      - 1 dB or less
@@ -95,7 +95,7 @@ Every row was met with trsw_core, lnta and band_cap extracted, the 1.86 nH tank,
      - ss_cold_split
    * - Whole-circuit gain in transient
      - 12 dB or more
-     - 15.70 dB
+     - 15.71 dB
      - ss_hot_rc_low
    * - tx_start device margin (project row)
      - 0 V or more
@@ -114,7 +114,7 @@ Every row was met with trsw_core, lnta and band_cap extracted, the 1.86 nH tank,
      - 33.19 dB
      - ss_hot_rc_low
 
-.. list-table:: Figures at each crossing corner (make crossings, trsw_core, lnta and band_cap extracted)
+.. list-table:: Figures at each crossing corner (make crossings on commit 7a7b854, trsw_core, lnta and band_cap extracted)
    :header-rows: 1
 
    * - Figure
@@ -123,42 +123,42 @@ Every row was met with trsw_core, lnta and band_cap extracted, the 1.86 nH tank,
      - ss_hot_rc_low
      - ff_cold_rc_high
    * - Insertion loss (sp)
-     - 1.586 dB
-     - 1.862 dB
-     - 1.918 dB
-     - 1.551 dB
+     - 1.629 dB
+     - 1.917 dB
+     - 1.974 dB
+     - 1.592 dB
    * - Tx isolation (sp)
      - 33.17 dB
      - 30.58 dB
      - 29.81 dB
      - 33.72 dB
    * - S11, band 0 / band 1
-     - -11.15 / -10.07 dB
-     - -12.82 / -9.93 dB
-     - -12.91 / -9.68 dB
-     - -10.93 / -10.20 dB
+     - -11.03 / -10.68 dB
+     - -12.76 / -10.58 dB
+     - -13.04 / -10.34 dB
+     - -10.82 / -10.73 dB
    * - Gain, band 0 / band 1 (rx_ac)
-     - 18.04 / 17.23 dB
-     - 16.62 / 15.80 dB
-     - 15.73 / 14.86 dB
-     - 19.31 / 18.57 dB
+     - 18.04 / 17.27 dB
+     - 16.64 / 15.85 dB
+     - 15.75 / 14.91 dB
+     - 19.32 / 18.61 dB
    * - Output DC level, band 0 (rx_ac)
      - 0.786 V
-     - 0.874 V
-     - 0.943 V
+     - 0.873 V
+     - 0.942 V
      - 1.018 V
    * - Noise figure, band 0 / band 1
-     - 4.29 / 4.26 dB
-     - 6.15 / 6.09 dB
-     - 6.70 / 6.69 dB
-     - 3.82 / 3.74 dB
+     - 4.34 / 4.27 dB
+     - 6.22 / 6.11 dB
+     - 6.77 / 6.70 dB
+     - 3.86 / 3.75 dB
    * - Antenna level at the 23 dBm step
      - 23.014 dBm
      - 23.015 dBm
      - 23.015 dBm
      - 23.014 dBm
    * - Isolation shift (tx_tone)
-     - 0.195 dB
+     - 0.194 dB
      - 0.229 dB
      - 0.246 dB
      - 0.180 dB
@@ -176,51 +176,51 @@ Every row was met with trsw_core, lnta and band_cap extracted, the 1.86 nH tank,
      - 0.370 V
      - 1.057 V
      - 1.052 V
-     - 0.372 V
+     - 0.373 V
    * - Rx settling (frontend)
      - 162.2 ns
-     - 153.8 ns
-     - 161.3 ns
+     - 154.3 ns
+     - 161.7 ns
      - 160.2 ns
    * - Gain in transient (frontend)
-     - 17.99 dB
-     - 16.59 dB
-     - 15.70 dB
-     - 19.27 dB
+     - 18.00 dB
+     - 16.61 dB
+     - 15.71 dB
+     - 19.28 dB
    * - tx_stack_settle_ns (frontend)
      - 953.7 ns
      - 711.0 ns
      - 698.3 ns
      - 974.5 ns
    * - Receive power (frontend)
-     - 2.46 mW
+     - 2.47 mW
      - 2.71 mW
-     - 2.49 mW
-     - 3.46 mW
+     - 2.50 mW
+     - 3.47 mW
    * - Tx power at the IP's pins (frontend)
      - 61.2 uW
      - 54.6 uW
      - 56.4 uW
      - 63.7 uW
    * - tx_start margins: device, MIM, well junction
-     - 0.382, 1.369, 0.558 V
+     - 0.382, 1.369, 0.557 V
      - 0.408, 1.916, 1.164 V
      - 0.420, 1.930, 1.165 V
      - 0.328, 1.370, 0.551 V
    * - tx_start LNTA input peak, least isolation
-     - 0.118 V, 36.56 dB
-     - 0.099 V, 34.05 dB
+     - 0.121 V, 36.56 dB
+     - 0.100 V, 34.06 dB
      - 0.086 V, 33.19 dB
      - 0.192 V, 37.10 dB
 
-The insertion loss comes within 0.08 dB of its limit and the noise figure within 0.31 dB, both at ss_hot_rc_low, the corner that also gives the least gain and the worst S11. rx_ac no longer prints the LNTA's VDS minus VDSAT margins, and ``make bias_margins`` runs at the locked corners only, so the headroom at these crossing corners was not run (see Bias margins below). The device stress margin is set at every crossing by the shunt device's body junctions, which are forward biased by 40 to 70 mV when an LNTA input dips below VSS under the tone. The first-cut schematic (13 LNTA units and a 2.1 nH tank, before the layout was drawn) met every row at these corners too, with 1.804 dB of insertion loss and -9.66 dB of S11 at worst.
+The insertion loss comes within 0.03 dB of its limit and the noise figure within 0.23 dB, both at ss_hot_rc_low, the corner that also gives the least gain and the worst S11. The smaller tank raised the insertion loss there from 1.918 dB (1.86 nH tank, commit f12923e) to 1.974 dB, so little margin is left at this crossing. rx_ac no longer prints the LNTA's VDS minus VDSAT margins, and ``make bias_margins`` runs at the locked corners only, so the headroom at these crossing corners was not run (see Bias margins below). The device stress margin is set at every crossing by the shunt device's body junctions, which are forward biased by 40 to 70 mV when an LNTA input dips below VSS under the tone. The first-cut schematic (13 LNTA units and a 2.1 nH tank, before the layout was drawn) met every row at these corners too, with 1.804 dB of insertion loss and -9.66 dB of S11 at worst.
 
 Bias margins
 ------------
 
-``make bias_margins`` reads the LNTA's and its reference's VDS minus VDSAT at the operating point through device probes, through ``signoff sim crossings/ennix_bias.toml bias_margins --schematic -j 2 --out build/bias_margins``. signoff renumbers the devices of an extraction, so the deck runs every block from its schematic, and its figures are tagged schematic. lnta and band_cap carry no estimated wire loads in their schematics, while trsw_bias and lnta_bias keep theirs. It runs at the four locked corners, in band 0 with the antenna at rest. Every row of the configuration asks for at least 0 V, and every row was met.
+``make bias_margins`` reads the LNTA's and its reference's VDS minus VDSAT at the operating point through device probes, through ``signoff sim crossings/ennix_bias.toml bias_margins --schematic -j 2 --out build/bias_margins``. signoff renumbers the devices of an extraction, so the deck runs every block from its schematic, and its figures are tagged schematic. lnta and band_cap carry no estimated wire loads in their schematics, while trsw_bias and lnta_bias keep theirs. It runs at the four locked corners, in band 0 with the antenna at rest. Every row of the configuration asks for at least 0 V, and every row was met in its last run, on commit f12923e. It was not rerun for the 1.79 nH tank and the 22.0 um band_cap MIMs. It is a DC run, in which the MIMs carry no current and the tank is only its series resistance, 0.09 ohm lower at 1.79 nH, so its figures stand.
 
-.. list-table:: Bias margins at the locked corners (make bias_margins, schematic)
+.. list-table:: Bias margins at the locked corners (make bias_margins on commit f12923e, schematic)
    :header-rows: 1
 
    * - Corner
@@ -259,7 +259,7 @@ Bias margins
      - 0.473 V
      - 0.630 V
 
-The two halves of the LNTA give the same margins to the printed digits. The least headroom is on the common-gate devices at ss_cold (0.117 V), and the cascodes have the least at ss_hot (0.289 V), the corner whose outputs sit lowest (0.73 V, ``out_dc_v`` in rx_ac's run log of the sign-off run).
+The two halves of the LNTA give the same margins to the printed digits. The least headroom is on the common-gate devices at ss_cold (0.117 V), and the cascodes have the least at ss_hot (0.289 V), the corner whose outputs sit lowest (0.73 V, ``out_dc_v`` in rx_ac's run log of the sign-off run on commit 7edc761).
 
 Power-up
 --------
@@ -268,9 +268,9 @@ Power-up
 
 The post-processor reads the bias lines just before the second supply ramps (4.9 us) and at the end. With VDD33 up alone the switch must be in Tx, which means VGSER below 10 percent of VDD33 and VSD and VGSH above 90 percent. With both supplies up the mode must follow RXEN. It prints tx_settle_ns, the time from the start of the VDD33 ramp until the gates and every stack node (A, MID and B of both legs) stay within 10 percent of their Tx levels, and it exits with an error when a check fails.
 
-Every case passed in the last run (38 s on this machine).
+Every case passed in the last run (36 s on this machine), and every figure is as it was with the 1.86 nH tank.
 
-.. list-table:: Power-up at 4.9 us and at 8 us (make power_up, trsw_core, lnta and band_cap extracted)
+.. list-table:: Power-up at 4.9 us and at 8 us (make power_up on commit 7a7b854, trsw_core, lnta and band_cap extracted)
    :header-rows: 1
 
    * - Corner
@@ -357,9 +357,9 @@ The power_up bench runs at a 1 ns maximum step. Rerun at 0.5 ns (``--at tstep=0.
 Forbidden sequences
 -------------------
 
-Two sequences can harm the LNTA, and the datasheet forbids both. ``make unsafe`` runs each through ``signoff sim crossings/ennix_unsafe.toml unsafe --corner ff_cold,ss_hot --at sequence=0,1 -j 2 --out build/unsafe`` and prints what the LNTA sees. Like the others, the configuration sits outside signoff/, and it judges nothing. The PA is set from an AC run in the starting state and corrected from a short first run, so that the antenna carries at least 23 dBm (23.08 to 23.14 dBm measured). In sequence 0 the tone is on in Tx and RXEN rises at 100 ns. In sequence 1 VDD33 is held at 0 V with VDD18 up and RXEN low, and the tone is on from the start. Each figure is the largest over its window, counted from 100 ns in both sequences.
+Two sequences can harm the LNTA, and the datasheet forbids both. ``make unsafe`` runs each through ``signoff sim crossings/ennix_unsafe.toml unsafe --corner ff_cold,ss_hot --at sequence=0,1 -j 2 --out build/unsafe`` and prints what the LNTA sees. Like the others, the configuration sits outside signoff/, and it judges nothing. The PA is set from an AC run in the starting state and corrected from a short first run, so that the antenna carries at least 23 dBm (23.05 to 23.14 dBm measured). In sequence 0 the tone is on in Tx and RXEN rises at 100 ns. In sequence 1 VDD33 is held at 0 V with VDD18 up and RXEN low, and the tone is on from the start. Each figure is the largest over its window, counted from 100 ns in both sequences.
 
-.. list-table:: Forbidden sequences (make unsafe, tstep 20 ps, trsw_core, lnta and band_cap extracted)
+.. list-table:: Forbidden sequences (make unsafe on commit 7a7b854, tstep 20 ps, trsw_core, lnta and band_cap extracted)
    :header-rows: 1
 
    * - Corner and sequence
@@ -367,20 +367,20 @@ Two sequences can harm the LNTA, and the datasheet forbids both. ``make unsafe``
      - Source junction forward, same windows
      - LNTA gate-source, largest
    * - ff_cold, tone held while RXEN rises
-     - 0.08 / 0.14 / 1.90 / 2.84 / 2.88 V
+     - 0.08 / 0.14 / 1.88 / 2.84 / 2.87 V
      - 0.05 / 0.07 / 0.79 / 0.95 / 0.95 V
      - 3.47 V
    * - ss_hot, tone held while RXEN rises
-     - 0.16 / 0.22 / 1.78 / 2.55 / 2.70 V
+     - 0.16 / 0.22 / 1.78 / 2.53 / 2.69 V
      - 0.08 / 0.10 / 0.68 / 0.77 / 0.80 V
      - 3.32 V
    * - ff_cold, tone without VDD33
-     - 2.43 to 2.45 V in every window
-     - 0.89 V
-     - 3.11 V
+     - 2.40 to 2.42 V in every window
+     - 0.88 V
+     - 3.08 V
    * - ss_hot, tone without VDD33
      - 2.34 V in every window
      - 0.75 V
-     - 3.02 V
+     - 3.01 V
 
-Once RXEN rises under the tone, the stack conducts within about 20 ns and the LNTA inputs, whose shunt is now off, carry most of the tone. The source junctions of the common-gate devices are forward biased by up to 0.95 V and their gate-source voltage reaches 3.5 V, far beyond the 1.8 V devices' ratings. Without VDD33 the shunt's gate cannot be driven (VGSH ends at -0.1 V), so the LNTA inputs see 2.3 to 2.5 V differential from the first cycle, although the series devices are not driven on either. The PA must therefore be off before RXEN rises, and it must not transmit until VDD33 is up.
+Once RXEN rises under the tone, the stack conducts within about 20 ns and the LNTA inputs, whose shunt is now off, carry most of the tone. The source junctions of the common-gate devices are forward biased by up to 0.95 V and their gate-source voltage reaches 3.5 V, far beyond the 1.8 V devices' ratings. Without VDD33 the shunt's gate cannot be driven (VGSH ends at -0.1 V), so the LNTA inputs see 2.3 to 2.4 V differential from the first cycle, although the series devices are not driven on either. The PA must therefore be off before RXEN rises, and it must not transmit until VDD33 is up.
