@@ -578,4 +578,4 @@ The Verilog-A model ``model/ennix_rxpath.va`` stands in for the receive path in 
 
 The model's least gain, 15.34 dB at ss_hot in band 1, is held by its own row at 12 dB. The gain error is small because the model's gain is the fitted product of exactly the block transfers that make up the whole path's AC gain, so it shows that the blocks compose as the path does. It is not a test of the model away from the band centre. The model's noise figure is checked against the fitted one in every bench run, and the bench fails if they differ by more than 0.05 dB. IIP3 is in available power per tone of the 100 ohm source, from a two-tone run at fc plus and minus 50 MHz, -30 dBm per tone, and the lower of the two bands gives the row's figure. ss_cold has the lowest intercept, because its fitted cubic is about 1.9 times as large as at tt.
 
-The model's linearity is held to two-tone and compression runs of the whole path on transistors by ``make linearity_records`` ("Receive-path model and its records", Linearity against the transistors). In band 0 the input 1 dB compression point is -8.65 dBm at tt and -10.72 dBm at ss_cold on the model, against -8.95 dBm and -11.11 dBm on the transistors (trsw_core, lnta and band_cap extracted). IIP3 at -30 dBm per tone, with tones 10 MHz either side of the centre, is 3.42 dBm at tt and 0.73 dBm at ss_cold on the model, against 3.11 dBm and 0.26 dBm on the transistors. The model reads up to 0.74 dB high on IIP3 and 0.39 dB high on the compression point, in both bands, so use the transistor figures where the margin is thin. From ``make model_records`` (model), the compression point is -11.62 dBm at ss_hot in band 1. The model's S11 away from the centre does not follow the input tank, so the S11 figures of this datasheet are the transistors'.
+The model's linearity is held to two-tone and compression runs of the whole path on transistors by ``make linearity_records`` ("Receive-path model and its records", Linearity against the transistors). In band 0 the input 1 dB compression point is -8.62 dBm at tt and -10.69 dBm at ss_cold on the model, against -8.91 dBm and -11.07 dBm on the transistors (``make linearity_records`` on commit 7a7b854, trsw_core, lnta and band_cap extracted). IIP3 at -30 dBm per tone, with tones 10 MHz either side of the centre, is 3.43 dBm at tt and 0.77 dBm at ss_cold on the model, against 3.14 dBm and 0.29 dBm on the transistors. The model reads up to 0.72 dB high on IIP3 and 0.39 dB high on the compression point, in both bands, so use the transistor figures where the margin is thin. From ``make model_records`` on commit 7a7b854 (model), the compression point is -11.62 dBm at ss_hot in band 1. The model's S11 away from the centre does not follow the input tank, so the S11 figures of this datasheet are the transistors'.
