@@ -231,8 +231,8 @@ proc extmatch::device_groups {netlist rename} {
             }
             lassign $renamed drain gate source body
             set fingers [expr {[dict exists $values nf] ? [dict get $values nf] : 1.0}]
-            set width [dict get $values w]
             set finger [format %.6g [expr {[size $values w $where] / $fingers}]]
+            set width [dict get $values w]
             set key [list $model w=$finger l=[size $values l $where] \
                 {*}[lsort [list $drain $source]] $gate $body]
             set add [list width [expr {$width * $count}]]
