@@ -152,7 +152,7 @@ You must place the input tank outside the IP: a centre-tapped inductor from LNA_
      - -9.65 / -9.27 dB
      - 15.22 dB
 
-The insertion loss, isolation, S11 and gain rows hold with the inductance within 5 percent of 1.79 nH and a Q of at least 10. The isolation stays between 31.72 and 31.75 dB at tt and between 28.71 and 28.75 dB at ss_hot over every tank. The noise figure was not rerun with these tanks. A Q of 8 leaves the insertion loss within 2.0 dB only at the high inductance, and at 1.79 nH it reads 2.074 dB at ss_hot. A high inductance tunes both bands low and brings band 1 to -9.28 dB at ss_hot, still within the -8 dB limit. The S11 stretch row of -10 dB holds at 1.700 nH and 1.79 nH with either Q, and it is missed at 1.880 nH in both bands at ss_hot and in band 1 at tt (-9.90 dB). The sweep covers tt and ss_hot only.
+At tt and ss_hot the insertion loss, isolation, S11 and gain rows hold with the inductance within 5 percent of 1.79 nH and a Q of at least 10. At 1.700 nH with a Q of 10 the insertion loss misses its 2.0 dB row at the hot, low-supply crossings (1.62 V and 2.97 V at 85 C, with tt or ff transistors, and with ss transistors against low resistors and capacitors). The isolation stays between 31.72 and 31.75 dB at tt and between 28.71 and 28.75 dB at ss_hot over every tank. The noise figure was not rerun with these tanks. A Q of 8 leaves the insertion loss within 2.0 dB only at the high inductance, and at 1.79 nH it reads 2.074 dB at ss_hot. A high inductance tunes both bands low and brings band 1 to -9.28 dB at ss_hot, still within the -8 dB limit. The S11 stretch row of -10 dB holds at 1.700 nH and 1.79 nH with either Q, and it is missed at 1.880 nH in both bands at ss_hot and in band 1 at tt (-9.90 dB). The sweep covers tt and ss_hot only.
 
 Modes
 -----

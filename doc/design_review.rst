@@ -256,3 +256,8 @@ The built design was reviewed from its netlists and from reruns of tx_tone, the 
      - moderate
      - Project rows hold both at or above 0 V in tx_tone and in tx_start.
      - tx_tone and tx_start at every corner (least 0.4505 V on a well MIM and 0.3977 V on a P-well junction, both tx_tone at ff_cold).
+   * - DR-37
+     - The datasheet held the tank tolerance everywhere; at the low inductance insertion loss misses at the hot, low-supply crossings.
+     - minor
+     - Claim bounded to tt and ss_hot, miss named.
+     - ``make tank_tolerance`` (tt, ss_hot); none at the crossings.
