@@ -116,4 +116,4 @@ The noise figure is computed without device probes, because the kit gives a full
 
 ## Continuous integration
 
-`.ci/run` installs make, Tcl and git, checks that xschem, Magic, ngspice, OpenVAF and signoff are on the machine, and runs `make check`. It fails when a configuration ends SIGNOFF FAIL or ERROR. On this machine (8 cores) `.ci/run` on a fresh clone of 687fb37 beside the project, with an empty HOME, took 10 min 16 s, with 209 tcltest cases passed and none failed and the three extraction matches passing. Of that, the spec group of signoff/ennix.toml took 170 s and its planted faults 337 s, because two faults rerun the model bench at every corner, and the drawn blocks' own configurations about 2 minutes together. The slowest bench runs took about 97 s a corner under the load of the whole run (frontend), well inside their 8 minute limit. The run used 34 minutes of CPU time, so a machine with 2 cores should take roughly 17 to 22 minutes (an estimate, not a run). The commits after 687fb37 change the README only.
+`.ci/run` installs make, Tcl and git, checks that xschem, Magic, ngspice, OpenVAF and signoff are on the machine, and runs `make check`. It fails when a configuration ends SIGNOFF FAIL or ERROR. On this machine (8 cores) `.ci/run` on a fresh clone of 26b3da5 beside the project, with an empty HOME, took 8 min 30 s, with 209 tcltest cases passed and none failed and the three extraction matches passing. Of that, the spec group of signoff/ennix.toml took 128 s and its planted faults 296 s, because two faults rerun the model bench at every corner, and the drawn blocks' own configurations about 1.5 minutes together. The slowest bench runs took about 75 s a corner under the load of the whole run (frontend, and the model bench at about 72 s), well inside their 8 minute limit. The run used 29 minutes of CPU time, so a machine with 2 cores should take roughly 15 to 19 minutes (an estimate, not a run). The commits after 26b3da5 change the README only.
